@@ -1,0 +1,60 @@
+# pumice-boost build and checks
+
+CELLS := lna_core lna_bias lna_ctrl lna_power
+CONFIG := signoff/pumice_boost.toml
+BENCHES := ac noise twotone wake supply
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON := .venv/bin/python
+
+.PHONY: all netlists venv typical test budget signoff check clean
+
+all: netlists venv
+
+# netlists of the leaf cells
+netlists: $(CELLS:%=build/xschem/%.spice)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	@echo "netlisting $*"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*"; rm -f $@; exit 1; }
+
+# Python environment for the measurements
+venv: .venv/stamp
+
+.venv/stamp: requirements.txt
+	python3 -m venv .venv
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+# every bench once at the typical corner
+typical: netlists venv
+	@for bench in $(BENCHES); do \
+		echo "== $$bench at tt"; \
+		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
+	done
+
+# measurement and budget tests
+test: venv
+	$(PYTHON) -m pytest
+
+# noise budget beside .noise at tt and ff_hot
+budget: netlists venv
+	@for corner in tt ff_hot; do \
+		signoff sim $(CONFIG) noise --corner $$corner --samples 0 > /dev/null || exit 1; \
+		$(PYTHON) -m pumice.budget build/signoff/pumice_boost.sim.noise/spec/noise/$$corner || exit 1; \
+	done
+
+# sign-off of every configuration
+signoff: netlists venv
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+check: test budget signoff
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,118 @@
+# Wake-up time and settled gain
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .waveform import (MeasurementError, check_density, command_line, grid_size, read_wrdata,
+                       resample, tone_amplitude_on_ramp)
+
+FILE = "wake"
+TONE = 403e6
+CYCLES = 10
+WINDOW = CYCLES / TONE
+ENABLE_TIME = 0.1e-6
+RUN_END = 6.1e-6
+END_TOLERANCE = 1e-9
+FINAL_SPAN = 1e-6
+GUARD_SPAN = 2e-6
+BAND_DB = 1.0
+DRIFT_LIMIT_DB = 0.1
+POINTS_PER_PERIOD = 20
+MIN_INPUT_VOLTS = 1e-6
+MIN_INPUT_RATIO = 0.1
+
+
+def window_gains(wave):
+    """Gain in dB of every whole 10-cycle window from EN on, with the window end times."""
+    count = int(np.floor((wave.stop - ENABLE_TIME) / WINDOW + 1e-9))
+    stop = ENABLE_TIME + count * WINDOW
+    check_density(wave, ENABLE_TIME, stop, TONE, POINTS_PER_PERIOD)
+
+    # resample window by window
+    per_window = grid_size(WINDOW, TONE)
+    step = WINDOW / per_window
+    samples = resample(wave, ENABLE_TIME, step, count * per_window)
+
+    # fit the tone over a sloped baseline
+    # The DC levels of RFIN and the output move while the bias wakes, and a ramp leaks
+    # into the tone bin of a plain DFT, so each window is fitted with an offset and a slope.
+    source = tone_amplitude_on_ramp(samples["in"].reshape(count, per_window), step, TONE)
+    output = tone_amplitude_on_ramp(samples["out"].reshape(count, per_window), step, TONE)
+    ends = ENABLE_TIME + WINDOW * np.arange(1, count + 1)
+
+    # refuse a missing input
+    threshold = max(MIN_INPUT_VOLTS, MIN_INPUT_RATIO * float(np.median(source)))
+    weak = source < threshold
+    if weak.any():
+        index = int(np.argmax(weak))
+        raise MeasurementError(
+            f"{wave.name}: the input amplitude at {TONE / 1e6:g} MHz is {source[index]:.3g} V "
+            f"in the window ending at {ends[index] * 1e6:.4f} us, below {threshold:.3g} V")
+
+    with np.errstate(divide="ignore"):
+        gains = 20.0 * np.log10(output / source)
+    return ends, gains
+
+
+def measure_wake(folder, progress=None):
+    """Wake-up time in us after EN and the final gain in dB."""
+    wave = read_wrdata(Path(folder) / FILE, ("in", "out"))
+    if progress:
+        progress(f"read {wave.path} ({len(wave.time)} points, "
+                 f"{wave.start * 1e6:.4f} to {wave.stop * 1e6:.4f} us)")
+
+    # check the record span
+    if wave.stop < RUN_END - END_TOLERANCE:
+        raise MeasurementError(
+            f"{wave.name}: the record ends at {wave.stop * 1e6:.4f} us, before the "
+            f"{RUN_END * 1e6:g} us run end")
+    if wave.start > ENABLE_TIME:
+        raise MeasurementError(
+            f"{wave.name}: the record starts at {wave.start * 1e6:.4f} us, after EN rises at "
+            f"{ENABLE_TIME * 1e6:g} us, so the first windows are missing")
+
+    ends, gains = window_gains(wave)
+    if progress:
+        progress(f"{len(gains)} windows of {WINDOW * 1e9:.3f} ns from "
+                 f"{ENABLE_TIME * 1e6:g} to {ends[-1] * 1e6:.4f} us")
+
+    # average the final microsecond
+    final = gains[ends - WINDOW >= wave.stop - FINAL_SPAN]
+    if not np.isfinite(final).all():
+        raise MeasurementError(f"{wave.name}: the output vanishes in the last {FINAL_SPAN * 1e6:g} us")
+    final_gain = float(np.mean(final))
+
+    # compare the first and last thirds of the final microsecond
+    third = len(final) // 3
+    drift = float(np.mean(final[-third:]) - np.mean(final[:third]))
+    if progress:
+        progress(f"final gain {final_gain:.3f} dB over {len(final)} windows, "
+                 f"drift {drift:+.3f} dB between the first and last thirds")
+    if abs(drift) > DRIFT_LIMIT_DB:
+        raise MeasurementError(
+            f"{wave.name}: the gain drifts by {drift:+.3f} dB across the last "
+            f"{FINAL_SPAN * 1e6:g} us (mean of the last third minus the first third), "
+            f"more than {DRIFT_LIMIT_DB:g} dB, so the run has not settled")
+
+    # find the last window outside the band
+    outside = np.flatnonzero(~(np.abs(gains - final_gain) <= BAND_DB))
+    crossing = ends[outside[-1]] if len(outside) else ends[0]
+    if crossing > wave.stop - GUARD_SPAN:
+        raise MeasurementError(
+            f"{wave.name}: the gain last leaves {final_gain:.2f} +/- {BAND_DB:g} dB in the window "
+            f"ending at {crossing * 1e6:.4f} us, within the last {GUARD_SPAN * 1e6:g} us of the run")
+    if progress and not len(outside):
+        progress(f"every window after EN is within {BAND_DB:g} dB of the final gain")
+
+    return {"wake_us": float(crossing - ENABLE_TIME) * 1e6, "gain_db": final_gain}
+
+
+def main(argv=None):
+    return command_line(
+        "wake", "Wake-up time and final gain from the EN transient.", measure_wake, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

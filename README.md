@@ -1,0 +1,88 @@
+# pumice-boost
+
+pumice-boost is a low-noise amplifier for the 401 to 406 MHz MedRadio band, built from the 1.8 V devices of the SkyWater sky130A PDK. It is the front end of the wake-up radio in an implant sensor chip, which listens for a few hundred microseconds in each period. The LNA therefore switches off hard, to about a nanoampere, and is back at full gain within 2 us of its enable.
+
+The amplifier is an inductorless common-gate stage. The common-gate device M1 matches the 50 ohm port with its own transconductance, boosted by a current-reuse CMOS inverter (M2, M3) that drives M1's gate in antiphase with the input. The effective transconductance is gm1(n + A), where A is the inverter's inverting gain at 403 MHz, so M1 runs at a quarter of the current that a plain common-gate stage would need for the same match. The inverter is AC-coupled from RFIN, self-biased at its trip point through R_F, loaded by R_OUT to hold A near 3.7, and fed from the mirrored source M4, which sits directly on VDD. A source follower drives the passive mixer that follows. The technique follows *A 170 uW Low Noise Amplifier Using Current Reuse Gm-boosting Technique for MedRadio Applications* (Kim and Kwon), Section II.
+
+## Block diagram
+
+```
+ VDD ──┬── lna_power: header (gate ENB) ──── VDDI ── R_L, follower M6, lna_bias
+       ├── M4 (gate VBP) ── TOP, C_TOP ── inverter M3/M2 ── VSS
+       └── lna_ctrl: EN ─► ENI, ENB, PRE, PREB
+ IREF ── switch ─► lna_bias ─► VBN (sinks M5, M7), VBP (M4), VB1 (gate of M1)
+
+ RFIN ──┬── C_IN ─► inverter (R_F, R_OUT to C_OUT) ─► C_C ─► gate of M1 (R_G from VB1)
+        └── source of M1 ── sink M5 ── VSSI ── lna_power: footer (gate ENI) ── VSS
+            drain of M1 ── R_L ── VDDI
+            drain of M1 ─► follower M6 (sink M7) ─► RFOUT
+```
+
+| Cell | Contents |
+|---|---|
+| `lna_core` | M1, R_L, the inverter M2/M3 with R_F, C_IN, R_OUT and C_OUT, M4 with C_TOP, C_C with R_G and its precharge switch, sink M5, follower M6 with sink M7, VDDI decoupling |
+| `lna_bias` | IREF switch, reference diode, mirror branches for VBN and VBP (diode on VDD), VB1 replica of M1, RC filters, precharge copies, power-down clamps |
+| `lna_ctrl` | EN buffer, ENI = EN or DEL, slow ENB for the header, PRE one-shot from an RC delay |
+| `lna_power` | header pfet (52 um) from VDD to VDDI, footer nfet (24 um) from VSSI to VSS |
+
+The leaf cells are xschem schematics in `xschem/`. The level above is `spice/pumice_boost.spice`, which carries estimated wire loads.
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | ground | substrate and RF ground |
+| RFIN | input | source of M1, from the 50 ohm port through an off-chip 100 pF DC block |
+| RFOUT | output | follower output, AC-coupled inside the mixer |
+| EN | input | 1.8 V CMOS, high enables |
+| IREF | input | 10 uA pushed in from VDD by the chip's reference, which is off in power-down |
+
+## Running
+
+You need the sky130A PDK under `$PDK_ROOT`, ngspice, xschem, Python 3 and the sign-off command `signoff`, which is installed on the design machines and is not part of this project. `signoff` builds nothing. It simulates the testbenches of `signoff/pumice_boost.toml` at every corner and holds each figure to the specification, and its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
+
+The main job builds the netlists and runs every testbench once at the typical corner:
+
+```
+make typical
+```
+
+The tests build everything, run the Python tests, print the noise budget at tt and ff_hot, run `signoff run` on each configuration in `signoff/`, and print `signoff/pending`:
+
+```
+make check
+```
+
+`make check` is what CI runs, through `.ci/run`. It takes about 15 minutes on 8 cores.
+
+| Testbench | Figures |
+|---|---|
+| `benches/ac.sp` | lowest gain and highest S11 over 401 to 406 MHz, branch currents |
+| `benches/noise.sp` | noise figure at 403 MHz from `.noise`, with the port resistor taken at 290 K |
+| `benches/twotone.sp` | IIP3 from tones at 402 and 404 MHz, at -40 and -35 dBm, by `pumice.twotone` |
+| `benches/wake.sp` | wake-up time and settled gain of a -50 dBm tone after EN rises, by `pumice.wake` |
+| `benches/supply.sp` | active power with the reference on, and power-down current with it off |
+| `benches/cells/` | block testbenches of lna_bias, lna_ctrl and lna_power |
+
+Every testbench drives RFIN from a 50 ohm port through a 100 pF DC block with 0.2 pF of pad, feeds VDD through 1 ohm and EN through 500 ohm with 1 ns edges, and pushes the 10 uA reference from VDD with 10 Mohm and 1 pF across it. RFOUT drives a 2 pF cap_mim_m3_1 into two nfet_01v8 switches (10/0.15 um, gates at VDD) and a 1 kohm baseband load. Gain is taken from RFIN to that load. These are in `benches/environment.spice`.
+
+## Power
+
+The active power is POWER_TT at tt and 1.8 V, against the 3 mW limit of the specification. It misses the aim of about 1.5 mW. The inverter carries 0.9 mA, because the noise figure at ff_hot needs its transconductance, and the follower carries 0.35 mA for the two-tone peak. Lower power is pursued once every row of the specification holds.
+
+## Logic
+
+pumice-boost has no clocked or synthesisable logic. `lna_ctrl` is a handful of transistor-level gates with an RC delay, and it is simulated as part of every testbench. The sign-off checks that need logic (a self-checking bench around the model, a reset test in Icarus, the OpenROAD flow with its slack at slow and fast corners, and a planted logic fault) therefore have nothing to judge.
+
+## Noise budget
+
+`make budget` runs the noise testbench at tt and ff_hot and prints each term of the noise factor, evaluated from the operating point, beside the grouped `.noise` contributions. The terms follow equation (3) of the reference's Section II, extended by R_OUT, the sink, the follower and the bias. The budget takes a channel noise factor of 1 for every device, so its inverter and sink terms read low against `.noise`.
+
+## Status
+
+Open items are listed in `signoff/pending`, which CI prints. The layout of `lna_core`, the Verilog-A model, the loop-stability and start-up testbenches and two of the planted faults are not built yet. The findings of the design review and their coverage are in `doc/design_review.rst`, and the design failures met so far are in `doc/failures.rst`.
