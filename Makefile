@@ -6,7 +6,7 @@ BENCHES := ac noise twotone wake supply
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON := .venv/bin/python
 
-.PHONY: all netlists venv typical test budget signoff check clean
+.PHONY: all netlists venv typical cells test budget signoff check clean
 
 all: netlists venv
 
@@ -32,6 +32,13 @@ typical: netlists venv
 	@for bench in $(BENCHES); do \
 		echo "== $$bench at tt"; \
 		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
+	done
+
+# block testbenches at the typical corner
+cells: netlists
+	@for bench in bias_op ctrl_wake ctrl_glitch ctrl_powerup ctrl_sleep power_switch; do \
+		echo "== $$bench at tt"; \
+		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 
 # measurement and budget tests

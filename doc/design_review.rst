@@ -75,10 +75,10 @@ Severity is *blocks* where a binding row fails as planned, *degrades* where a ma
      - The README states the active power. The 3 mW row holds.
      - ``supply`` at tt.
    * - R1
-     - The VBP diode on VDDI while M4's source is on VDD would add the header drop to M4's V_SG.
-     - blocks nothing, hides a fault
+     - With the VBP diode on VDDI while M4's source is on VDD, the header drop adds to M4's V_SG. A run with the diode moved to VDDI gave 1.28 mA in the inverter at tt instead of 0.90 mA, while gain and S11 still passed.
+     - hides a fault
      - The VBP diode's source and well are on VDD, as is every pfet gated by VBP.
-     - ``inverter_current`` at every corner, and ``bias_op``.
+     - ``inverter_current`` (0.8 to 1.0 mA) at every corner, which the 1.28 mA case fails.
    * - R2
      - A bias that never leaves its clamped state draws a constant leakage current, so a start-up figure taken on current alone reads about 0 us and passes.
      - blocks startup

@@ -29,7 +29,21 @@ The leaf cells are xschem schematics in `xschem/`. The level above is `spice/pum
 
 ## Results
 
-RESULTS_TABLE
+All figures come from `signoff run signoff/pumice_boost.toml` in `make check`, on the schematic netlists with estimated wire loads. No layout is extracted yet. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 85 C, resistors and MIM low). The mismatch rows take 30 fixed-seed samples at tt.
+
+| Row | Limit | tt | ss_cold | ff_hot | Mismatch, worst of 30 |
+|---|---|---|---|---|---|
+| Gain over 401 to 406 MHz (dB) | at least 15 | 25.1 | 24.0 | 22.3 | 24.95 |
+| S11 over 401 to 406 MHz (dB) | at most -8 | -18.0 | -17.1 | -13.0 | -17.4 |
+| Noise figure at 403 MHz (dB) | at most 5 | 3.73 | 4.09 | 4.66 | 3.79 |
+| IIP3 (dBm) | at least -20 | -17.5 | -19.9 | -15.9 | |
+| Wake-up from EN (us) | at most 2 | 0.22 | 0.22 | 0.07 | |
+| Gain after wake-up (dB) | at least 15 | 25.1 | 24.0 | 22.3 | |
+| Power-down current (nA) | at most 200 | 0.36 | 0.23 | 1.24 | |
+| Active power (mW) | at most 3, at tt | 2.72 | | | |
+| Inverter current (mA) | 0.8 to 1.0, own row | 0.90 | 0.39 | 0.98 | 1.002 |
+
+The stretch rows hold too: the noise figure is 3.73 dB at tt against 4 dB, and S11 is -13.0 dB or better against -10 dB. The inverter current misses its own row at ss_cold, where the stack runs out of headroom, and in one mismatch sample. The stability, start-up and model rows have no testbench yet.
 
 ## Ports
 
@@ -58,7 +72,7 @@ The tests build everything, run the Python tests, print the noise budget at tt a
 make check
 ```
 
-`make check` is what CI runs, through `.ci/run`. It takes about 15 minutes on 8 cores.
+`make check` is what CI runs, through `.ci/run`. It takes about 6 minutes on 8 cores.
 
 | Testbench | Figures |
 |---|---|
@@ -67,13 +81,13 @@ make check
 | `benches/twotone.sp` | IIP3 from tones at 402 and 404 MHz, at -40 and -35 dBm, by `pumice.twotone` |
 | `benches/wake.sp` | wake-up time and settled gain of a -50 dBm tone after EN rises, by `pumice.wake` |
 | `benches/supply.sp` | active power with the reference on, and power-down current with it off |
-| `benches/cells/` | block testbenches of lna_bias, lna_ctrl and lna_power |
+| `benches/cells/` | block testbenches of lna_bias, lna_ctrl and lna_power, run by `make cells` |
 
 Every testbench drives RFIN from a 50 ohm port through a 100 pF DC block with 0.2 pF of pad, feeds VDD through 1 ohm and EN through 500 ohm with 1 ns edges, and pushes the 10 uA reference from VDD with 10 Mohm and 1 pF across it. RFOUT drives a 2 pF cap_mim_m3_1 into two nfet_01v8 switches (10/0.15 um, gates at VDD) and a 1 kohm baseband load. Gain is taken from RFIN to that load. These are in `benches/environment.spice`.
 
 ## Power
 
-The active power is POWER_TT at tt and 1.8 V, against the 3 mW limit of the specification. It misses the aim of about 1.5 mW. The inverter carries 0.9 mA, because the noise figure at ff_hot needs its transconductance, and the follower carries 0.35 mA for the two-tone peak. Lower power is pursued once every row of the specification holds.
+The active power is 2.72 mW at tt and 1.8 V, against the 3 mW limit of the specification. It misses the aim of about 1.5 mW. The inverter carries 0.9 mA, because the noise figure at ff_hot needs its transconductance, and the follower carries 0.35 mA for the two-tone peak. Lower power is pursued once every row of the specification holds.
 
 ## Logic
 
