@@ -2,7 +2,7 @@
 
 pumice-boost is a low-noise amplifier for the 401 to 406 MHz MedRadio band, built from the 1.8 V devices of the SkyWater sky130A PDK. It is the front end of the wake-up radio in an implant sensor chip, which listens for a few hundred microseconds in each period. The LNA therefore switches off hard, to about a nanoampere, and is back at full gain within 2 us of its enable.
 
-The amplifier is an inductorless common-gate stage. The common-gate device M1 matches the 50 ohm port with its own transconductance, boosted by a current-reuse CMOS inverter (M2, M3) that drives M1's gate in antiphase with the input. The effective transconductance is gm1(n + A), where A is the inverter's inverting gain at 403 MHz, so M1 runs at a quarter of the current that a plain common-gate stage would need for the same match. The inverter is AC-coupled from RFIN, self-biased at its trip point through R_F, loaded by R_OUT to hold A near 3.7, and fed from the mirrored source M4, which sits directly on VDD. A source follower drives the passive mixer that follows. The technique follows *A 170 uW Low Noise Amplifier Using Current Reuse Gm-boosting Technique for MedRadio Applications* (Kim and Kwon), Section II.
+The amplifier is an inductorless common-gate stage. The common-gate device M1 matches the 50 ohm port with its own transconductance, boosted by a current-reuse CMOS inverter (M2, M3) that drives M1's gate in antiphase with the input. The effective transconductance is gm1(n + A), where A is the inverter's inverting gain at 403 MHz, so M1 runs at a quarter of the current that a plain common-gate stage would need for the same match. The inverter is AC-coupled from RFIN, self-biased at its trip point through R_F, loaded by R_OUT to hold A near 4, and fed from the mirrored source M4, which sits directly on VDD. A source follower drives the passive mixer that follows. The technique follows *A 170 uW Low Noise Amplifier Using Current Reuse Gm-boosting Technique for MedRadio Applications* (Kim and Kwon), Section II.
 
 ## Block diagram
 
