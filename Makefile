@@ -3,6 +3,7 @@
 CELLS := lna_core lna_bias lna_ctrl lna_power
 CONFIG := signoff/pumice_boost.toml
 BENCHES := ac noise twotone wake supply
+CELL_BENCHES := bias_op ctrl_wake ctrl_glitch ctrl_powerup ctrl_sleep power_switch
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON := .venv/bin/python
 
@@ -36,7 +37,7 @@ typical: netlists venv
 
 # block testbenches at the typical corner
 cells: netlists
-	@for bench in bias_op ctrl_wake ctrl_glitch ctrl_powerup ctrl_sleep power_switch; do \
+	@for bench in $(CELL_BENCHES); do \
 		echo "== $$bench at tt"; \
 		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
