@@ -1,6 +1,7 @@
 * pumice-boost gain and input match
 
 .include benches/environment.spice
+vsupply vdd_source 0 {vdd}
 ven enable_source 0 {vdd}
 vport port_source 0 dc 0 ac 1
 

@@ -1,14 +1,17 @@
 * test environment of the IP
 
-* supply through 1 ohm
-vsupply vdd_source 0 {vdd}
+* supply through 1 ohm; vsupply is defined by each testbench
 rsupply vdd_source vdd 1
 
 * enable through 500 ohm; ven is defined by each testbench
 renable enable_source en 500
 
-* reference: 10 uA from VDD into IREF, switched with the enable source
-gref vdd iref enable_source 0 {10u/vdd}
+* reference output stage: a pfet mirror from VDD into IREF, switched with the enable source
+* The mirror's diode runs from a copy of VDD, so only the 10 uA output is drawn from the measured supply.
+ereference reference_supply 0 vdd 0 1
+greference reference_gate 0 enable_source 0 {10u/vdd}
+xreference_diode reference_gate reference_gate reference_supply reference_supply sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xreference iref reference_gate vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 rref vdd iref 10meg
 cref vdd iref 1p
 

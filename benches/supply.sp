@@ -1,6 +1,7 @@
 * pumice-boost supply current
 
 .include benches/environment.spice
+vsupply vdd_source 0 {vdd}
 .param enable_level={vdd}
 ven enable_source 0 dc {enable_level}
 vport port_source 0 dc 0

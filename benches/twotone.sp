@@ -1,6 +1,7 @@
 * pumice-boost two-tone intermodulation
 
 .include benches/environment.spice
+vsupply vdd_source 0 {vdd}
 ven enable_source 0 {vdd}
 .param tone_emf=6.325m
 vport port_source port_tone sin(0 {tone_emf} 402e6)

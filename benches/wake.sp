@@ -1,6 +1,7 @@
 * pumice-boost wake-up from enable
 
 .include benches/environment.spice
+vsupply vdd_source 0 {vdd}
 ven enable_source 0 pulse(0 {vdd} 100n 1n 1n 1 2)
 vport port_source 0 sin(0 2m 403e6)
 
