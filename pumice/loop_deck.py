@@ -1,0 +1,298 @@
+# Loop-break testbench of the gm-boost loop
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from .loop import INJECTIONS, POINTS_PER_DECADE, SOURCES, START, STOP, VECTORS, raw_name
+
+ROOT = Path(__file__).resolve().parents[1]
+CELL = "lna_core"
+GATE_NET = "G1"
+DRAIN_NET = "D1"
+OTHER_CELLS = ("lna_bias", "lna_ctrl", "lna_power")
+SCHEMATICS = ROOT / "build" / "xschem"
+ENVIRONMENT = ROOT / "benches" / "environment.spice"
+
+# nodes and elements added inside lna_core
+BREAK_NODE = "G1_LOOP"
+GATE_NODE = "G1_M1"
+PROBE_NODE = "LOOP_DRIVER"
+ADDED_ELEMENTS = ("vloop", "iloop", "vgate", "eloop")
+
+DECK = "loop.sp"
+LOG = "loop.log"
+CELLS = "loop_cells.spice"
+
+# log lines that void a run
+FAILURES = re.compile(
+    r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|no such vector|"
+    r"not available or has zero length|unable to open|undefined parameter|is not a valid|"
+    r"singular matrix|transient op", re.I)
+
+
+class NetlistError(Exception):
+    """A netlist in which the loop cannot be broken."""
+
+
+def logical_lines(text):
+    """Lines with their continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def mos_terminals(line):
+    """Drain, gate, source, bulk and model of an M or X device line, else None."""
+    tokens = re.sub(r"\s*=\s*", "=", line).split()
+    if not tokens or tokens[0][0].lower() not in "mx":
+        return None
+    if tokens[0][0].lower() == "m":
+        return (tokens[1:5], tokens[5]) if len(tokens) >= 6 else None
+    nodes = []
+    for token in tokens[1:]:
+        if "=" in token or token.lower() == "params:":
+            break
+        nodes.append(token)
+    return (nodes[:-1], nodes[-1]) if len(nodes) >= 2 else None
+
+
+def one_net(name, nets):
+    """The net of the cell that carries a label, either bare or behind a hierarchy prefix."""
+    exact = {net.lower() for net in nets if net.lower() == name.lower()}
+    prefixed = {net.lower() for net in nets if re.fullmatch(rf".+[/.:_|]{re.escape(name)}", net, re.I)}
+    found = exact or prefixed
+    if not found:
+        raise NetlistError(f"{CELL} has no net {name}")
+    if len(found) > 1:
+        raise NetlistError(f"{CELL} has {len(found)} nets that could be {name}: {', '.join(sorted(found))}")
+    return found.pop()
+
+
+def cell_span(lines, cell):
+    """Indices of the .subckt and .ends lines of a cell."""
+    start = None
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        if start is None and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell:
+            start = index
+        elif start is not None and words[0].lower() == ".subckt":
+            raise NetlistError(f"{CELL} holds a nested subcircuit {words[1] if len(words) > 1 else ''}, "
+                               "so M1 cannot be found by connectivity")
+        elif start is not None and words[0].lower() == ".ends":
+            return start, index
+    raise NetlistError(f"no subcircuit {cell} in the netlist" if start is None else f"{cell} has no .ends")
+
+
+def find_gates(text):
+    """Logical lines, the span of lna_core, the G1 net and the indices of its M1 device lines."""
+    lines = logical_lines(text)
+    start, end = cell_span(lines, CELL)
+    body = lines[start + 1:end]
+
+    # collect the device terminals
+    devices = []
+    for index, line in enumerate(body):
+        terminals = mos_terminals(line)
+        if terminals and not line.lstrip().startswith("*"):
+            devices.append((index, *terminals))
+    nets = [node for _, nodes, _ in devices for node in nodes]
+    gate_net = one_net(GATE_NET, nets)
+    drain_net = one_net(DRAIN_NET, nets)
+
+    # find M1 by connectivity
+    found = []
+    for index, nodes, model in devices:
+        if "nfet" not in model.lower() or len(nodes) < 2 or nodes[1].lower() != gate_net:
+            continue
+        if len(nodes) != 4:
+            raise NetlistError(f"{CELL}: {body[index].split()[0]} has {len(nodes)} terminals, not 4")
+        if drain_net in (nodes[0].lower(), nodes[2].lower()):
+            found.append(start + 1 + index)
+    if not found:
+        raise NetlistError(f"{CELL}: no nfet has its gate on {gate_net} and a diffusion on {drain_net}")
+    return lines, (start, end), gate_net, found
+
+
+def finger_count(text):
+    """Fingers of M1 in a netlist, from nf, m and mult of each device."""
+    lines, _, _, found = find_gates(text)
+    count = 0
+    for index in found:
+        pairs = re.findall(r"(?i)\b(nf|m|mult)\s*=\s*'?([^\s']+)", lines[index])
+        parameters = {key.lower(): value for key, value in pairs}
+        factors = [parameters.get(key, "1") for key in ("nf", "m", "mult")]
+        try:
+            count += math.prod(int(float(factor)) for factor in factors)
+        except ValueError:
+            raise NetlistError(f"{CELL}: {lines[index].split()[0]} has a finger count that is not a number") from None
+    return count
+
+
+def break_loop(text, fingers):
+    """The netlist with every M1 gate moved to its own node behind the injection sources."""
+    lines, (start, end), gate_net, found = find_gates(text)
+
+    # an extraction gives one device per finger at most
+    if len(found) > fingers:
+        raise NetlistError(f"{CELL}: {len(found)} nfets have their gate on {gate_net} and a diffusion on "
+                           f"{DRAIN_NET}, more than the {fingers} fingers of M1 in the schematic")
+
+    # refuse names that the cell already uses
+    words = {word.lower() for line in lines[start + 1:end] for word in re.split(r"[\s=()]+", line) if word}
+    taken = [name for name in (BREAK_NODE, GATE_NODE, PROBE_NODE, *ADDED_ELEMENTS) if name.lower() in words]
+    if taken:
+        raise NetlistError(f"{CELL} already uses the name {', '.join(taken)}")
+
+    # move the gates
+    for index in found:
+        lines[index] = re.sub(r"^(\s*\S+\s+\S+\s+)\S+", lambda match: match[1] + GATE_NODE, lines[index], count=1)
+
+    # insert the injection sources
+    injection = [
+        "* loop break at the gate of M1",
+        f"vloop {BREAK_NODE} {gate_net} dc 0 ac 1",
+        f"iloop 0 {BREAK_NODE} dc 0 ac 0",
+        f"vgate {BREAK_NODE} {GATE_NODE} dc 0",
+        f"eloop {PROBE_NODE} 0 {gate_net} 0 1",
+    ]
+    names = [lines[index].split()[0] for index in found]
+    return "\n".join(lines[:end] + injection + lines[end:]) + "\n", names
+
+
+def environment_lines():
+    """The common testbench environment, with its includes made absolute."""
+    if not ENVIRONMENT.is_file():
+        raise NetlistError(f"{ENVIRONMENT}: missing")
+    lines = []
+    for line in ENVIRONMENT.read_text().splitlines():
+        match = re.match(r"""\s*\.include\s+['"]?([^'"\s]+)""", line, re.I)
+        if match and not Path(match[1]).is_absolute():
+            line = f'.include "{ROOT / match[1]}"'
+        lines.append(line)
+    return lines
+
+
+def saved_name(vector):
+    """The name that save takes for a vector that write takes: v(node) or i(source)."""
+    kind, name = vector[0], vector[2:-1]
+    return f"{name}#branch" if kind == "i" else name
+
+
+def deck_text(header, corner):
+    """The deck: both injections with the 50 ohm port and with each mismatched source."""
+    lines = [
+        f"* pumice-boost gm-boost loop gain at {corner}",
+        f'.include "{header}"',
+        f'.include "{CELLS}"',
+        *environment_lines(),
+        "vsupply vdd_source 0 {vdd}",
+        "ven enable_source 0 {vdd}",
+        "vport port_source 0 dc 0",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set filetype=ascii",
+        "save " + " ".join(map(saved_name, VECTORS)),
+    ]
+    for source, ohms in SOURCES.items():
+        lines += ["", f"* {ohms:g} ohm source", f"alter rport {ohms:g}"]
+        for injection in INJECTIONS:
+            volts, amps = (1, 0) if injection == "voltage" else (0, 1)
+            lines += [
+                f"alter @v.xdut.xcore.vloop[acmag] = {volts}",
+                f"alter @i.xdut.xcore.iloop[acmag] = {amps}",
+                f"ac dec {POINTS_PER_DECADE} {START:g} {STOP:g}",
+                f"write {raw_name(source, injection)} {' '.join(VECTORS)}",
+            ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def schematic(cell):
+    path = SCHEMATICS / f"{cell}.spice"
+    if not path.is_file():
+        raise NetlistError(f"{path}: missing (make netlists)")
+    return path.read_text()
+
+
+def cells_text(netlist):
+    """lna_core from the chosen netlist with its loop broken, and the other cells' schematics."""
+    broken, names = break_loop(netlist, finger_count(schematic(CELL)))
+    parts = [broken]
+    for cell in OTHER_CELLS:
+        parts.append(schematic(cell))
+    return "\n".join(parts), names
+
+
+def simulate(folder, header, netlist, corner, progress=print):
+    """Write the deck into folder and run ngspice there. Returns the log's failure lines."""
+    folder = Path(folder)
+    cells, names = cells_text(Path(netlist).read_text())
+    progress(f"broke the loop at {len(names)} M1 device(s): {', '.join(names)}")
+    (folder / CELLS).write_text(cells)
+    (folder / DECK).write_text(deck_text(header, corner))
+
+    # clear old results so that none can be read as this run's
+    for source in SOURCES:
+        for injection in INJECTIONS:
+            (folder / raw_name(source, injection)).unlink(missing_ok=True)
+
+    with open(folder / LOG, "w") as log:
+        done = subprocess.run(["ngspice", "-b", DECK], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                              stdin=subprocess.DEVNULL)
+    text = (folder / LOG).read_text(errors="replace")
+    failures = [line.strip() for line in text.splitlines() if FAILURES.search(line)]
+    if done.returncode != 0:
+        failures.append(f"ngspice exited with {done.returncode}")
+    missing = [raw_name(source, injection) for source in SOURCES for injection in INJECTIONS
+               if not (folder / raw_name(source, injection)).is_file()]
+    if missing:
+        failures.append(f"ngspice wrote no {', '.join(missing)}")
+    return failures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="loop_deck", description="Run the loop-break testbench of lna_core.")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"),
+                        help="models and corner (default: $SIGNOFF_HEADER)")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
+                        help="netlist of lna_core (default: $SIGNOFF_NETLIST)")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "an unnamed corner"))
+    arguments = parser.parse_args(argv)
+
+    def progress(message):
+        print(f"loop_deck: {message}", file=sys.stderr, flush=True)
+
+    missing = [name for name in ("folder", "header", "netlist") if not getattr(arguments, name)]
+    if missing:
+        progress(f"error: no {', '.join(missing)} given and no signoff environment to take it from")
+        return 2
+    try:
+        failures = simulate(arguments.folder, Path(arguments.header).resolve(), arguments.netlist,
+                            arguments.corner, progress)
+    except (NetlistError, OSError) as error:
+        progress(f"error: {error}")
+        return 1
+    if failures:
+        for line in failures[:5]:
+            progress(f"error: {line}")
+        progress(f"error: the simulation failed; see {Path(arguments.folder) / LOG}")
+        return 1
+    progress(f"ran {len(SOURCES)} sources with both injections; see {Path(arguments.folder) / LOG}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
