@@ -18,7 +18,7 @@ Severity is *blocks* where a binding row fails as planned, *degrades* where a ma
      - An unloaded inverter (A0 about 20) with its output pole placed for Re{A} = 3 gives Yin of 20 - j36 mS, so S11 is about -4 dB at tt.
      - blocks s11
      - R_OUT (one square of res_high_po, about 400 ohm) on the inverter output, returned to VSS through the 15 pF C_OUT, holds A near 4 with about 25 degrees of phase at tt. A run with C_OUT returned to XOUT, which leaves R_OUT with no AC ground, gave S11 of -17.9, -11.8 and -41.8 dB at tt, ss_cold and ff_hot and a noise figure 0.2 dB lower at ff_hot. The inverter's own output resistance (about 460 ohm at L = 0.15 um in weak inversion) already loads it, so the failing case does not arise with these devices. R_OUT stays until the loop testbench shows whether the stability rows need it.
-     - ``ac`` at every corner. ``loop`` is pending.
+     - ``ac`` and ``loop`` at every corner.
    * - DR2
      - With Gm of 15 mS the noise figure reaches 4.7 to 5.0 dB at ff_hot.
      - blocks nf
@@ -63,7 +63,7 @@ Severity is *blocks* where a binding row fails as planned, *degrades* where a ma
      - A broken loop measurement prints a phase margin of 180 and passes.
      - degrades
      - Smallest margins over every crossing, and 180 only when the loop gain at 403 MHz lies within +/-20 dB.
-     - ``loop``, pending.
+     - ``loop`` at every corner, with the 50 ohm port and 16.7 and 150 ohm sources. ``tests/test_loop.py`` holds synthetic loops of known margins and an open loop that must fail.
    * - DR11
      - A header wide enough for 0.94 mA leaks 150 to 230 nA alone at ff, 85 C.
      - degrades power_down

@@ -43,7 +43,7 @@ All figures come from `signoff run signoff/pumice_boost.toml` in `make check`, o
 | Active power (mW) | at most 3, at tt | 2.72 | | | |
 | Inverter current (mA) | 0.8 to 1.0, own row | 0.90 | 0.39 | 0.98 | 1.002 |
 
-The stretch rows hold too: the noise figure is 3.73 dB at tt against 4 dB, and S11 is -13.0 dB or better against -10 dB. The inverter current misses its own row at ss_cold, where the stack runs out of headroom, and in one mismatch sample. The stability, start-up and model rows have no testbench yet.
+The stretch rows hold too: the noise figure is 3.73 dB at tt against 4 dB, and S11 is -13.0 dB or better against -10 dB. The inverter current misses its own row at ss_cold, where the stack runs out of headroom, and in one mismatch sample. The stability rows are given under Stability. The start-up and model rows have no testbench yet.
 
 ## Ports
 
@@ -81,6 +81,7 @@ make check
 | `benches/twotone.sp` | IIP3 from tones at 402 and 404 MHz, at -40 and -35 dBm, by `pumice.twotone` |
 | `benches/wake.sp` | wake-up time and settled gain of a -50 dBm tone after EN rises, by `pumice.wake` |
 | `benches/supply.sp` | active power with the reference on, and power-down current with it off |
+| `pumice/loop_deck.py` | gain and phase margins of the gm-boost loop, by `pumice.loop` |
 | `benches/cells/` | block testbenches of lna_bias, lna_ctrl and lna_power, run by `make cells` |
 
 Every testbench drives RFIN from a 50 ohm port through a 100 pF DC block with 0.2 pF of pad, feeds VDD through 1 ohm and EN through 500 ohm with 1 ns edges, and pushes the 10 uA reference from VDD with 10 Mohm and 1 pF across it. RFOUT drives a 2 pF cap_mim_m3_1 into two nfet_01v8 switches (10/0.15 um, gates at VDD) and a 1 kohm baseband load. Gain is taken from RFIN to that load. These are in `benches/environment.spice`.
@@ -97,6 +98,24 @@ pumice-boost has no clocked or synthesisable logic. `lna_ctrl` is a handful of t
 
 `make budget` runs the noise testbench at tt and ff_hot and prints each term of the noise factor, evaluated from the operating point, beside the grouped `.noise` contributions. The terms follow equation (3) of the reference's Section II, extended by R_OUT, the sink, the follower and the bias. The budget takes a channel noise factor of 1 for every device, so its inverter and sink terms read low against `.noise`.
 
+## Stability
+
+The gm-boost loop is measured by the `loop` testbench, which breaks it at the gate of M1 and injects there by Middlebrook's method. `pumice.loop_deck` takes the lna_core netlist that signoff supplies, moves the gate of every nfet whose gate is on G1 and whose drain or source is on D1 to a node of its own, and places a series voltage source and a shunt current source between that node and G1. M1 is found by its connections, so an extracted netlist with renamed devices is broken the same way, and the count of devices found may not exceed the fingers of M1 in the schematic. The other cells come from their schematics, and the environment is that of every testbench. Both injections are swept from 1 kHz to 20 GHz at 100 points per decade with the 50 ohm port, and again with 16.7 ohm and 150 ohm sources.
+
+`pumice.loop` forms the loop gain T = (Tv Ti - 1)/(Tv + Ti + 2), which is positive at mid-band for this negative-feedback loop. At every unity crossing the phase margin is the angle between T and -1 (180 + arg T where T lags, and the same angle on the leading side below the high-pass corners). At every crossing of the negative real axis the gain margin is the distance of |T| below 0 dB. The figures are the smallest over every crossing and every source. Where |T| never reaches 0 dB, the phase margin is 180 deg only if |T| at 403 MHz lies within 20 dB of unity, and the run fails otherwise. Where T has no phase crossing, the gain margin is taken at each end of the sweep whose phase lies within 90 deg of -180 deg and at every point within 10 deg of it. A run that cannot be measured prints no figure.
+
+The figures below come from `signoff sim signoff/pumice_boost.toml loop --corner X` on the schematic netlists.
+
+| Corner | Gain margin (dB) | Phase margin (deg) | \|T\| at 403 MHz, 16.7 / 50 / 150 ohm (dB) |
+|---|---|---|---|
+| tt | 49.9 | 83.4 | -13.7 / -5.5 / 1.0 |
+| ss_cold | 33.7 | 79.7 | -14.8 / -6.7 / -0.2 |
+| ff_hot | 46.4 | 90.2 | -16.1 / -7.8 / -1.1 |
+| ss_hot | 32.8 | 79.5 | -12.5 / -4.3 / 2.2 |
+| ff_hot_1v62 | 32.3 | 93.8 | -17.2 / -8.9 / -2.1 |
+
+The loop gain rises above 0 dB below the band, between about 1 MHz and 20 to 30 MHz (up to 0.7 GHz with the 150 ohm source), because below the corner of R_OUT and C_OUT the inverter is no longer loaded by R_OUT. The lowest phase margin is at the lower unity crossing near 1 MHz. At tt and ff_hot the phase crosses -180 deg near 17 kHz, where |T| is below -46 dB, and that crossing sets the gain margin. At the other corners the phase does not cross, and the margin is set at 20 GHz or, at ff_hot_1v62 with 16.7 ohm, near 120 kHz.
+
 ## Status
 
-Open items are listed in `signoff/pending`, which CI prints. The layout of `lna_core`, the Verilog-A model, the loop-stability and start-up testbenches and two of the planted faults are not built yet. The findings of the design review and their coverage are in `doc/design_review.rst`, and the design failures met so far are in `doc/failures.rst`.
+Open items are listed in `signoff/pending`, which CI prints. The layout of `lna_core`, the Verilog-A model, the start-up testbench and two of the planted faults are not built yet. The findings of the design review and their coverage are in `doc/design_review.rst`, and the design failures met so far are in `doc/failures.rst`.
