@@ -8,14 +8,9 @@ vport port_source 0 dc 0 ac 1
 .control
 set num_threads=1
 
-* bias point
+* bias point, branch currents taken by connectivity afterwards
 op
-let inverter_ma = @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8[id]*1e3
-let common_gate_ma = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id]*1e3
-let follower_ma = @m.xdut.xcore.xm6.msky130_fd_pr__nfet_01v8[id]*1e3
-echo "inverter_ma = $&inverter_ma"
-echo "common_gate_ma = $&common_gate_ma"
-echo "follower_ma = $&follower_ma"
+show m : id > branch_devices.txt
 
 * sweep the band in 0.5 MHz steps
 ac lin 11 401e6 406e6

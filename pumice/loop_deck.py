@@ -8,6 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from .netlist import NetlistError, cell_devices, one_net
 from .loop import INJECTIONS, POINTS_PER_DECADE, SOURCES, START, STOP, VECTORS, raw_name
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -35,90 +36,21 @@ FAILURES = re.compile(
     r"singular matrix|transient op", re.I)
 
 
-class NetlistError(Exception):
-    """A netlist in which the loop cannot be broken."""
-
-
-def logical_lines(text):
-    """Lines with their continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def mos_terminals(line):
-    """Drain, gate, source, bulk and model of an M or X device line, else None."""
-    tokens = re.sub(r"\s*=\s*", "=", line).split()
-    if not tokens or tokens[0][0].lower() not in "mx":
-        return None
-    if tokens[0][0].lower() == "m":
-        return (tokens[1:5], tokens[5]) if len(tokens) >= 6 else None
-    nodes = []
-    for token in tokens[1:]:
-        if "=" in token or token.lower() == "params:":
-            break
-        nodes.append(token)
-    return (nodes[:-1], nodes[-1]) if len(nodes) >= 2 else None
-
-
-def one_net(name, nets):
-    """The net of the cell that carries a label, either bare or behind a hierarchy prefix."""
-    exact = {net.lower() for net in nets if net.lower() == name.lower()}
-    prefixed = {net.lower() for net in nets if re.fullmatch(rf".+[/.:_|]{re.escape(name)}", net, re.I)}
-    found = exact or prefixed
-    if not found:
-        raise NetlistError(f"{CELL} has no net {name}")
-    if len(found) > 1:
-        raise NetlistError(f"{CELL} has {len(found)} nets that could be {name}: {', '.join(sorted(found))}")
-    return found.pop()
-
-
-def cell_span(lines, cell):
-    """Indices of the .subckt and .ends lines of a cell."""
-    start = None
-    for index, line in enumerate(lines):
-        words = line.split()
-        if not words:
-            continue
-        if start is None and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell:
-            start = index
-        elif start is not None and words[0].lower() == ".subckt":
-            raise NetlistError(f"{CELL} holds a nested subcircuit {words[1] if len(words) > 1 else ''}, "
-                               "so M1 cannot be found by connectivity")
-        elif start is not None and words[0].lower() == ".ends":
-            return start, index
-    raise NetlistError(f"no subcircuit {cell} in the netlist" if start is None else f"{cell} has no .ends")
-
-
 def find_gates(text):
     """Logical lines, the span of lna_core, the G1 net and the indices of its M1 device lines."""
-    lines = logical_lines(text)
-    start, end = cell_span(lines, CELL)
-    body = lines[start + 1:end]
-
-    # collect the device terminals
-    devices = []
-    for index, line in enumerate(body):
-        terminals = mos_terminals(line)
-        if terminals and not line.lstrip().startswith("*"):
-            devices.append((index, *terminals))
-    nets = [node for _, nodes, _ in devices for node in nodes]
-    gate_net = one_net(GATE_NET, nets)
-    drain_net = one_net(DRAIN_NET, nets)
+    lines, (start, end), devices = cell_devices(text, CELL)
+    gate_net = one_net(CELL, GATE_NET, devices)
+    drain_net = one_net(CELL, DRAIN_NET, devices)
 
     # find M1 by connectivity
     found = []
-    for index, nodes, model in devices:
-        if "nfet" not in model.lower() or len(nodes) < 2 or nodes[1].lower() != gate_net:
+    for device in devices:
+        if device.kind != "nfet" or device.gate != gate_net:
             continue
-        if len(nodes) != 4:
-            raise NetlistError(f"{CELL}: {body[index].split()[0]} has {len(nodes)} terminals, not 4")
-        if drain_net in (nodes[0].lower(), nodes[2].lower()):
-            found.append(start + 1 + index)
+        if len(device.nodes) != 4:
+            raise NetlistError(f"{CELL}: {device.name} has {len(device.nodes)} terminals, not 4")
+        if device.on(drain_net):
+            found.append(device.line)
     if not found:
         raise NetlistError(f"{CELL}: no nfet has its gate on {gate_net} and a diffusion on {drain_net}")
     return lines, (start, end), gate_net, found

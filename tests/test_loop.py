@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from pumice import loop, loop_deck
+from pumice import loop, loop_deck, netlist
 from pumice.loop import measure_loop
 from pumice.waveform import MeasurementError
 
@@ -400,10 +400,10 @@ def extracted(count=12, gate="G1", drain="D1", element="X", model="sky130_fd_pr_
 def gates(text):
     """{device: gate node} of the lines inside lna_core after the break."""
     found = {}
-    for line in loop_deck.logical_lines(text):
-        terminals = loop_deck.mos_terminals(line)
-        if terminals and len(terminals[0]) == 4:
-            found[line.split()[0]] = terminals[0][1]
+    for index, line in enumerate(netlist.logical_lines(text)):
+        device = netlist.parse_device(line, index)
+        if device and len(device.nodes) == 4:
+            found[device.name] = device.nodes[1]
     return found
 
 
