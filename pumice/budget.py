@@ -12,9 +12,9 @@ from .spicefiles import SpiceFileError, device, read_raw, read_show
 BOLTZMANN = 1.380649e-23
 REFERENCE_KELVIN = 290.0
 SOURCE_OHMS = 50.0
-SINK_UNITS = 25
-FOLLOWER_SINK_UNITS = 35
-SOURCE_UNITS = 90
+SINK_UNITS = 31
+FOLLOWER_SINK_UNITS = 36
+SOURCE_UNITS = 96
 BASEBAND_OHMS = 1000.0
 
 # Channel noise factor taken for every device. The kit's 0.15 um devices show more
@@ -141,7 +141,8 @@ def operating_point(folder, kelvin):
     ac = read_raw(folder / "budget_ac.raw")
 
     def mos(name, model="nfet"):
-        return device(devices, f"m.{CORE}{name}.msky130_fd_pr__{model}_01v8")
+        model = model if "_" in model else f"{model}_01v8"
+        return device(devices, f"m.{CORE}{name}.msky130_fd_pr__{model}")
 
     def resistor(name):
         return sum(device(resistors, f"r.{CORE}{name}.{part}")["resistance"] for part in ("rbody", "rhead"))
@@ -164,7 +165,7 @@ def operating_point(folder, kelvin):
         feedback_ohms=resistor("xrf"),
         gate_ohms=resistor("xrg"),
         gm_sink=SINK_UNITS * mos("xm5[0]")["gm"],
-        gm_follower=mos("xm6")["gm"],
+        gm_follower=mos("xm6", "nfet_01v8_lvt")["gm"],
         gm_follower_sink=FOLLOWER_SINK_UNITS * mos("xm7[0]")["gm"],
         gm_source=SOURCE_UNITS * mos("xm4[0]", "pfet")["gm"],
         top_ohms=1 / (2 * math.pi * 403e6 * 20e-12),

@@ -16,236 +16,280 @@ C {devices/ipin.sym} -600 -160 0 0 {name=p9 lab=PREB}
 C {devices/opin.sym} -600 -130 0 0 {name=p10 lab=VBN}
 C {devices/opin.sym} -600 -100 0 0 {name=p11 lab=VBP}
 C {devices/opin.sym} -600 -70 0 0 {name=p12 lab=VB1}
-T {Reference and VBN filter} -600 90 0 0 0.3 0.3 {}
-T {IREF switch, wide so the pin settles fast} -370 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} -400 200 0 0 {name=MIN W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/opin.sym} -600 -40 0 0 {name=p13 lab=VBF}
+T {Reference and VBF} -600 90 0 0 0.3 0.3 {}
+T {IREF switch, low threshold so it conducts at 0.8 V} -370 240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 200 0 0 {name=MIN W=10 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -380 170 0 1 {name=l1 lab=IREF}
 C {devices/lab_pin.sym} -420 200 0 0 {name=l2 lab=ENI}
 C {devices/lab_pin.sym} -380 230 0 1 {name=l3 lab=ref}
 C {devices/lab_pin.sym} -380 200 0 1 {name=l4 lab=VSS}
-T {IREF switch, L 0.5, well on IREF for no body effect} -30 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} -60 200 0 0 {name=MIP W=10 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -40 170 0 1 {name=l5 lab=IREF}
-C {devices/lab_pin.sym} -80 200 0 0 {name=l6 lab=ENB}
-C {devices/lab_pin.sym} -40 230 0 1 {name=l7 lab=ref}
-C {devices/lab_pin.sym} -40 200 0 1 {name=l8 lab=IREF}
-T {N unit diode, 10 uA} 310 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 280 200 0 0 {name=MREF W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 300 170 0 1 {name=l9 lab=ref}
-C {devices/lab_pin.sym} 260 200 0 0 {name=l10 lab=ref}
-C {devices/lab_pin.sym} 300 230 0 1 {name=l11 lab=VSSI}
-C {devices/lab_pin.sym} 300 200 0 1 {name=l12 lab=VSS}
-T {0.6 pF, shares the pin charge at wake-up} 650 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 200 0 0 {name=CREF model=cap_mim_m3_1 W=17.2 L=17.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 620 170 0 1 {name=l13 lab=ref}
-C {devices/lab_pin.sym} 620 230 0 1 {name=l14 lab=VSSI}
-T {opens in PRE, wide next to RBN} 990 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 200 0 0 {name=MFN W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {F unit diode, 10 uA, pin near 0.85 V} -30 240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -60 200 0 0 {name=MREF W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -40 170 0 1 {name=l5 lab=ref}
+C {devices/lab_pin.sym} -80 200 0 0 {name=l6 lab=ref}
+C {devices/lab_pin.sym} -40 230 0 1 {name=l7 lab=VSSI}
+C {devices/lab_pin.sym} -40 200 0 1 {name=l8 lab=VSS}
+T {0.6 pF, shares the pin charge at wake-up} 310 240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 200 0 0 {name=CREF model=cap_mim_m3_1 W=17.2 L=17.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 280 170 0 1 {name=l9 lab=ref}
+C {devices/lab_pin.sym} 280 230 0 1 {name=l10 lab=VSSI}
+T {opens in PRE, wide next to RBF} 650 240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 200 0 0 {name=MFN W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 170 0 1 {name=l11 lab=ref}
+C {devices/lab_pin.sym} 600 200 0 0 {name=l12 lab=PREB}
+C {devices/lab_pin.sym} 640 230 0 1 {name=l13 lab=reffilter}
+C {devices/lab_pin.sym} 640 200 0 1 {name=l14 lab=VSS}
+T {opens in PRE, wide next to RBF} 990 240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 200 0 0 {name=MFP W=16 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 170 0 1 {name=l15 lab=ref}
-C {devices/lab_pin.sym} 940 200 0 0 {name=l16 lab=PREB}
+C {devices/lab_pin.sym} 940 200 0 0 {name=l16 lab=PRE}
 C {devices/lab_pin.sym} 980 230 0 1 {name=l17 lab=reffilter}
-C {devices/lab_pin.sym} 980 200 0 1 {name=l18 lab=VSS}
-T {opens in PRE, wide next to RBN} 1330 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 200 0 0 {name=MFP W=16 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 170 0 1 {name=l19 lab=ref}
-C {devices/lab_pin.sym} 1280 200 0 0 {name=l20 lab=PRE}
-C {devices/lab_pin.sym} 1320 230 0 1 {name=l21 lab=reffilter}
-C {devices/lab_pin.sym} 1320 200 0 1 {name=l22 lab=VDD}
-T {100k, tau 0.23 us with the core's gates} 1670 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1640 200 0 0 {name=RBN W=0.35 L=99.5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1640 170 0 1 {name=l23 lab=reffilter}
-C {devices/lab_pin.sym} 1640 230 0 1 {name=l24 lab=VBN}
-C {devices/lab_pin.sym} 1620 200 0 0 {name=l25 lab=VSS}
-T {1.2 pF, core adds 1 pF} 2010 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 200 0 0 {name=CBN model=cap_mim_m3_1 W=24.3 L=24.3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1980 170 0 1 {name=l26 lab=VBN}
-C {devices/lab_pin.sym} 1980 230 0 1 {name=l27 lab=VSSI}
+C {devices/lab_pin.sym} 980 200 0 1 {name=l18 lab=VDD}
+T {100k, tau 0.2 us with the core's gates} 1330 240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1300 200 0 0 {name=RBF W=0.35 L=99.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1300 170 0 1 {name=l19 lab=reffilter}
+C {devices/lab_pin.sym} 1300 230 0 1 {name=l20 lab=VBF}
+C {devices/lab_pin.sym} 1280 200 0 0 {name=l21 lab=VSS}
+T {1.2 pF, core adds 0.8 pF} 1670 240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 200 0 0 {name=CBF model=cap_mim_m3_1 W=24.3 L=24.3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1640 170 0 1 {name=l22 lab=VBF}
+C {devices/lab_pin.sym} 1640 230 0 1 {name=l23 lab=VSSI}
 T {VBP branch} -600 350 0 0 0.3 0.3 {}
-T {N unit sink, 10 uA} -370 500 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} -400 460 0 0 {name=MSNK W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -380 430 0 1 {name=l28 lab=pgate}
-C {devices/lab_pin.sym} -420 460 0 0 {name=l29 lab=ref}
-C {devices/lab_pin.sym} -380 490 0 1 {name=l30 lab=VSSI}
-C {devices/lab_pin.sym} -380 460 0 1 {name=l31 lab=VSS}
-T {P unit diode, 10 uA} -30 500 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} -60 460 0 0 {name=MPD W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -40 430 0 1 {name=l32 lab=VDD}
-C {devices/lab_pin.sym} -80 460 0 0 {name=l33 lab=pgate}
-C {devices/lab_pin.sym} -40 490 0 1 {name=l34 lab=pdrain}
-C {devices/lab_pin.sym} -40 460 0 1 {name=l35 lab=VDD}
-T {84k, holds V_SD near 0.3 V like M4} 310 500 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 280 460 0 0 {name=RLS W=0.35 L=83.5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 280 430 0 1 {name=l36 lab=pdrain}
-C {devices/lab_pin.sym} 280 490 0 1 {name=l37 lab=pgate}
-C {devices/lab_pin.sym} 260 460 0 0 {name=l38 lab=VSS}
-T {113k, tau 0.23 us with the core's gates} 650 500 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 620 460 0 0 {name=RBP W=0.35 L=112.6 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 620 430 0 1 {name=l39 lab=pgate}
-C {devices/lab_pin.sym} 620 490 0 1 {name=l40 lab=VBP}
-C {devices/lab_pin.sym} 600 460 0 0 {name=l41 lab=VSS}
-T {0.8 pF, core adds about 2 pF} 990 500 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 460 0 0 {name=CBP model=cap_mim_m3_1 W=19.85 L=19.85 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 960 430 0 1 {name=l42 lab=VBP}
-C {devices/lab_pin.sym} 960 490 0 1 {name=l43 lab=VDD}
-T {VB1 replica} -600 610 0 0 0.3 0.3 {}
-T {P unit, 10 uA into replica} -370 760 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} -400 720 0 0 {name=MPB1 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -380 690 0 1 {name=l44 lab=VDD}
-C {devices/lab_pin.sym} -420 720 0 0 {name=l45 lab=VBP}
-C {devices/lab_pin.sym} -380 750 0 1 {name=l46 lab=VB1}
-C {devices/lab_pin.sym} -380 720 0 1 {name=l47 lab=VDD}
-T {M1 scaled 1/25} -30 760 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} -60 720 0 0 {name=MR W=4.8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -40 690 0 1 {name=l48 lab=VB1}
-C {devices/lab_pin.sym} -80 720 0 0 {name=l49 lab=VB1}
-C {devices/lab_pin.sym} -40 750 0 1 {name=l50 lab=rsource}
-C {devices/lab_pin.sym} -40 720 0 1 {name=l51 lab=VSS}
-T {35k, input node near 0.45 V} 310 760 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 280 720 0 0 {name=RR W=0.35 L=34.3 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 280 690 0 1 {name=l52 lab=rsource}
-C {devices/lab_pin.sym} 280 750 0 1 {name=l53 lab=VSSI}
-C {devices/lab_pin.sym} 260 720 0 0 {name=l54 lab=VSS}
-T {0.4 pF, RF ground for the 20k} 650 760 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 720 0 0 {name=CB1 model=cap_mim_m3_1 W=14.0 L=14.0 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 620 690 0 1 {name=l55 lab=VB1}
-C {devices/lab_pin.sym} 620 750 0 1 {name=l56 lab=VSSI}
-T {Power-down clamps} -600 870 0 0 0.3 0.3 {}
-T {VBN clamp, holds leakage only} -370 1020 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} -400 980 0 0 {name=MCN1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -380 950 0 1 {name=l57 lab=VBN}
-C {devices/lab_pin.sym} -420 980 0 0 {name=l58 lab=ENB}
-C {devices/lab_pin.sym} -380 1010 0 1 {name=l59 lab=vbnclamp}
-C {devices/lab_pin.sym} -380 980 0 1 {name=l60 lab=VSS}
-T {releases at PRE, ENB is slow} -30 1020 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} -60 980 0 0 {name=MCN2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -40 950 0 1 {name=l61 lab=vbnclamp}
-C {devices/lab_pin.sym} -80 980 0 0 {name=l62 lab=PREB}
-C {devices/lab_pin.sym} -40 1010 0 1 {name=l63 lab=VSS}
-C {devices/lab_pin.sym} -40 980 0 1 {name=l64 lab=VSS}
-T {VB1 clamp, holds leakage only} 310 1020 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 280 980 0 0 {name=MC11 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 300 950 0 1 {name=l65 lab=VB1}
-C {devices/lab_pin.sym} 260 980 0 0 {name=l66 lab=ENB}
-C {devices/lab_pin.sym} 300 1010 0 1 {name=l67 lab=vb1clamp}
-C {devices/lab_pin.sym} 300 980 0 1 {name=l68 lab=VSS}
-T {releases at PRE, ENB is slow} 650 1020 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 980 0 0 {name=MC12 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 640 950 0 1 {name=l69 lab=vb1clamp}
-C {devices/lab_pin.sym} 600 980 0 0 {name=l70 lab=PREB}
-C {devices/lab_pin.sym} 640 1010 0 1 {name=l71 lab=VSS}
-C {devices/lab_pin.sym} 640 980 0 1 {name=l72 lab=VSS}
-T {VBP clamp, L 0.5 for low leakage} 990 1020 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 980 0 0 {name=MCP W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 980 950 0 1 {name=l73 lab=VDD}
-C {devices/lab_pin.sym} 940 980 0 0 {name=l74 lab=ENI}
-C {devices/lab_pin.sym} 980 1010 0 1 {name=l75 lab=VBP}
-C {devices/lab_pin.sym} 980 980 0 1 {name=l76 lab=VDD}
-T {VBP precharge} -600 1130 0 0 0.3 0.3 {}
-T {gate switch, no DC drop} -370 1280 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} -400 1240 0 0 {name=MGN W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -380 1210 0 1 {name=l77 lab=ref}
-C {devices/lab_pin.sym} -420 1240 0 0 {name=l78 lab=PRE}
-C {devices/lab_pin.sym} -380 1270 0 1 {name=l79 lab=pregate}
-C {devices/lab_pin.sym} -380 1240 0 1 {name=l80 lab=VSS}
-T {gate switch, no DC drop} -30 1280 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} -60 1240 0 0 {name=MGP W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -40 1210 0 1 {name=l81 lab=ref}
-C {devices/lab_pin.sym} -80 1240 0 0 {name=l82 lab=PREB}
-C {devices/lab_pin.sym} -40 1270 0 1 {name=l83 lab=pregate}
-C {devices/lab_pin.sym} -40 1240 0 1 {name=l84 lab=VDD}
-T {holds the copies off} 310 1280 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 280 1240 0 0 {name=MGD W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 300 1210 0 1 {name=l85 lab=pregate}
-C {devices/lab_pin.sym} 260 1240 0 0 {name=l86 lab=PREB}
-C {devices/lab_pin.sym} 300 1270 0 1 {name=l87 lab=VSS}
-C {devices/lab_pin.sym} 300 1240 0 1 {name=l88 lab=VSS}
-T {10 sink units, 0.1 mA} 650 1280 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1240 0 0 {name=MNC[9:0] W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 640 1210 0 1 {name=l89 lab=vbppre}
-C {devices/lab_pin.sym} 600 1240 0 0 {name=l90 lab=pregate}
-C {devices/lab_pin.sym} 640 1270 0 1 {name=l91 lab=VSSI}
-C {devices/lab_pin.sym} 640 1240 0 1 {name=l92 lab=VSS}
-T {10 P units, 0.1 mA} 990 1280 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 1240 0 0 {name=MPC[9:0] W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 980 1210 0 1 {name=l93 lab=VDD}
-C {devices/lab_pin.sym} 940 1240 0 0 {name=l94 lab=vbppre}
-C {devices/lab_pin.sym} 980 1270 0 1 {name=l95 lab=xpre}
-C {devices/lab_pin.sym} 980 1240 0 1 {name=l96 lab=VDD}
-T {8.4k, RLS / 10} 1330 1280 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1300 1240 0 0 {name=RLSC W=0.35 L=7.47 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1300 1210 0 1 {name=l97 lab=xpre}
-C {devices/lab_pin.sym} 1300 1270 0 1 {name=l98 lab=vbppre}
-C {devices/lab_pin.sym} 1280 1240 0 0 {name=l99 lab=VSS}
-T {weak, turns the copies off after PRE} 1670 1280 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1640 1240 0 0 {name=MPU W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1660 1210 0 1 {name=l100 lab=VDD}
-C {devices/lab_pin.sym} 1620 1240 0 0 {name=l101 lab=PRE}
-C {devices/lab_pin.sym} 1660 1270 0 1 {name=l102 lab=vbppre}
-C {devices/lab_pin.sym} 1660 1240 0 1 {name=l103 lab=VDD}
-T {VBP precharge switch, L 0.5 for low leakage} 2010 1280 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1980 1240 0 0 {name=MTN W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2000 1210 0 1 {name=l104 lab=vbppre}
-C {devices/lab_pin.sym} 1960 1240 0 0 {name=l105 lab=PRE}
-C {devices/lab_pin.sym} 2000 1270 0 1 {name=l106 lab=VBP}
-C {devices/lab_pin.sym} 2000 1240 0 1 {name=l107 lab=VSS}
-T {VBP precharge switch, L 0.5 for low leakage} 2350 1280 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2320 1240 0 0 {name=MTP W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2340 1210 0 1 {name=l108 lab=vbppre}
-C {devices/lab_pin.sym} 2300 1240 0 0 {name=l109 lab=PREB}
-C {devices/lab_pin.sym} 2340 1270 0 1 {name=l110 lab=VBP}
-C {devices/lab_pin.sym} 2340 1240 0 1 {name=l111 lab=VDD}
-T {VBN precharge} -600 1390 0 0 0.3 0.3 {}
-T {20 P units, 0.2 mA} -370 1540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} -400 1500 0 0 {name=MPN[19:0] W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -380 1470 0 1 {name=l112 lab=VDD}
-C {devices/lab_pin.sym} -420 1500 0 0 {name=l113 lab=vbppre}
-C {devices/lab_pin.sym} -380 1530 0 1 {name=l114 lab=vbnpre}
-C {devices/lab_pin.sym} -380 1500 0 1 {name=l115 lab=VDD}
-T {21 N unit diodes, offsets P copy CLM} -30 1540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} -60 1500 0 0 {name=MNN[20:0] W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -40 1470 0 1 {name=l116 lab=vbnpre}
-C {devices/lab_pin.sym} -80 1500 0 0 {name=l117 lab=vbnpre}
-C {devices/lab_pin.sym} -40 1530 0 1 {name=l118 lab=VSSI}
-C {devices/lab_pin.sym} -40 1500 0 1 {name=l119 lab=VSS}
-T {VBN precharge switch, wide for 1.62 V} 310 1540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 280 1500 0 0 {name=MTNN W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 300 1470 0 1 {name=l120 lab=vbnpre}
-C {devices/lab_pin.sym} 260 1500 0 0 {name=l121 lab=PRE}
-C {devices/lab_pin.sym} 300 1530 0 1 {name=l122 lab=VBN}
-C {devices/lab_pin.sym} 300 1500 0 1 {name=l123 lab=VSS}
-T {VBN precharge switch, wide for 1.62 V} 650 1540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 1500 0 0 {name=MTNP W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 640 1470 0 1 {name=l124 lab=vbnpre}
-C {devices/lab_pin.sym} 600 1500 0 0 {name=l125 lab=PREB}
-C {devices/lab_pin.sym} 640 1530 0 1 {name=l126 lab=VBN}
-C {devices/lab_pin.sym} 640 1500 0 1 {name=l127 lab=VDD}
-T {VB1 precharge} -600 1650 0 0 0.3 0.3 {}
-T {32 P units, 0.32 mA} -370 1800 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} -400 1760 0 0 {name=MP1[31:0] W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -380 1730 0 1 {name=l128 lab=VDD}
-C {devices/lab_pin.sym} -420 1760 0 0 {name=l129 lab=vbppre}
-C {devices/lab_pin.sym} -380 1790 0 1 {name=l130 lab=vb1pre}
-C {devices/lab_pin.sym} -380 1760 0 1 {name=l131 lab=VDD}
-T {32 replica units} -30 1800 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} -60 1760 0 0 {name=MR1[31:0] W=4.8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -40 1730 0 1 {name=l132 lab=vb1pre}
-C {devices/lab_pin.sym} -80 1760 0 0 {name=l133 lab=vb1pre}
-C {devices/lab_pin.sym} -40 1790 0 1 {name=l134 lab=rsourcepre}
-C {devices/lab_pin.sym} -40 1760 0 1 {name=l135 lab=VSS}
-T {32 units, 4% under RR so VB1 lands after the VSSI step} 310 1800 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 280 1760 0 0 {name=RR1[31:0] W=0.35 L=32.9 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 280 1730 0 1 {name=l136 lab=rsourcepre}
-C {devices/lab_pin.sym} 280 1790 0 1 {name=l137 lab=VSSI}
-C {devices/lab_pin.sym} 260 1760 0 0 {name=l138 lab=VSS}
-T {VB1 precharge switch, keeps driver under 2k} 650 1800 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1760 0 0 {name=MT1N W=16 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 640 1730 0 1 {name=l139 lab=vb1pre}
-C {devices/lab_pin.sym} 600 1760 0 0 {name=l140 lab=PRE}
-C {devices/lab_pin.sym} 640 1790 0 1 {name=l141 lab=VB1}
-C {devices/lab_pin.sym} 640 1760 0 1 {name=l142 lab=VSS}
-T {VB1 precharge switch, keeps driver under 2k} 990 1800 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 1760 0 0 {name=MT1P W=32 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 980 1730 0 1 {name=l143 lab=vb1pre}
-C {devices/lab_pin.sym} 940 1760 0 0 {name=l144 lab=PREB}
-C {devices/lab_pin.sym} 980 1790 0 1 {name=l145 lab=VB1}
-C {devices/lab_pin.sym} 980 1760 0 1 {name=l146 lab=VDD}
+T {F unit sink, 10 uA} -370 500 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -400 460 0 0 {name=MSNK W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -380 430 0 1 {name=l24 lab=pgate}
+C {devices/lab_pin.sym} -420 460 0 0 {name=l25 lab=ref}
+C {devices/lab_pin.sym} -380 490 0 1 {name=l26 lab=VSSI}
+C {devices/lab_pin.sym} -380 460 0 1 {name=l27 lab=VSS}
+T {P unit diode, the M4 unit on VDD} -30 500 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -60 460 0 0 {name=MPD W=8 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -40 430 0 1 {name=l28 lab=VDD}
+C {devices/lab_pin.sym} -80 460 0 0 {name=l29 lab=pgate}
+C {devices/lab_pin.sym} -40 490 0 1 {name=l30 lab=pgate}
+C {devices/lab_pin.sym} -40 460 0 1 {name=l31 lab=VDD}
+T {60k, tau 0.25 us with the core's gates} 310 500 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 280 460 0 0 {name=RBP W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 280 430 0 1 {name=l32 lab=pgate}
+C {devices/lab_pin.sym} 280 490 0 1 {name=l33 lab=VBP}
+C {devices/lab_pin.sym} 260 460 0 0 {name=l34 lab=VSS}
+T {0.8 pF, core adds about 3.3 pF} 650 500 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 460 0 0 {name=CBP model=cap_mim_m3_1 W=19.85 L=19.85 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 620 430 0 1 {name=l35 lab=VBP}
+C {devices/lab_pin.sym} 620 490 0 1 {name=l36 lab=VDD}
+T {VBN branch} -600 610 0 0 0.3 0.3 {}
+T {P unit, 10 uA into the N diode} -370 760 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -400 720 0 0 {name=MPBN W=8 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -380 690 0 1 {name=l37 lab=VDD}
+C {devices/lab_pin.sym} -420 720 0 0 {name=l38 lab=pgate}
+C {devices/lab_pin.sym} -380 750 0 1 {name=l39 lab=nbias}
+C {devices/lab_pin.sym} -380 720 0 1 {name=l40 lab=VDD}
+T {N unit diode, the M5 unit} -30 760 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -60 720 0 0 {name=MNB W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -40 690 0 1 {name=l41 lab=nbias}
+C {devices/lab_pin.sym} -80 720 0 0 {name=l42 lab=nbias}
+C {devices/lab_pin.sym} -40 750 0 1 {name=l43 lab=VSSI}
+C {devices/lab_pin.sym} -40 720 0 1 {name=l44 lab=VSS}
+T {100k, tau 0.16 us with the core's gates} 310 760 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 280 720 0 0 {name=RBN W=0.35 L=99.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 280 690 0 1 {name=l45 lab=nbias}
+C {devices/lab_pin.sym} 280 750 0 1 {name=l46 lab=VBN}
+C {devices/lab_pin.sym} 260 720 0 0 {name=l47 lab=VSS}
+T {1.2 pF, core adds 0.4 pF} 650 760 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 720 0 0 {name=CBN model=cap_mim_m3_1 W=24.3 L=24.3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 620 690 0 1 {name=l48 lab=VBN}
+C {devices/lab_pin.sym} 620 750 0 1 {name=l49 lab=VSSI}
+T {VB1 replica} -600 870 0 0 0.3 0.3 {}
+T {P unit, 10 uA into replica} -370 1020 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -400 980 0 0 {name=MPB1 W=8 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -380 950 0 1 {name=l50 lab=VDD}
+C {devices/lab_pin.sym} -420 980 0 0 {name=l51 lab=VBP}
+C {devices/lab_pin.sym} -380 1010 0 1 {name=l52 lab=VB1}
+C {devices/lab_pin.sym} -380 980 0 1 {name=l53 lab=VDD}
+T {M1 scaled 1/31} -30 1020 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -60 980 0 0 {name=MR W=4.8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -40 950 0 1 {name=l54 lab=VB1}
+C {devices/lab_pin.sym} -80 980 0 0 {name=l55 lab=VB1}
+C {devices/lab_pin.sym} -40 1010 0 1 {name=l56 lab=rsource}
+C {devices/lab_pin.sym} -40 980 0 1 {name=l57 lab=VSS}
+T {48k, RFIN near 0.5 V} 310 1020 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 280 980 0 0 {name=RR W=0.35 L=48 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 280 950 0 1 {name=l58 lab=rsource}
+C {devices/lab_pin.sym} 280 1010 0 1 {name=l59 lab=VSSI}
+C {devices/lab_pin.sym} 260 980 0 0 {name=l60 lab=VSS}
+T {0.4 pF, RF ground for the 20k} 650 1020 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 980 0 0 {name=CB1 model=cap_mim_m3_1 W=14.0 L=14.0 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 620 950 0 1 {name=l61 lab=VB1}
+C {devices/lab_pin.sym} 620 1010 0 1 {name=l62 lab=VSSI}
+T {Power-down clamps} -600 1130 0 0 0.3 0.3 {}
+T {VBN clamp, holds leakage only} -370 1280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -400 1240 0 0 {name=MCN1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -380 1210 0 1 {name=l63 lab=VBN}
+C {devices/lab_pin.sym} -420 1240 0 0 {name=l64 lab=ENB}
+C {devices/lab_pin.sym} -380 1270 0 1 {name=l65 lab=vbnclamp}
+C {devices/lab_pin.sym} -380 1240 0 1 {name=l66 lab=VSS}
+T {releases at PRE, ENB is slow} -30 1280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -60 1240 0 0 {name=MCN2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -40 1210 0 1 {name=l67 lab=vbnclamp}
+C {devices/lab_pin.sym} -80 1240 0 0 {name=l68 lab=PREB}
+C {devices/lab_pin.sym} -40 1270 0 1 {name=l69 lab=VSS}
+C {devices/lab_pin.sym} -40 1240 0 1 {name=l70 lab=VSS}
+T {VB1 clamp, holds leakage only} 310 1280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 280 1240 0 0 {name=MC11 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 300 1210 0 1 {name=l71 lab=VB1}
+C {devices/lab_pin.sym} 260 1240 0 0 {name=l72 lab=ENB}
+C {devices/lab_pin.sym} 300 1270 0 1 {name=l73 lab=vb1clamp}
+C {devices/lab_pin.sym} 300 1240 0 1 {name=l74 lab=VSS}
+T {releases at PRE, ENB is slow} 650 1280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1240 0 0 {name=MC12 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 1210 0 1 {name=l75 lab=vb1clamp}
+C {devices/lab_pin.sym} 600 1240 0 0 {name=l76 lab=PREB}
+C {devices/lab_pin.sym} 640 1270 0 1 {name=l77 lab=VSS}
+C {devices/lab_pin.sym} 640 1240 0 1 {name=l78 lab=VSS}
+T {VBF clamp, holds leakage only} 990 1280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1240 0 0 {name=MCF1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 1210 0 1 {name=l79 lab=VBF}
+C {devices/lab_pin.sym} 940 1240 0 0 {name=l80 lab=ENB}
+C {devices/lab_pin.sym} 980 1270 0 1 {name=l81 lab=vbfclamp}
+C {devices/lab_pin.sym} 980 1240 0 1 {name=l82 lab=VSS}
+T {releases at PRE, ENB is slow} 1330 1280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1240 0 0 {name=MCF2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 1210 0 1 {name=l83 lab=vbfclamp}
+C {devices/lab_pin.sym} 1280 1240 0 0 {name=l84 lab=PREB}
+C {devices/lab_pin.sym} 1320 1270 0 1 {name=l85 lab=VSS}
+C {devices/lab_pin.sym} 1320 1240 0 1 {name=l86 lab=VSS}
+T {VBP clamp, L 0.5 for low leakage} 1670 1280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 1240 0 0 {name=MCP W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1660 1210 0 1 {name=l87 lab=VDD}
+C {devices/lab_pin.sym} 1620 1240 0 0 {name=l88 lab=ENI}
+C {devices/lab_pin.sym} 1660 1270 0 1 {name=l89 lab=VBP}
+C {devices/lab_pin.sym} 1660 1240 0 1 {name=l90 lab=VDD}
+T {VBP precharge} -600 1390 0 0 0.3 0.3 {}
+T {gate switch, no DC drop} -370 1540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -400 1500 0 0 {name=MGN W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -380 1470 0 1 {name=l91 lab=ref}
+C {devices/lab_pin.sym} -420 1500 0 0 {name=l92 lab=PRE}
+C {devices/lab_pin.sym} -380 1530 0 1 {name=l93 lab=pregate}
+C {devices/lab_pin.sym} -380 1500 0 1 {name=l94 lab=VSS}
+T {gate switch, no DC drop} -30 1540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -60 1500 0 0 {name=MGP W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -40 1470 0 1 {name=l95 lab=ref}
+C {devices/lab_pin.sym} -80 1500 0 0 {name=l96 lab=PREB}
+C {devices/lab_pin.sym} -40 1530 0 1 {name=l97 lab=pregate}
+C {devices/lab_pin.sym} -40 1500 0 1 {name=l98 lab=VDD}
+T {holds the copies off} 310 1540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 280 1500 0 0 {name=MGD W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 300 1470 0 1 {name=l99 lab=pregate}
+C {devices/lab_pin.sym} 260 1500 0 0 {name=l100 lab=PREB}
+C {devices/lab_pin.sym} 300 1530 0 1 {name=l101 lab=VSS}
+C {devices/lab_pin.sym} 300 1500 0 1 {name=l102 lab=VSS}
+T {10 F units, 0.1 mA} 650 1540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1500 0 0 {name=MNC[9:0] W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 1470 0 1 {name=l103 lab=vbppre}
+C {devices/lab_pin.sym} 600 1500 0 0 {name=l104 lab=pregate}
+C {devices/lab_pin.sym} 640 1530 0 1 {name=l105 lab=VSSI}
+C {devices/lab_pin.sym} 640 1500 0 1 {name=l106 lab=VSS}
+T {10 P unit diodes} 990 1540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 1500 0 0 {name=MPC[9:0] W=8 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 1470 0 1 {name=l107 lab=VDD}
+C {devices/lab_pin.sym} 940 1500 0 0 {name=l108 lab=vbppre}
+C {devices/lab_pin.sym} 980 1530 0 1 {name=l109 lab=vbppre}
+C {devices/lab_pin.sym} 980 1500 0 1 {name=l110 lab=VDD}
+T {weak, turns the copies off after PRE} 1330 1540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 1500 0 0 {name=MPU W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 1470 0 1 {name=l111 lab=VDD}
+C {devices/lab_pin.sym} 1280 1500 0 0 {name=l112 lab=PRE}
+C {devices/lab_pin.sym} 1320 1530 0 1 {name=l113 lab=vbppre}
+C {devices/lab_pin.sym} 1320 1500 0 1 {name=l114 lab=VDD}
+T {VBP precharge switch, L 0.5 for low leakage} 1670 1540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 1500 0 0 {name=MTN W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1660 1470 0 1 {name=l115 lab=vbppre}
+C {devices/lab_pin.sym} 1620 1500 0 0 {name=l116 lab=PRE}
+C {devices/lab_pin.sym} 1660 1530 0 1 {name=l117 lab=VBP}
+C {devices/lab_pin.sym} 1660 1500 0 1 {name=l118 lab=VSS}
+T {VBP precharge switch, L 0.5 for low leakage} 2010 1540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1980 1500 0 0 {name=MTP W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2000 1470 0 1 {name=l119 lab=vbppre}
+C {devices/lab_pin.sym} 1960 1500 0 0 {name=l120 lab=PREB}
+C {devices/lab_pin.sym} 2000 1530 0 1 {name=l121 lab=VBP}
+C {devices/lab_pin.sym} 2000 1500 0 1 {name=l122 lab=VDD}
+T {VBN precharge} -600 1650 0 0 0.3 0.3 {}
+T {20 P units, 0.2 mA} -370 1800 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -400 1760 0 0 {name=MPN[19:0] W=8 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -380 1730 0 1 {name=l123 lab=VDD}
+C {devices/lab_pin.sym} -420 1760 0 0 {name=l124 lab=vbppre}
+C {devices/lab_pin.sym} -380 1790 0 1 {name=l125 lab=vbnpre}
+C {devices/lab_pin.sym} -380 1760 0 1 {name=l126 lab=VDD}
+T {20 N unit diodes} -30 1800 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -60 1760 0 0 {name=MNN[19:0] W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -40 1730 0 1 {name=l127 lab=vbnpre}
+C {devices/lab_pin.sym} -80 1760 0 0 {name=l128 lab=vbnpre}
+C {devices/lab_pin.sym} -40 1790 0 1 {name=l129 lab=VSSI}
+C {devices/lab_pin.sym} -40 1760 0 1 {name=l130 lab=VSS}
+T {VBN precharge switch, wide for 1.62 V} 310 1800 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 280 1760 0 0 {name=MTNN W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 300 1730 0 1 {name=l131 lab=vbnpre}
+C {devices/lab_pin.sym} 260 1760 0 0 {name=l132 lab=PRE}
+C {devices/lab_pin.sym} 300 1790 0 1 {name=l133 lab=VBN}
+C {devices/lab_pin.sym} 300 1760 0 1 {name=l134 lab=VSS}
+T {VBN precharge switch, wide for 1.62 V} 650 1800 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1760 0 0 {name=MTNP W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 1730 0 1 {name=l135 lab=vbnpre}
+C {devices/lab_pin.sym} 600 1760 0 0 {name=l136 lab=PREB}
+C {devices/lab_pin.sym} 640 1790 0 1 {name=l137 lab=VBN}
+C {devices/lab_pin.sym} 640 1760 0 1 {name=l138 lab=VDD}
+T {VB1 precharge} -600 1910 0 0 0.3 0.3 {}
+T {32 P units, 0.32 mA} -370 2060 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -400 2020 0 0 {name=MP1[31:0] W=8 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -380 1990 0 1 {name=l139 lab=VDD}
+C {devices/lab_pin.sym} -420 2020 0 0 {name=l140 lab=vbppre}
+C {devices/lab_pin.sym} -380 2050 0 1 {name=l141 lab=vb1pre}
+C {devices/lab_pin.sym} -380 2020 0 1 {name=l142 lab=VDD}
+T {32 replica units} -30 2060 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -60 2020 0 0 {name=MR1[31:0] W=4.8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -40 1990 0 1 {name=l143 lab=vb1pre}
+C {devices/lab_pin.sym} -80 2020 0 0 {name=l144 lab=vb1pre}
+C {devices/lab_pin.sym} -40 2050 0 1 {name=l145 lab=rsourcepre}
+C {devices/lab_pin.sym} -40 2020 0 1 {name=l146 lab=VSS}
+T {32 units, 4% under RR so VB1 lands after the VSSI step} 310 2060 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 280 2020 0 0 {name=RR1[31:0] W=0.35 L=46 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 280 1990 0 1 {name=l147 lab=rsourcepre}
+C {devices/lab_pin.sym} 280 2050 0 1 {name=l148 lab=VSSI}
+C {devices/lab_pin.sym} 260 2020 0 0 {name=l149 lab=VSS}
+T {VB1 precharge switch, keeps driver under 2k} 650 2060 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 2020 0 0 {name=MT1N W=16 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 1990 0 1 {name=l150 lab=vb1pre}
+C {devices/lab_pin.sym} 600 2020 0 0 {name=l151 lab=PRE}
+C {devices/lab_pin.sym} 640 2050 0 1 {name=l152 lab=VB1}
+C {devices/lab_pin.sym} 640 2020 0 1 {name=l153 lab=VSS}
+T {VB1 precharge switch, keeps driver under 2k} 990 2060 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 2020 0 0 {name=MT1P W=32 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 1990 0 1 {name=l154 lab=vb1pre}
+C {devices/lab_pin.sym} 940 2020 0 0 {name=l155 lab=PREB}
+C {devices/lab_pin.sym} 980 2050 0 1 {name=l156 lab=VB1}
+C {devices/lab_pin.sym} 980 2020 0 1 {name=l157 lab=VDD}
+T {VBF precharge} -600 2170 0 0 0.3 0.3 {}
+T {10 P units, 0.1 mA} -370 2320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -400 2280 0 0 {name=MPF[9:0] W=8 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -380 2250 0 1 {name=l158 lab=VDD}
+C {devices/lab_pin.sym} -420 2280 0 0 {name=l159 lab=vbppre}
+C {devices/lab_pin.sym} -380 2310 0 1 {name=l160 lab=vbfpre}
+C {devices/lab_pin.sym} -380 2280 0 1 {name=l161 lab=VDD}
+T {10 F unit diodes} -30 2320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -60 2280 0 0 {name=MFF[9:0] W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -40 2250 0 1 {name=l162 lab=vbfpre}
+C {devices/lab_pin.sym} -80 2280 0 0 {name=l163 lab=vbfpre}
+C {devices/lab_pin.sym} -40 2310 0 1 {name=l164 lab=VSSI}
+C {devices/lab_pin.sym} -40 2280 0 1 {name=l165 lab=VSS}
+T {VBF precharge switch, wide for 1.62 V} 310 2320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 280 2280 0 0 {name=MTFN W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 300 2250 0 1 {name=l166 lab=vbfpre}
+C {devices/lab_pin.sym} 260 2280 0 0 {name=l167 lab=PRE}
+C {devices/lab_pin.sym} 300 2310 0 1 {name=l168 lab=VBF}
+C {devices/lab_pin.sym} 300 2280 0 1 {name=l169 lab=VSS}
+T {VBF precharge switch, wide for 1.62 V} 650 2320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 2280 0 0 {name=MTFP W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 2250 0 1 {name=l170 lab=vbfpre}
+C {devices/lab_pin.sym} 600 2280 0 0 {name=l171 lab=PREB}
+C {devices/lab_pin.sym} 640 2310 0 1 {name=l172 lab=VBF}
+C {devices/lab_pin.sym} 640 2280 0 1 {name=l173 lab=VDD}
