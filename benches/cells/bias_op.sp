@@ -5,8 +5,8 @@ lna_bias block testbench
 .param tkick=20n
 .param tenb=50n
 
-* Core N units, 25 to a group
-.subckt n_units25 d g s b
+* Core N units forming M5
+.subckt n_units31 d g s b
 xunit1 d g s b sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xunit2 d g s b sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xunit3 d g s b sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -32,100 +32,152 @@ xunit22 d g s b sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=
 xunit23 d g s b sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xunit24 d g s b sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xunit25 d g s b sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xunit26 d g s b sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xunit27 d g s b sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xunit28 d g s b sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xunit29 d g s b sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xunit30 d g s b sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xunit31 d g s b sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends
+
+* Core F units forming M7
+.subckt f_units36 d g s b
+xunit1 d g s b sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xunit2 d g s b sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xunit3 d g s b sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xunit4 d g s b sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xunit5 d g s b sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xunit6 d g s b sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xunit7 d g s b sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xunit8 d g s b sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xunit9 d g s b sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xunit10 d g s b sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xunit11 d g s b sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xunit12 d g s b sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xunit13 d g s b sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xunit14 d g s b sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xunit15 d g s b sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xunit16 d g s b sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xunit17 d g s b sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xunit18 d g s b sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xunit19 d g s b sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xunit20 d g s b sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xunit21 d g s b sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xunit22 d g s b sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xunit23 d g s b sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xunit24 d g s b sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xunit25 d g s b sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xunit26 d g s b sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xunit27 d g s b sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xunit28 d g s b sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xunit29 d g s b sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xunit30 d g s b sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xunit31 d g s b sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xunit32 d g s b sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xunit33 d g s b sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xunit34 d g s b sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xunit35 d g s b sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xunit36 d g s b sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends
 
 * Core P units forming M4
-.subckt p_units90 d g s b
-xunit1 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit2 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit3 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit4 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit5 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit6 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit7 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit8 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit9 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit10 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit11 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit12 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit13 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit14 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit15 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit16 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit17 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit18 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit19 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit20 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit21 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit22 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit23 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit24 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit25 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit26 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit27 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit28 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit29 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit30 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit31 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit32 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit33 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit34 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit35 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit36 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit37 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit38 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit39 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit40 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit41 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit42 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit43 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit44 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit45 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit46 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit47 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit48 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit49 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit50 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit51 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit52 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit53 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit54 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit55 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit56 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit57 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit58 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit59 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit60 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit61 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit62 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit63 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit64 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit65 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit66 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit67 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit68 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit69 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit70 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit71 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit72 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit73 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit74 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit75 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit76 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit77 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit78 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit79 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit80 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit81 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit82 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit83 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit84 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit85 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit86 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit87 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit88 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit89 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xunit90 d g s b sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.subckt p_units96 d g s b
+xunit1 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit2 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit3 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit4 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit5 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit6 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit7 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit8 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit9 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit10 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit11 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit12 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit13 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit14 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit15 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit16 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit17 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit18 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit19 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit20 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit21 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit22 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit23 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit24 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit25 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit26 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit27 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit28 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit29 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit30 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit31 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit32 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit33 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit34 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit35 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit36 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit37 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit38 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit39 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit40 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit41 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit42 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit43 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit44 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit45 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit46 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit47 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit48 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit49 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit50 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit51 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit52 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit53 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit54 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit55 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit56 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit57 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit58 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit59 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit60 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit61 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit62 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit63 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit64 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit65 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit66 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit67 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit68 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit69 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit70 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit71 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit72 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit73 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit74 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit75 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit76 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit77 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit78 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit79 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit80 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit81 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit82 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit83 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit84 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit85 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit86 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit87 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit88 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit89 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit90 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit91 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit92 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit93 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit94 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit95 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit96 d g s b sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends
 
 * Supply, header and footer
@@ -137,8 +189,11 @@ xfooter vssi footergate 0 0 sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=1 ad=5.8 as=5
 vheader headergate 0 dc 0 pulse({vdd} 0 {ton} 1n 1n 1 2)
 vfooter footergate 0 dc {vdd} pulse(0 {vdd} {ton} 1n 1n 1 2)
 
-* Chip reference into IREF
-iref vdd irefpin dc 10u pulse(0 10u {ton} 1n 1n 1 2)
+* Chip reference into IREF, a pfet mirror switched at ton
+ereference reference_supply 0 vdd 0 1
+ireference reference_gate 0 dc 0 pulse(0 10u {ton} 1n 1n 1 2)
+xreference_diode reference_gate reference_gate reference_supply reference_supply sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xreference irefpin reference_gate vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 rirefpin vdd irefpin 10meg
 cirefpin vdd irefpin 1p
 vsenseiref irefpin irefcell 0
@@ -154,14 +209,14 @@ rpre presource pre 500
 rpreb prebsource preb 500
 
 * Cell under test
-x1 vddcell vddicell 0 vssi irefcell eni enb pre preb vbn vbp vb1 lna_bias
+x1 vddcell vddicell 0 vssi irefcell eni enb pre preb vbn vbp vb1 vbf lna_bias
 
 * CG device M1 with its sink, bias resistor and coupling capacitor
-xm1 m1drain m1gate rfin 0 sky130_fd_pr__nfet_01v8 W=120 L=0.15 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+xm1 m1drain m1gate rfin 0 sky130_fd_pr__nfet_01v8 W=148 L=0.15 nf=37 ad=22.04 as=22.62 pd=161.9 ps=166.8
 vsensem1 vdd m1drain 0
-xcgsink rfin vbn vssi 0 n_units25
+xcgsink rfin vbn vssi 0 n_units31
 xrbias vb1 m1gate 0 sky130_fd_pr__res_high_po W=0.35 L=19.13
-xccouple m1gate kick sky130_fd_pr__cap_mim_m3_1 W=44.57 L=44.57
+xccouple m1gate kick sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=3 m=3
 vkick kick 0 dc 0 pulse(0 0.3 {ton+tkick} 20n 20n 1 2)
 
 * Core switch that shorts the bias resistor during PRE
@@ -169,9 +224,9 @@ xshortn vb1 pre m1gate 0 sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 
 xshortp vb1 preb m1gate vdd sky130_fd_pr__pfet_01v8 W=20 L=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * Follower sink at 0.45 V and M4 at 0.3 V
-xfollower follower vbn vssi 0 n_units25
+xfollower follower vbf vssi 0 f_units36
 vfollower follower vssi 0.45
-xm4 m4drain vbp vdd vdd p_units90
+xm4 m4drain vbp vdd vdd p_units96
 vm4 m4return m4drain 0.3
 
 * Return the M4 current through VSSI as the core does
@@ -181,6 +236,7 @@ em4 m4return vssi vdd vssi 1
 iprobevbn 0 vbn dc 0 ac 0
 iprobevbp 0 vbp dc 0 ac 0
 iprobevb1 0 vb1 dc 0 ac 0
+iprobevbf 0 vbf dc 0 ac 0
 
 .control
 set num_threads=1
@@ -190,6 +246,7 @@ echo bias_op: wake-up transient
 tran 1n 3u
 let vsg = v(vdd) - v(vbp)
 let vbnrel = v(vbn) - v(vssi)
+let vbfrel = v(vbf) - v(vssi)
 let vb1rel = v(vb1) - v(vssi)
 let ibn = -i(vfollower)
 let ibp = -i(vm4)
@@ -198,6 +255,7 @@ let icell = i(vsensevdd) + i(vsensevddi) + i(vsenseiref)
 * Final values, averaged over the last 100 ns
 let vbn_final = -1
 let vbnrel_final = -1
+let vbfrel_final = -1
 let vbp_final = -1
 let vsg_final = -1
 let vb1_final = -1
@@ -211,6 +269,7 @@ let im1_final = -1
 let icell_final = -1
 meas tran vbn_final avg v(vbn) from=2.9u to=3u
 meas tran vbnrel_final avg vbnrel from=2.9u to=3u
+meas tran vbfrel_final avg vbfrel from=2.9u to=3u
 meas tran vbp_final avg v(vbp) from=2.9u to=3u
 meas tran vsg_final avg vsg from=2.9u to=3u
 meas tran vb1_final avg v(vb1) from=2.9u to=3u
@@ -225,26 +284,31 @@ meas tran icell_final avg icell from=2.9u to=3u
 
 * Levels at the end of PRE and the supply current during PRE
 let vbnrel_pre = -1
+let vbfrel_pre = -1
 let vsg_pre = -1
 let vb1_pre = -1
 let icell_pre = -1
 meas tran vbnrel_pre find vbnrel at=1.3u
+meas tran vbfrel_pre find vbfrel at=1.3u
 meas tran vsg_pre find vsg at=1.3u
 meas tran vb1_pre find vb1rel at=1.3u
 meas tran icell_pre avg icell from=1.2u to=1.3u
 
 * Settling to 2 % after EN rises
 let errvbn = abs(vbnrel - vbnrel_final) / vbnrel_final
+let errvbf = abs(vbfrel - vbfrel_final) / vbfrel_final
 let errvbp = abs(vsg - vsg_final) / vsg_final
 let errvb1 = abs(vb1rel - vb1rel_final) / vb1rel_final
 let errbn = abs(ibn - ibn_final) / ibn_final
 let errbp = abs(ibp - ibp_final) / ibp_final
 let tvbn = -1
+let tvbf = -1
 let tvbp = -1
 let tvb1 = -1
 let tibn = -1
 let tibp = -1
 meas tran tvbn when errvbn=0.02 cross=last
+meas tran tvbf when errvbf=0.02 cross=last
 meas tran tvbp when errvbp=0.02 cross=last
 meas tran tvb1 when errvb1=0.02 cross=last
 meas tran tibn when errbn=0.02 cross=last
@@ -256,6 +320,9 @@ if vbn_final > 0
 end
 if vbnrel_final > 0
   echo vbn_vssi = $&vbnrel_final
+end
+if vbfrel_final > 0
+  echo vbf_vssi = $&vbfrel_final
 end
 if vbp_final > 0
   echo vbp = $&vbp_final
@@ -304,6 +371,12 @@ if vbnrel_pre > 0
     echo dvbn_pre_mv = $&dvbn_pre_mv
   end
 end
+if vbfrel_pre > 0
+  if vbfrel_final > 0
+    let dvbf_pre_mv = (vbfrel_pre - vbfrel_final) * 1e3
+    echo dvbf_pre_mv = $&dvbf_pre_mv
+  end
+end
 if vsg_pre > 0
   if vsg_final > 0
     let dvsg_pre_mv = (vsg_pre - vsg_final) * 1e3
@@ -319,6 +392,10 @@ end
 if tvbn > 1u
   let tsettle_vbn_ns = (tvbn - 1u) * 1e9
   echo tsettle_vbn_ns = $&tsettle_vbn_ns
+end
+if tvbf > 1u
+  let tsettle_vbf_ns = (tvbf - 1u) * 1e9
+  echo tsettle_vbf_ns = $&tsettle_vbf_ns
 end
 if tvbp > 1u
   let tsettle_vbp_ns = (tvbp - 1u) * 1e9
@@ -342,7 +419,7 @@ echo bias_op: line impedance
 op
 let supply = v(vdd)
 set supplyvalue = $&supply
-foreach line vbn vbp vb1
+foreach line vbn vbp vb1 vbf
   alter iprobe$line acmag=1
   ac dec 50 10k 1g
   let zline = mag(v($line))
