@@ -2,7 +2,7 @@
 
 CELLS := lna_core lna_bias lna_ctrl lna_power
 CONFIG := signoff/pumice_boost.toml
-BENCHES := ac noise twotone wake supply
+BENCHES := ac noise twotone wake supply startup
 CELL_BENCHES := bias_op ctrl_wake ctrl_glitch ctrl_powerup ctrl_sleep power_switch
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON := .venv/bin/python
