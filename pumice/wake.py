@@ -56,6 +56,27 @@ def window_gains(wave):
     return ends, gains
 
 
+def settled_gain(wave, ends, gains, progress=None):
+    """Mean gain of the windows in the final microsecond, refused while it still drifts."""
+    final = gains[ends - WINDOW >= wave.stop - FINAL_SPAN]
+    if not np.isfinite(final).all():
+        raise MeasurementError(f"{wave.name}: the output vanishes in the last {FINAL_SPAN * 1e6:g} us")
+    final_gain = float(np.mean(final))
+
+    # compare the first and last thirds of the final microsecond
+    third = len(final) // 3
+    drift = float(np.mean(final[-third:]) - np.mean(final[:third]))
+    if progress:
+        progress(f"final gain {final_gain:.3f} dB over {len(final)} windows, "
+                 f"drift {drift:+.3f} dB between the first and last thirds")
+    if abs(drift) > DRIFT_LIMIT_DB:
+        raise MeasurementError(
+            f"{wave.name}: the gain drifts by {drift:+.3f} dB across the last "
+            f"{FINAL_SPAN * 1e6:g} us (mean of the last third minus the first third), "
+            f"more than {DRIFT_LIMIT_DB:g} dB, so the run has not settled")
+    return final_gain
+
+
 def measure_wake(folder, progress=None):
     """Wake-up time in us after EN and the final gain in dB."""
     wave = read_wrdata(Path(folder) / FILE, ("in", "out"))
@@ -78,23 +99,7 @@ def measure_wake(folder, progress=None):
         progress(f"{len(gains)} windows of {WINDOW * 1e9:.3f} ns from "
                  f"{ENABLE_TIME * 1e6:g} to {ends[-1] * 1e6:.4f} us")
 
-    # average the final microsecond
-    final = gains[ends - WINDOW >= wave.stop - FINAL_SPAN]
-    if not np.isfinite(final).all():
-        raise MeasurementError(f"{wave.name}: the output vanishes in the last {FINAL_SPAN * 1e6:g} us")
-    final_gain = float(np.mean(final))
-
-    # compare the first and last thirds of the final microsecond
-    third = len(final) // 3
-    drift = float(np.mean(final[-third:]) - np.mean(final[:third]))
-    if progress:
-        progress(f"final gain {final_gain:.3f} dB over {len(final)} windows, "
-                 f"drift {drift:+.3f} dB between the first and last thirds")
-    if abs(drift) > DRIFT_LIMIT_DB:
-        raise MeasurementError(
-            f"{wave.name}: the gain drifts by {drift:+.3f} dB across the last "
-            f"{FINAL_SPAN * 1e6:g} us (mean of the last third minus the first third), "
-            f"more than {DRIFT_LIMIT_DB:g} dB, so the run has not settled")
+    final_gain = settled_gain(wave, ends, gains, progress)
 
     # find the last window outside the band
     outside = np.flatnonzero(~(np.abs(gains - final_gain) <= BAND_DB))
