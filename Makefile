@@ -6,8 +6,9 @@ BENCHES := ac noise twotone wake supply startup
 CELL_BENCHES := bias_op ctrl_wake ctrl_glitch ctrl_powerup ctrl_sleep power_switch
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON := .venv/bin/python
+RECORDED_CORNERS := tt,ss_cold,ff_hot,ss_hot,ff_hot_1v62
 
-.PHONY: all netlists venv typical cells test budget signoff check clean
+.PHONY: all netlists venv typical cells test budget recorded signoff check clean
 
 all: netlists venv
 
@@ -52,6 +53,17 @@ budget: netlists venv
 		signoff sim $(CONFIG) noise --corner $$corner --samples 0 > /dev/null || exit 1; \
 		$(PYTHON) -m pumice.budget build/signoff/pumice_boost.sim.noise/spec/noise/$$corner || exit 1; \
 	done
+
+# recorded runs outside CI: supply ramps and EN low pulses, two simulations at a time
+recorded: netlists venv
+	@status=0; \
+	echo "== startup with 1 us and 100 us ramps"; \
+	signoff sim $(CONFIG) startup --corner $(RECORDED_CORNERS) --at ramp_us=1,100 -j 2 \
+		--out build/recorded/startup || status=1; \
+	echo "== wake_pulse with 5, 20 and 100 ns EN low pulses"; \
+	signoff sim runs/recorded.toml wake_pulse --corner $(RECORDED_CORNERS) --at pulse_ns=5,20,100 -j 2 \
+		--out build/recorded/wake_pulse || status=1; \
+	exit $$status
 
 # sign-off of every configuration
 signoff: netlists venv
