@@ -53,12 +53,12 @@ Severity is *blocks* where a binding row fails as planned, *degrades* where a ma
      - A slow supply ramp never fires PRE, a short EN glitch can clamp the lines without a following PRE, and PRE adds no current.
      - blocks startup
      - Filter time constants of 0.3 us or less, a precharge level for each line during PRE, and clamps that close only after the one-shot has re-armed (ENI is EN or DEL).
-     - ``ctrl_glitch`` at every corner. ``startup`` and the runs with 1 us and 100 us ramps are pending.
+     - ``ctrl_glitch`` and ``startup`` at every corner, and the recorded runs with 1 us and 100 us ramps and with 5, 20 and 100 ns EN low pulses in *Recorded runs*.
    * - DR9
      - The wake, startup and two-tone figures read short or wrong on a run that has not settled.
      - blocks wake, function, startup
      - Runs end 6 us after EN, the final gain is the mean of the last 1 us, and nothing is printed when it drifts by more than 0.1 dB or the crossing lies in the last 2 us. IIP3 needs an IM3 slope of 3 +/- 0.3.
-     - ``tests/test_wake.py`` and ``tests/test_twotone.py``, with a still-settling envelope and an off-slope pair that must fail.
+     - ``tests/test_wake.py``, ``tests/test_twotone.py`` and ``tests/test_startup.py``, with a still-settling envelope, an off-slope pair and a drifting supply current that must fail.
    * - DR10
      - A broken loop measurement prints a phase margin of 180 and passes.
      - degrades
@@ -83,4 +83,4 @@ Severity is *blocks* where a binding row fails as planned, *degrades* where a ma
      - A bias that never leaves its clamped state draws a constant leakage current, so a start-up figure taken on current alone reads about 0 us and passes.
      - blocks startup
      - The startup testbench must print ``settle_us`` only when its final supply current is within 2 % of the settled current after a normal EN wake-up at the same corner.
-     - ``startup``, pending.
+     - ``startup`` at every corner, and ``tests/test_startup.py``, in which a clamped bias and a final current 3 % from the wake-up current must fail.

@@ -43,7 +43,7 @@ All figures come from `signoff run signoff/pumice_boost.toml` in `make check`, o
 | Active power (mW) | at most 3, at tt | 2.72 | | | |
 | Inverter current (mA) | 0.8 to 1.0, own row | 0.90 | 0.39 | 0.98 | 1.002 |
 
-The stretch rows hold too: the noise figure is 3.73 dB at tt against 4 dB, and S11 is -13.0 dB or better against -10 dB. The inverter current misses its own row at ss_cold, where the stack runs out of headroom, and in one mismatch sample. The stability, start-up and model rows have no testbench yet.
+The stretch rows hold too: the noise figure is 3.73 dB at tt against 4 dB, and S11 is -13.0 dB or better against -10 dB. The inverter current misses its own row at ss_cold, where the stack runs out of headroom, and in one mismatch sample. The stability and model rows have no testbench yet.
 
 ## Ports
 
@@ -74,6 +74,12 @@ make check
 
 `make check` is what CI runs, through `.ci/run`. It takes about 6 minutes on 8 cores.
 
+The recorded runs (supply ramps of 1 us and 100 us, and EN low pulses of 5, 20 and 100 ns after a wake-up) are not part of CI. You make them with the command below, and their figures are kept in `doc/recorded_runs.rst`:
+
+```
+make recorded
+```
+
 | Testbench | Figures |
 |---|---|
 | `benches/ac.sp` | lowest gain and highest S11 over 401 to 406 MHz, branch currents |
@@ -81,6 +87,8 @@ make check
 | `benches/twotone.sp` | IIP3 from tones at 402 and 404 MHz, at -40 and -35 dBm, by `pumice.twotone` |
 | `benches/wake.sp` | wake-up time and settled gain of a -50 dBm tone after EN rises, by `pumice.wake` |
 | `benches/supply.sp` | active power with the reference on, and power-down current with it off |
+| `benches/startup.sp` | settling of the supply current after a 10 us supply ramp with EN following it, against a normal EN wake-up at the same corner, by `pumice.startup` |
+| `benches/wake_pulse.sp` | recovery of the gain after an EN low pulse, with PRE and the bias lines, by `pumice.wake_pulse` (recorded runs only) |
 | `benches/cells/` | block testbenches of lna_bias, lna_ctrl and lna_power, run by `make cells` |
 
 Every testbench drives RFIN from a 50 ohm port through a 100 pF DC block with 0.2 pF of pad, feeds VDD through 1 ohm and EN through 500 ohm with 1 ns edges, and pushes the 10 uA reference from VDD with 10 Mohm and 1 pF across it. RFOUT drives a 2 pF cap_mim_m3_1 into two nfet_01v8 switches (10/0.15 um, gates at VDD) and a 1 kohm baseband load. Gain is taken from RFIN to that load. These are in `benches/environment.spice`.
@@ -99,4 +107,4 @@ pumice-boost has no clocked or synthesisable logic. `lna_ctrl` is a handful of t
 
 ## Status
 
-Open items are listed in `signoff/pending`, which CI prints. The layout of `lna_core`, the Verilog-A model, the loop-stability and start-up testbenches and two of the planted faults are not built yet. The findings of the design review and their coverage are in `doc/design_review.rst`, and the design failures met so far are in `doc/failures.rst`.
+Open items are listed in `signoff/pending`, which CI prints. The layout of `lna_core`, the Verilog-A model, the loop-stability testbench and two of the planted faults are not built yet. The findings of the design review and their coverage are in `doc/design_review.rst`, and the design failures met so far are in `doc/failures.rst`.
