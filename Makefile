@@ -3,12 +3,13 @@
 CELLS := lna_core lna_bias lna_ctrl lna_power
 CONFIG := signoff/pumice_boost.toml
 BENCHES := ac noise twotone wake supply loop startup
+CROSSINGS := ss_hot_res_low ff_hot_1v62_res_high ff_hot_res_high ss_cold_res_low ff_cold sf_cold fs_cold tt_hot_1v62
 CELL_BENCHES := bias_op ctrl_wake ctrl_glitch ctrl_powerup ctrl_sleep power_switch
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON := .venv/bin/python
 RECORDED_CORNERS := tt,ss_cold,ff_hot,ss_hot,ff_hot_1v62
 
-.PHONY: all netlists venv typical cells test budget recorded signoff check clean
+.PHONY: all netlists venv typical cells test budget recorded crossings signoff check clean
 
 all: netlists venv
 
@@ -55,6 +56,18 @@ budget: netlists venv
 	done
 
 # recorded runs outside CI: supply ramps and EN low pulses, two simulations at a time
+# every bench once at each crossing of the corners, outside CI
+crossings: netlists venv
+	@status=0; \
+	for corner in $(CROSSINGS); do \
+		for bench in $(BENCHES); do \
+			echo "== $$bench at $$corner"; \
+			signoff sim runs/crossings.toml $$bench --corner $$corner --samples 0 \
+				--out build/crossings/$$bench.$$corner || status=1; \
+		done; \
+	done; \
+	exit $$status
+
 recorded: netlists venv
 	@status=0; \
 	echo "== startup with 1 us and 100 us ramps"; \

@@ -16,7 +16,44 @@ With 0.23 mA in the follower and R_L of 6 squares, IIP3 was -19.1 dBm at tt. The
 Inverter starved at ss_cold
 ---------------------------
 
-At ss, 1.62 V and -20 C the inverter needs V_GS of M2 plus V_SG of M3 of about 1.57 V, so M4 is left with about 50 mV and the inverter current falls to about 0.4 mA against 0.9 mA. Widening M2 and M3 recovers little, because both already run in weak inversion, and a stack of nfet_01v8 and pfet_01v8 at its trip point has no other way to lower the sum. The gain, match and noise rows still hold at ss_cold. The case stays open as the project's row ``inverter_current``.
+At ss, 1.62 V and -20 C the inverter needs V_GS of M2 plus V_SG of M3 of about 1.65 V at 0.9 mA, more than the supply, so M4 is left with about 40 mV and the inverter current falls to about 0.4 mA against 0.8 to 1.0 mA. The gain, match and noise rows still hold there. Three ways of lowering the stack voltage were tried on trial copies of the core with the sizes of the present design (schematic, ``signoff sim`` of ``ac`` and ``noise``):
+
+1. M2 and M3 twice as wide (720 and 960 um), deeper in weak inversion: 0.58 mA at ss_cold, and the noise figure at ff_hot_1v62 rose by 0.08 dB to 4.62 dB from the added capacitance at XIN and XOUT.
+2. Forward body bias of M3, with its n-well held 0.3 V below TOP by a 30 kohm res_high_po and a 10 uA sink: 0.61 mA at ss_cold, and 0.07 dB more noise at ff_hot_1v62.
+3. Both together, with 0.4 V of forward bias: 0.81 mA at ss_cold, 0.83 and 0.87 mA at sf and fs at 1.62 V and -20 C, but 4.74 dB of noise figure at ff_hot_1v62. That is 0.24 dB above the 4.5 dB design target and leaves too little of the 5 dB row for the layout.
+
+None of them holds the inverter current at ss_cold without giving up the noise margin at the hot end, where it is scarcer, so the design keeps M2 and M3 at 360 and 480 um with M3's well on TOP. The best figure is 0.395 mA at ss_cold, and the row ``inverter_current`` stays open in ``signoff/pending``. A stack of nfet_01v8 and pfet_01v8 at its trip point has no further way to lower the sum of the two thresholds at -20 C.
+
+Inverter current following the resistor corner
+----------------------------------------------
+
+The VBP reference pfet had its V_SD set by 10 uA through an 84 kohm level shift, V_SD = V_SG - I R. With low thresholds and high resistors that left 0.10 V, so the reference sat in triode while M4 saturated, and the inverter drew 1.74 mA at ff, 1.98 V, 85 C with resistors high. The reference is now a plain diode of one M4 unit, and M4 is 96 units of 8/0.75 um, long enough that the difference between the diode's V_SD (about 1.15 V) and M4's (0.23 to 0.80 V) moves the current by only a few percent. The inverter current is 0.895 to 0.971 mA at the four corners where the stack fits.
+
+Follower sink in triode at 1.62 V
+---------------------------------
+
+IIP3 was -21.3 dBm at ss_hot. The follower's sink units (1/2 um at 10 uA, V_DSAT about 0.42 V) saw 0.2 to 0.3 V at RFOUT and sat in triode, and an ideal 0.35 mA sink in their place gave -18.3 dBm. The sink M7 now has its own bias line VBF with units of 4/1 um (V_DSAT about 0.15 V), and the follower M6 is a 120 um nfet_01v8_lvt, which lifts RFOUT to about 0.5 V at ss_hot. An nfet_01v8 follower of the same size left RFOUT at 0.23 V.
+
+Noise figure against IIP3 at the hot end
+----------------------------------------
+
+The noise figure is worst at ff_hot_1v62, where the gain is lowest (22.5 dB), and IIP3 is worst at ss_hot, where the gain is highest (27 dB). Everything that lowers the noise at the first corner raises the gain at the second, and the follower's linearity needs current. With C_IN of 15 units, R_OUT of 8 um, C_C of 3 units, M1 at 0.3 mA and R_L of 3 squares, three follower currents were tried (schematic, ``noise`` at ff_hot_1v62 and ``twotone`` at ss_hot):
+
+1. 40 sink units: 4.50 dB and -18.44 dBm, at 2.97 mW.
+2. 36 units with M1 at 0.28 mA: 4.57 dB and -19.04 dBm, at 2.85 mW.
+3. 36 units with M1 at 0.3 mA: 4.50 dB and -18.49 dBm, at 2.93 mW.
+
+The third is the design. Its IIP3 at ss_hot is 0.01 dB short of the -18.5 dBm design target and its noise figure at the ss, 1.62 V, 85 C, resistors-low crossing is 4.55 dB, 0.05 dB above the 4.5 dB target. The 3 mW power row leaves no room for more current.
+
+IREF switch at the pin's level
+------------------------------
+
+With the reference diode brought down to about 0.8 V, a pfet switch from IREF (gate on ENB) had only about 0.2 V of overdrive and dropped 0.38 V at ss_cold, which put the pin at 1.17 V and left the chip's reference 0.45 V. The switch is now a single nfet_01v8_lvt (10/0.5 um) gated by ENI, which drops 11 mV there, and the pin sits at 0.80 V.
+
+Mismatch of the low-overdrive reference
+---------------------------------------
+
+With the reference diode and the VBP branch's sink as 4/1 um units, which run at a gm/Id near 12, the inverter current had a spread of 4.1 % in 30 samples at tt, and two samples exceeded 1.0 mA. The reference diode and the sink are now 16/4 um units, the follower's VBF line has its own 4/1 um diode fed from VBP, and the spread is 2.9 % (0.857 to 0.970 mA).
 
 Port resistor temperature in the noise testbench
 ------------------------------------------------

@@ -184,8 +184,8 @@ C {devices/lab_pin.sym} 300 1730 0 1 {name=l99 lab=pregate}
 C {devices/lab_pin.sym} 260 1760 0 0 {name=l100 lab=PREB}
 C {devices/lab_pin.sym} 300 1790 0 1 {name=l101 lab=VSS}
 C {devices/lab_pin.sym} 300 1760 0 1 {name=l102 lab=VSS}
-T {10 R units, 0.1 mA} 650 1800 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1760 0 0 {name=MNC[9:0] W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {10 copies at L 1, 7 um for the R unit's V_GS, light on pregate} 650 1800 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1760 0 0 {name=MNC[9:0] W=7 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 1730 0 1 {name=l103 lab=vbppre}
 C {devices/lab_pin.sym} 600 1760 0 0 {name=l104 lab=pregate}
 C {devices/lab_pin.sym} 640 1790 0 1 {name=l105 lab=VSSI}
