@@ -11,6 +11,8 @@ set num_threads=1
 * bias point, branch currents taken by connectivity afterwards
 op
 show m : id > branch_devices.txt
+let iref_v = v(iref)
+echo "iref_v = $&iref_v"
 
 * sweep the band in 0.5 MHz steps
 ac lin 11 401e6 406e6
