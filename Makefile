@@ -8,6 +8,8 @@ CELL_BENCHES := bias_op ctrl_wake ctrl_glitch ctrl_powerup ctrl_sleep power_swit
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON := .venv/bin/python
 RECORDED_CORNERS := tt,ss_cold,ff_hot,ss_hot,ff_hot_1v62
+comma := ,
+space := $(subst ,, )
 
 .PHONY: all netlists venv typical cells test budget recorded crossings signoff check clean
 
@@ -55,19 +57,17 @@ budget: netlists venv
 		$(PYTHON) -m pumice.budget build/signoff/pumice_boost.sim.noise/spec/noise/$$corner || exit 1; \
 	done
 
-# recorded runs outside CI: supply ramps and EN low pulses, two simulations at a time
-# every bench once at each crossing of the corners, outside CI
+# every bench once at each crossing of the corners, outside CI, two simulations at a time
 crossings: netlists venv
 	@status=0; \
-	for corner in $(CROSSINGS); do \
-		for bench in $(BENCHES); do \
-			echo "== $$bench at $$corner"; \
-			signoff sim runs/crossings.toml $$bench --corner $$corner --samples 0 \
-				--out build/crossings/$$bench.$$corner || status=1; \
-		done; \
+	for bench in $(BENCHES); do \
+		echo "== $$bench at the crossings"; \
+		signoff sim runs/crossings.toml $$bench --corner $(subst $(space),$(comma),$(CROSSINGS)) --samples 0 -j 2 \
+			--out build/crossings/$$bench || status=1; \
 	done; \
 	exit $$status
 
+# recorded runs outside CI: supply ramps and EN low pulses, two simulations at a time
 recorded: netlists venv
 	@status=0; \
 	echo "== startup with 1 us and 100 us ramps"; \
