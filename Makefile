@@ -51,8 +51,8 @@ test: venv
 # noise budget beside .noise at tt and ff_hot
 budget: netlists venv
 	@for corner in tt ff_hot; do \
-		signoff sim $(CONFIG) noise --corner $$corner --samples 0 > /dev/null || exit 1; \
-		$(PYTHON) -m pumice.budget build/signoff/pumice_boost.sim.noise/spec/noise/$$corner || exit 1; \
+		signoff sim $(CONFIG) budget --corner $$corner --samples 0 > /dev/null || exit 1; \
+		$(PYTHON) -m pumice.budget build/signoff/pumice_boost.sim.budget/spec/budget/$$corner || exit 1; \
 	done
 
 # recorded runs outside CI: supply ramps and EN low pulses, two simulations at a time

@@ -9,11 +9,11 @@ vport port_source 0 dc 0 ac 1
 set num_threads=1
 set filetype=ascii
 
-* operating point for the budget
+* operating point of every device, for the budget
 op
-show m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8 m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8 m.xdut.xcore.xm3.msky130_fd_pr__pfet_01v8 m.xdut.xcore.xm5[0].msky130_fd_pr__nfet_01v8 m.xdut.xcore.xm6.msky130_fd_pr__nfet_01v8_lvt m.xdut.xcore.xm7[0].msky130_fd_pr__nfet_01v8 m.xdut.xcore.xm4[0].msky130_fd_pr__pfet_01v8 : id gm gmbs gds cgg > budget_devices.txt
-
-show r.xdut.xcore.xrl.rbody r.xdut.xcore.xrl.rhead r.xdut.xcore.xrout.rbody r.xdut.xcore.xrout.rhead r.xdut.xcore.xrf.rbody r.xdut.xcore.xrf.rhead r.xdut.xcore.xrg.rbody r.xdut.xcore.xrg.rhead : resistance > budget_resistors.txt
+show m : id gm gmbs gds cgg vgs vds vbs > budget_devices.txt
+show r : resistance > budget_resistors.txt
+show c : capacitance > budget_capacitors.txt
 
 * small-signal gains at 403 MHz
 ac lin 1 403e6 403e6

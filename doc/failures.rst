@@ -60,6 +60,11 @@ Port resistor temperature in the noise testbench
 
 The first noise testbench set ``temp=16.85`` on the 50 ohm port resistor to hold it at 290 K. ngspice then gave it the noise of about 317 K, and the noise figure read 0.2 dB low. The testbench now takes the port resistor at the circuit temperature and adds the noise of a 290 K source from the transfer function, which gives the definition of the noise figure directly.
 
+Noise budget below .noise
+-------------------------
+
+The first budget took a channel noise factor of 1 for every device and gave 0.48 for the inverter against 0.78 from ``.noise`` at tt, and 3.00 dB in total against 3.73 dB. The budget now takes each device's drain current noise from a copy of the device alone at its operating point, which gives 1.39 for M2 and 2.1 for the sink units. Its first run with those factors still read 0.65 of ``.noise`` for M1 and 0.58 for the inverter (schematic, ``make budget`` at tt), because it assumed a matched input and left out gds of M1. The drain of M1 swings about 30 times its source, so gds1 takes about a quarter of gm1 (1 + A) back. M1 and the nodes RFIN and D1 are now solved as a small network with gds, and every main term lies within 10% of ``.noise`` at tt and ff_hot. The copies had also been biased at the voltages that ``show`` reports, which lie inside the series resistances, so M3's copy carried 1.6% less current than M3. Their sources are now stepped until the copies' own ``show`` matches.
+
 Two-tone check on the fundamental slope
 ---------------------------------------
 

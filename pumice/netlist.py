@@ -29,7 +29,30 @@ class Device:
     @property
     def kind(self):
         model = self.model.lower()
-        return "nfet" if "nfet" in model else "pfet" if "pfet" in model else model
+        if "nfet" in model:
+            return "nfet"
+        if "pfet" in model:
+            return "pfet"
+        if "res_" in model:
+            return "resistor"
+        return "capacitor" if "cap_" in model else model
+
+    def number(self, key, default=None):
+        """A numeric parameter of the line, such as W, L, nf or m."""
+        value = self.parameters.get(key.lower())
+        if value is None:
+            if default is None:
+                raise NetlistError(f"{self.name} has no parameter {key}")
+            return default
+        try:
+            return float(value)
+        except ValueError:
+            raise NetlistError(f"{self.name}: {key} = {value} is not a number") from None
+
+    @property
+    def copies(self):
+        """Parallel copies of the device from m and mult."""
+        return self.number("m", 1.0) * self.number("mult", 1.0)
 
 
 def logical_lines(text):
@@ -115,3 +138,17 @@ def transistors(devices, kind, gate, diffusion):
     """Transistors of one kind with their gate on one net and a diffusion on another."""
     return [device for device in devices
             if device.kind == kind and len(device.nodes) == 4 and device.gate == gate and device.on(diffusion)]
+
+
+def resistors(devices, first, second, kind="resistor"):
+    """Resistors (or another two-terminal kind) of the kit whose terminals are on the two nets, in either order."""
+    nets = {first, second}
+    return [device for device in devices
+            if device.kind == kind and len(device.nodes) >= 2 and {node.lower() for node in device.nodes[:2]} == nets]
+
+
+def switches(devices, first, second):
+    """Transistors of either kind with one diffusion on each of two nets."""
+    return [device for device in devices
+            if device.kind in ("nfet", "pfet") and len(device.nodes) == 4
+            and {device.nodes[0].lower(), device.nodes[2].lower()} == {first, second}]

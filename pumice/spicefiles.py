@@ -59,42 +59,59 @@ def read_raw(path):
     return {name: data[:, column] for column, name in enumerate(names)}
 
 
-def read_show(path):
-    """Read the tables that ngspice's `show` writes into {device prefix: {parameter: value}}.
+def read_show_rows(path):
+    """Read the tables that ngspice's `show` writes into a list of (device prefix, {parameter: value}).
 
-    show cuts device names to 21 characters, so the keys are those prefixes.
+    show cuts device names to 21 characters, so two devices can share a prefix. The rows keep both.
     """
     path = Path(path)
     if not path.is_file():
         raise SpiceFileError(f"{path}: missing")
-    devices = {}
+    rows = []
     current = []
     for line in path.read_text().splitlines():
         fields = line.split()
         if not fields or line.startswith(" ") and fields[0].endswith(":") or fields[0] == "model":
             continue
         if fields[0] == "device":
-            current = fields[1:]
-            for name in current:
-                devices.setdefault(name, {})
+            current = [(name, {}) for name in fields[1:]]
+            rows += current
             continue
         if not current or ":" in fields[0]:
             continue
         if len(fields) != len(current) + 1:
             raise SpiceFileError(f"{path}: row {fields[0]} has {len(fields) - 1} values for {len(current)} devices")
-        for name, value in zip(current, fields[1:]):
+        for (name, values), value in zip(current, fields[1:]):
             try:
-                devices[name][fields[0]] = float(value)
+                values[fields[0]] = float(value)
             except ValueError:
                 raise SpiceFileError(f"{path}: unreadable {fields[0]} of {name}: {value!r}") from None
-    if not devices:
+    if not rows:
         raise SpiceFileError(f"{path}: no device table")
+    return rows
+
+
+def read_show(path):
+    """Read a `show` table of devices whose cut names all differ into {device prefix: {parameter: value}}."""
+    devices = {}
+    for name, values in read_show_rows(path):
+        if name in devices:
+            raise SpiceFileError(f"{path}: two devices are both shown as {name}")
+        devices[name] = values
     return devices
 
 
-def device(table, name):
-    """The entry of table whose key is a prefix of the full instance name."""
-    matches = [key for key in table if name.startswith(key)]
-    if len(matches) != 1:
-        raise SpiceFileError(f"{name}: {len(matches)} matching entries in the show table")
-    return table[matches[0]]
+def instance_rows(rows, prefix):
+    """The rows of every device inside one instance, such as r.xdut.xcore.xrl. for both parts of R_L.
+
+    A name that show cut inside the instance's own name could belong to another instance, so it fails.
+    """
+    prefix = prefix.lower()
+    found = []
+    for name, values in rows:
+        key = name.lower()
+        if key.startswith(prefix):
+            found.append((name, values))
+        elif prefix.startswith(key):
+            raise SpiceFileError(f"show cut {name} too short to tell whether it lies in {prefix}")
+    return found

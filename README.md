@@ -84,6 +84,7 @@ make recorded
 |---|---|
 | `benches/ac.sp` | lowest gain and highest S11 over 401 to 406 MHz, branch currents |
 | `benches/noise.sp` | noise figure at 403 MHz from `.noise`, with the port resistor taken at 290 K |
+| `pumice/budget_deck.py` | the noise testbench again, then every core device alone at its operating point, for `make budget` |
 | `benches/twotone.sp` | IIP3 from tones at 402 and 404 MHz, at -40 and -35 dBm, by `pumice.twotone` |
 | `benches/wake.sp` | wake-up time and settled gain of a -50 dBm tone after EN rises, by `pumice.wake` |
 | `benches/supply.sp` | active power with the reference on, and power-down current with it off |
@@ -104,7 +105,56 @@ pumice-boost has no clocked or synthesisable logic. `lna_ctrl` is a handful of t
 
 ## Noise budget
 
-`make budget` runs the noise testbench at tt and ff_hot and prints each term of the noise factor, evaluated from the operating point, beside the grouped `.noise` contributions. The terms follow equation (3) of the reference's Section II, extended by R_OUT, the sink, the follower and the bias. The budget takes a channel noise factor of 1 for every device, so its inverter and sink terms read low against `.noise`.
+`make budget` runs the `budget` testbench at tt and ff_hot and prints each term of the noise factor beside the grouped `.noise` contributions of the same run. The terms follow equation (3) of the reference's Section II, extended by R_OUT, the sink, the follower and the bias, and every device enters with its own noise from the kit's model at its operating point.
+
+The testbench is a command bench on the lna_core netlist that signoff supplies, so the models, corner and temperature are signoff's. `pumice.budget_deck` first runs the deck of the noise testbench unchanged, whose `show` tables give the operating point of every device. It then runs one deck in which a copy of each core device (its own netlist line, so W, L, nf and the junction areas are kept) sits alone between ideal sources at the vgs, vds and vbs of its device. The drain currents of all copies are summed into one output, so a single `.noise` analysis gives each device's drain current noise density S_id, and its channel noise factor is gamma = S_id/(4kT gm). Devices whose lines differ only in their name share one copy. Note that `show` reports the voltages inside the series resistances and gives a pfet's voltages with an nfet's sign, so each copy's sources are moved in six fixed steps until its own `show` matches, and the copies' currents must then agree with the circuit's within 1%. The resistors R_L, R_F, R_G and R_OUT are copied the same way at zero bias.
+
+The devices are found by connectivity in lna_core, so the extracted netlist, with the layout's own device names, is read the same way. ngspice's `show` cuts names to 21 characters, and a cut name that could belong to devices on different nets is an error.
+
+| Group | Found as |
+|---|---|
+| M1 | nfet, gate on G1, a diffusion on D1 |
+| M2, M3 | nfet and pfet, gate on XIN, a diffusion on XOUT |
+| M4 | pfets, gate on VBP, a diffusion on TOP |
+| M5 | nfets, gate on VBN, a diffusion on RFIN |
+| M6 | nfet, gate on D1, a diffusion on RFOUT |
+| M7 | nfets, gate on VBF, a diffusion on RFOUT |
+| R_L, R_F, R_G, R_OUT | resistors between D1 and VDDI, XIN and XOUT, G1 and VB1, XR and XOUT |
+| precharge | transistors between G1 and VB1 |
+| C_TOP, C_C | MIM capacitors between TOP and VSS, and between G1 and XOUT |
+
+Each noise is carried to the output through a small-signal model of the input. M1 is a boosted common-gate device whose channel current is -(gm1 (1 + A) + gmb1) v(RFIN) + gds1 (v(D1) - v(RFIN)), where A is the boost taken from the ac analysis, and the remaining admittances at RFIN and D1 are found from the signal there. The two nodal equations then give the output for a current at RFIN (the sink, R_F), at D1 (R_L) and across M1. A noise current at XOUT reaches the gate of M1 through the inverter's output impedance |v(XOUT)/v(XIN)|/(gm2 + gm3) and the C_C divider. Any missing table, unreadable row or missing device stops the budget with an error.
+
+The gate resistance is in no model (rgatemod = 0), so the budget adds it from the drawn geometry. A finger of width W/nf and length L is R_sq W/(nf L) end to end, and a distributed gate fed from both ends acts as a twelfth of that (a third of each half in parallel). The nf fingers are in parallel, so R_g = R_sq (W/nf)/(12 L nf), with R_sq = 48 ohm/sq. Its noise 4kTR_g is carried like a gate voltage of M1, M2, M3 and M6.
+
+`make budget` fails when a main term (at least 10% of F - 1 in `.noise`) lies more than 25% from its `.noise` contribution, when the budget's total is more than 0.3 dB from `.noise`, or when the gate-resistance term exceeds 0.05 dB. The figures below are from `make budget` on the schematic netlists.
+
+| Term (F - 1) | tt budget | tt `.noise` | ff_hot budget | ff_hot `.noise` |
+|---|---|---|---|---|
+| M1 | 0.135 | 0.134 | 0.260 | 0.254 |
+| inverter M2, M3 | 0.745 | 0.751 | 0.901 | 0.935 |
+| R_OUT | 0.040 | 0.040 | 0.059 | 0.061 |
+| load R_L | 0.099 | 0.091 | 0.174 | 0.159 |
+| sink M5 | 0.141 | 0.135 | 0.152 | 0.144 |
+| R_F and R_G | 0.005 | 0.008 | 0.007 | 0.011 |
+| follower, mixer, load | 0.046 | 0.066 | 0.103 | 0.148 |
+| bias lines | 0.007 | 0.013 | 0.009 | 0.020 |
+| gate resistance | 0.012 | | 0.014 | |
+| NF (dB) | 3.46 | 3.50 | 4.26 | 4.36 |
+
+The gate resistance is 2.9, 1.2, 0.9 and 3.6 ohm for M1, M2, M3 and M6 and adds 0.023 dB at both corners. The follower, R_F and bias terms are below the main share and read 30 to 50% low, because they leave out the mixer switches and the correlated parts of R_F's noise.
+
+| Device | gamma at tt | gamma at ff_hot |
+|---|---|---|
+| M1 | 1.28 | 1.20 |
+| M2 | 1.39 | 1.36 |
+| M3 | 1.03 | 1.15 |
+| M4 unit | 0.96 | 0.98 |
+| M5 unit | 2.10 | 2.16 |
+| M6 | 1.53 | 1.62 |
+| M7 unit | 2.10 | 2.20 |
+
+The factors include the kit's flicker noise at 403 MHz, which is about a tenth of an nfet's channel noise. The poly resistors make 1.00 of 4kT/R at tt and 0.97 at ff_hot.
 
 ## Stability
 
