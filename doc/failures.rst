@@ -43,7 +43,7 @@ The noise figure is worst at ff_hot_1v62, where the gain is lowest (22.5 dB), an
 2. 36 units with M1 at 0.28 mA: 4.57 dB and -19.04 dBm, at 2.85 mW.
 3. 36 units with M1 at 0.3 mA: 4.50 dB and -18.49 dBm, at 2.93 mW.
 
-The third is the design. Its IIP3 at ss_hot is 0.01 dB short of the -18.5 dBm design target and its noise figure at the ss, 1.62 V, 85 C, resistors-low crossing is 4.55 dB, 0.05 dB above the 4.5 dB target. The 3 mW power row leaves no room for more current.
+The third is the design. With the 16/4 um reference units of the mismatch note below, its IIP3 at ss_hot is -18.52 dBm, 0.02 dB short of the -18.5 dBm design target, and its noise figure at the ss, 1.62 V, 85 C, resistors-low crossing is 4.51 dB, 0.01 dB above the 4.5 dB target (``signoff sim`` of ``twotone`` at ss_hot and ``make crossings``). Both rows hold, by 1.48 dB and 0.49 dB. The 3 mW power row leaves no room for more follower current, and the two targets stay listed in ``signoff/pending``.
 
 IREF switch at the pin's level
 ------------------------------
