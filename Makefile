@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON := .venv/bin/python
 RECORDED_CORNERS := tt,ss_cold,ff_hot,ss_hot,ff_hot_1v62
 
-.PHONY: all netlists venv typical cells test budget recorded crossings signoff check clean
+.PHONY: all netlists layout picture venv typical cells test budget recorded crossings signoff check clean
 
 all: netlists venv
 
@@ -22,6 +22,21 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*"; rm -f $@; exit 1; }
 
+# layout of lna_core, drawn by the kit's device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/lna_core.mag
+
+build/layout/lna_core.mag: layout/lna_core.tcl
+	@echo "drawing lna_core"
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	@test -f $@ || { echo "magic wrote no $@"; exit 1; }
+
+# picture of the layout for the documents
+picture: layout
+	$(PYTHON_EXE) doc/layout_picture.py build/layout/lna_core.gds doc/lna_core_layout.png
+
 # Python environment for the measurements
 venv: .venv/stamp
 
@@ -31,14 +46,14 @@ venv: .venv/stamp
 	touch $@
 
 # every bench once at the typical corner
-typical: netlists venv
+typical: netlists layout venv
 	@for bench in $(BENCHES); do \
 		echo "== $$bench at tt"; \
 		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	done
 
 # block testbenches at the typical corner
-cells: netlists
+cells: netlists layout
 	@for bench in $(CELL_BENCHES); do \
 		echo "== $$bench at tt"; \
 		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
@@ -48,16 +63,17 @@ cells: netlists
 test: venv
 	$(PYTHON) -m pytest
 
-# noise budget beside .noise at tt and ff_hot
+# noise budget beside .noise at tt and ff_hot, on the schematic because the
+# budget names the core's devices, which the extracted netlist renumbers
 budget: netlists venv
 	@for corner in tt ff_hot; do \
-		signoff sim $(CONFIG) noise --corner $$corner --samples 0 > /dev/null || exit 1; \
+		signoff sim $(CONFIG) noise --corner $$corner --samples 0 --schematic > /dev/null || exit 1; \
 		$(PYTHON) -m pumice.budget build/signoff/pumice_boost.sim.noise/spec/noise/$$corner || exit 1; \
 	done
 
 # recorded runs outside CI: supply ramps and EN low pulses, two simulations at a time
 # every bench once at each crossing of the corners, outside CI
-crossings: netlists venv
+crossings: netlists layout venv
 	@status=0; \
 	for corner in $(CROSSINGS); do \
 		for bench in $(BENCHES); do \
@@ -68,7 +84,7 @@ crossings: netlists venv
 	done; \
 	exit $$status
 
-recorded: netlists venv
+recorded: netlists layout venv
 	@status=0; \
 	echo "== startup with 1 us and 100 us ramps"; \
 	signoff sim $(CONFIG) startup --corner $(RECORDED_CORNERS) --at ramp_us=1,100 -j 2 \
@@ -79,7 +95,7 @@ recorded: netlists venv
 	exit $$status
 
 # sign-off of every configuration
-signoff: netlists venv
+signoff: netlists layout venv
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \

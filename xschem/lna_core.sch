@@ -64,10 +64,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 300 0 0 {name=COUT model=cap_mim_m3_1 W=3
 C {devices/lab_pin.sym} 1600 270 0 1 {name=l28 lab=XR}
 C {devices/lab_pin.sym} 1600 330 0 1 {name=l29 lab=VSS}
 T {14 pF in 8 units, AC ground for ROUT} 1640 280 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1900 300 0 0 {name=CWOUT m=1 value=80f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1900 270 0 1 {name=l30 lab=XOUT}
-C {devices/lab_pin.sym} 1900 330 0 1 {name=l31 lab=VSS}
-T {estimated wiring and CC bottom plate} 1940 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M4[95:0] W=8 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l32 lab=VDD}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l33 lab=TOP}
@@ -116,7 +112,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 700 900 0 0 {name=CDEC model=cap_mim_m3_1 W=30
 C {devices/lab_pin.sym} 700 870 0 1 {name=l59 lab=VDDI}
 C {devices/lab_pin.sym} 700 930 0 1 {name=l60 lab=VSS}
 T {11 pF VDDI decoupling in 6 units} 740 880 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1000 900 0 0 {name=CWIN m=1 value=150f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1000 870 0 1 {name=l61 lab=RFIN}
-C {devices/lab_pin.sym} 1000 930 0 1 {name=l62 lab=VSS}
-T {estimated CIN bottom plate and wiring} 1040 880 0 0 0.2 0.2 {}

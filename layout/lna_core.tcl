@@ -1,0 +1,488 @@
+# lna_core layout
+
+set out build/layout
+file mkdir $out
+cd $out
+
+# Geometry helpers, all in microns
+proc g {x} { return [format %.3f [expr {round($x / 0.005) * 0.005}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [g [expr {min($x1, $x2)}]]um [g [expr {min($y1, $y2)}]]um \
+        [g [expr {max($x1, $x2)}]]um [g [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+proc via {level x1 y1 x2 y2} {
+    box values [g [expr {min($x1, $x2)}]]um [g [expr {min($y1, $y2)}]]um \
+        [g [expr {max($x1, $x2)}]]um [g [expr {max($y1, $y2)}]]um
+    sky130::via${level}_draw
+}
+
+proc finish {cell} {
+    select top cell
+    set b {}
+    foreach v [box values] { lappend b [magic::i2u $v] }
+    set ::bbox($cell) $b
+    save $cell
+}
+
+proc fresh {cell} {
+    load $cell -silent
+    select top cell
+    erase *
+    box values 0 0 0 0
+}
+
+# Every cell is drawn facing up: each pin is a stub {layer x1 x2 y} that a
+# vertical wire can leave upwards from.  Cells below a channel are mirrored.
+proc pin {cell name layer x1 x2 y} {
+    set ::pins($cell,$name) [list $layer $x1 $x2 $y]
+}
+
+# Transistor row with guard ring and straps.  Drains go to an upper M3 bar
+# that leaves on the left, sources to a lower M3 bar that leaves on the
+# right, and the gate is an M2 frame round the fingers.
+proc fet {cell model w l nf {dummies 0}} {
+    fresh $cell
+    set pfet [string match *pfet* $model]
+    set g2p [expr {$pfet ? 0.32 : 0.275}]
+    set p [dict merge [sky130::${model}_defaults] [dict create \
+        w $w l $l nf $nf topc 1 botc 1 guard 1 viagt 100 viagb 100 \
+        set_x_to_guard 1.6 set_y_to_guard 1.3]]
+    set g2d 0.145
+    set effl 0.185
+    # Short fingers are spread to a 0.54 um pitch so that every finger has a
+    # poly contact at both ends; the generator would otherwise alternate them.
+    if {$l < 0.26} {
+        set g2d 0.175
+        set effl 0.19
+        dict set p gate_to_diffcont $g2d
+        dict set p min_effl $effl
+        dict set p min_allc 0
+    }
+    set he [expr {$nf > 1 && $l < $effl ? $effl / 2.0 : $l / 2.0}]
+    set pitch [expr {2 * ($he + $g2d)}]
+    sky130::${model}_draw $p
+
+    set hw [expr {$w / 2.0}]
+    set xl [expr {-$nf / 2.0 * $pitch}]
+    set xr [expr {$nf / 2.0 * $pitch}]
+    set padx [expr {max($l - 0.16, 0.17) / 2.0 + 0.06}]
+    set ypad [expr {$hw + $g2p}]
+    set xring [expr {$xr + 0.145 + 1.6}]
+    set yring [expr {$ypad + 0.165 + 1.3}]
+
+    # source and drain straps
+    set split 0.2
+    for {set j 0} {$j <= $nf} {incr j} {
+        set x [expr {$xl + $j * $pitch}]
+        set drain [expr {$j % 2 == 0}]
+        if {$dummies && $j == 0} { set drain 0 }
+        if {$dummies && $j == $nf} { set drain [expr {$nf % 2}] }
+        if {$drain} {
+            via 1 [expr {$x - 0.13}] $split [expr {$x + 0.13}] [expr {$hw - 0.1}]
+        } else {
+            via 1 [expr {$x - 0.13}] [expr {0.1 - $hw}] [expr {$x + 0.13}] -$split
+        }
+    }
+    rect m2 [expr {$xl - 0.18}] $split [expr {$xr + 0.18}] [expr {$hw - 0.05}]
+    rect m2 [expr {$xl - 0.18}] [expr {0.05 - $hw}] [expr {$xr + 0.18}] -$split
+    via 2 [expr {$xl - 0.1}] [expr {$split + 0.1}] [expr {$xr + 0.1}] [expr {$hw - 0.15}]
+    via 2 [expr {$xl - 0.1}] [expr {0.15 - $hw}] [expr {$xr + 0.1}] [expr {-$split - 0.1}]
+    rect m3 [expr {-$xring - 2.3}] [expr {$split + 0.05}] [expr {$xr + 0.15}] [expr {$hw - 0.05}]
+    rect m3 [expr {$xl - 0.15}] [expr {0.05 - $hw}] [expr {$xring + 2.3}] [expr {-$split - 0.05}]
+
+    # gate frame
+    set first [expr {$dummies ? 1 : 0}]
+    set last [expr {$dummies ? $nf - 2 : $nf - 1}]
+    set x0 [expr {$xl + ($first + 0.5) * $pitch - $padx}]
+    set x1 [expr {$xl + ($last + 0.5) * $pitch + $padx}]
+    foreach s {1 -1} {
+        rect m1 $x0 [expr {$s * ($ypad - 0.115)}] $x1 [expr {$s * ($ypad + 0.5)}]
+        via 1 $x0 [expr {$s * ($ypad + 0.05)}] $x1 [expr {$s * ($ypad + 0.45)}]
+        rect m2 [expr {$xl - 1.1}] [expr {$s * ($hw + 0.3)}] [expr {$xr + 1.1}] [expr {$s * ($ypad + 0.5)}]
+    }
+    set ytop [expr {$ypad + 0.5}]
+    rect m2 [expr {$xl - 1.1}] -$ytop [expr {$xl - 0.5}] $ytop
+    rect m2 [expr {$xr + 0.5}] -$ytop [expr {$xr + 1.1}] $ytop
+
+    # dummies, gate tied to the outer strip
+    if {$dummies} {
+        foreach k [list 0 [expr {$nf - 1}]] j [list 0 $nf] {
+            set xs [expr {$xl + $j * $pitch}]
+            set xg [expr {$xl + ($k + 0.5) * $pitch}]
+            foreach s {1 -1} {
+                rect m1 [expr {min($xs, $xg) - 0.115}] [expr {$s * ($hw - 0.3)}] \
+                    [expr {max($xs, $xg) + 0.115}] [expr {$s * ($ypad + 0.115)}]
+            }
+        }
+    }
+
+    # ring tap
+    via 1 [expr {$xr + 1.5}] [expr {$yring - 0.13}] [expr {$xr + 2.1}] [expr {$yring + 0.13}]
+
+    pin $cell D m3 [expr {-$xring - 2.3}] [expr {-$xring - 0.6}] [expr {$split + 0.05}]
+    pin $cell S m3 [expr {$xring + 1.0}] [expr {$xring + 2.3}] [expr {0.05 - $hw}]
+    pin $cell G m2 -0.5 0.5 [expr {$hw + 0.3}]
+    pin $cell B m2 [expr {$xr + 1.5}] [expr {$xr + 2.1}] [expr {$yring - 0.13}]
+    finish $cell
+}
+
+# Column of narrow long units, one finger each, stacked with the generator's
+# m.  The end units are dummies tied to the source.
+proc fet_column {cell model w l m} {
+    fresh $cell
+    set p [dict merge [sky130::${model}_defaults] [dict create \
+        w $w l $l nf 1 m $m topc 1 botc 1 guard 1 viagt 100 viagb 100 \
+        set_x_to_guard 1.3 set_y_to_guard 1.3]]
+    sky130::${model}_draw $p
+
+    set hw [expr {$w / 2.0}]
+    set ypad [expr {$hw + 0.275}]
+    set dy [expr {2 * ($ypad + 0.165) + 0.21}]
+    set xs [expr {$l / 2.0 + 0.145}]
+    set padx [expr {max($l - 0.16, 0.17) / 2.0 + 0.06}]
+    set yend [expr {($m - 1) / 2.0 * $dy + $ypad + 0.165 + 1.3}]
+    set xring [expr {$xs + 0.145 + 1.3}]
+
+    for {set k 0} {$k < $m} {incr k} {
+        set y [expr {($k - ($m - 1) / 2.0) * $dy}]
+        via 1 [expr {$xs - 0.13}] [expr {$y - 0.3}] [expr {$xs + 0.13}] [expr {$y + 0.3}]
+        if {$k == 0 || $k == $m - 1} {
+            rect m1 [expr {-$xs - 0.115}] [expr {$y + $hw - 0.2}] [expr {-$padx + 0.1}] [expr {$y + $ypad + 0.115}]
+            rect m1 [expr {$xs + 0.115}] [expr {$y - $hw + 0.2}] [expr {$padx - 0.1}] [expr {$y - $ypad - 0.115}]
+        } else {
+            via 1 [expr {-$xs - 0.13}] [expr {$y - 0.3}] [expr {-$xs + 0.13}] [expr {$y + 0.3}]
+            foreach s {1 -1} {
+                via 1 -0.4 [expr {$y + $s * $ypad - 0.13}] 0.4 [expr {$y + $s * $ypad + 0.13}]
+            }
+        }
+    }
+    set ytop [expr {$yend + 1.2}]
+    rect m2 [expr {-$xs - 0.18}] [expr {-$yend + 1.0}] [expr {-$xs + 0.18}] $ytop
+    rect m2 [expr {$xs - 0.18}] [expr {-$yend + 1.0}] [expr {$xs + 0.18}] $ytop
+    rect m2 -0.5 [expr {-$yend + 1.0}] 0.5 $ytop
+    via 2 [expr {-$xs - 0.14}] [expr {$ytop - 0.4}] [expr {-$xs + 0.14}] [expr {$ytop - 0.05}]
+    via 2 [expr {$xs - 0.14}] [expr {$ytop - 0.4}] [expr {$xs + 0.14}] [expr {$ytop - 0.05}]
+    rect m3 [expr {-$xs - 0.8}] [expr {$ytop - 0.45}] [expr {-$xs + 0.19}] [expr {$ytop + 0.5}]
+    rect m3 [expr {$xs - 0.19}] [expr {$ytop - 0.45}] [expr {$xs + 0.8}] [expr {$ytop + 0.5}]
+
+    # ring tap
+    via 1 [expr {$xring - 0.3}] [expr {$yend - 0.13}] [expr {$xring + 0.3}] [expr {$yend + 0.13}]
+
+    pin $cell D m3 [expr {-$xs - 0.8}] [expr {-$xs + 0.19}] [expr {$ytop - 0.45}]
+    pin $cell S m3 [expr {$xs - 0.19}] [expr {$xs + 0.8}] [expr {$ytop - 0.45}]
+    pin $cell G m2 -0.4 0.4 [expr {$ytop - 0.5}]
+    pin $cell B m2 [expr {$xring - 0.3}] [expr {$xring + 0.3}] [expr {$yend - 0.13}]
+    finish $cell
+}
+
+# Poly resistor standing upright in its guard ring.  Both ends are brought
+# up on M3: the upper end directly, the lower one beside the body.
+proc resistor {cell width l} {
+    fresh $cell
+    set model sky130_fd_pr__res_high_po_$width
+    set p [dict merge [sky130::${model}_defaults] [dict create l $l viagt 100]]
+    sky130::${model}_draw $p
+    select top cell
+    set bbox [box values]
+    set xring [expr {[magic::i2u [lindex $bbox 2]] - 0.265}]
+    set yring [expr {[magic::i2u [lindex $bbox 3]] - 0.265}]
+    set w [dict get $p w]
+    set hx [expr {max(0.13, $w / 2.0 - 0.2)}]
+    set lead [expr {$xring + 0.6}]
+    set hv [expr {max(0.14, $hx - 0.04)}]
+
+    foreach s {1 -1} {
+        set y1 [expr {$s * ($l / 2.0 + 0.3)}]
+        set y2 [expr {$s * ($l / 2.0 + 1.8)}]
+        via 1 -$hx $y1 $hx $y2
+        via 2 -$hv [expr {$y1 + $s * 0.05}] $hv [expr {$y2 - $s * 0.05}]
+    }
+    set yt [expr {$l / 2.0 + 1.8}]
+    rect m3 -0.3 [expr {$l / 2.0 + 0.3}] 0.3 [expr {$yt + 0.5}]
+    rect m3 [expr {-$hv - 0.05}] [expr {-$l / 2.0 - 0.3}] [expr {$lead + 1.0}] [expr {-$yt}]
+    rect m3 $lead [expr {-$yt}] [expr {$lead + 1.0}] [expr {$yt + 0.5}]
+    via 1 [expr {-$xring - 0.3}] [expr {$yring - 0.13}] [expr {-$xring + 0.3}] [expr {$yring + 0.13}]
+
+    pin $cell A m3 -0.3 0.3 $yt
+    pin $cell B m3 $lead [expr {$lead + 1.0}] $yt
+    pin $cell R m2 [expr {-$xring - 0.3}] [expr {-$xring + 0.3}] [expr {$yring - 0.13}]
+    finish $cell
+}
+
+# Column of 30 x 30 um MIM units.  The bottom plates are joined on M3 and
+# brought out above the column, the top plates on an M4 bar above that.
+proc mim_column {cell units} {
+    fresh $cell
+    set p [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [dict create \
+        w 30 l 30 nx 1 ny $units bconnect 0 tconnect 1]]
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw $p
+    set hb [expr {($units - 1) * 15.8 + 15.2}]
+    rect m3 -15.93 -$hb 15.93 [expr {$hb + 2.0}]
+    rect m4 -0.99 [expr {$hb + 0.3}] -0.47 [expr {$hb + 4.5}]
+    rect m4 -15.5 [expr {$hb + 2.5}] 15.5 [expr {$hb + 4.5}]
+    pin $cell BOT m3 -15.0 15.0 [expr {$hb + 0.5}]
+    pin $cell TOP m4 -15.5 15.5 [expr {$hb + 2.5}]
+    set ::height($cell) [expr {2 * $hb}]
+    finish $cell
+}
+
+# Placement: an instance is placed with its cell origin at x y, mirrored
+# top to bottom when it faces down.
+proc place {inst cell x y {down 0}} {
+    box position [g $x]um [g $y]um
+    getcell $cell [expr {$down ? "v" : "0"}] child 0 0
+    identify $inst
+    set ::placed($inst) [list $cell $x $y $down]
+}
+
+# Wiring: every pin is joined to its net's trunk in a channel by a vertical
+# wire, and trunks are drawn once all taps are known.
+set taps {}
+proc tap {inst name net channel {span {}}} {
+    lassign $::placed($inst) cell x y down
+    lassign $::pins($cell,$name) layer x1 x2 y0
+    if {$span ne {}} { lassign $span x1 x2 }
+    set s [expr {$down ? -1 : 1}]
+    lappend ::taps [list $layer [expr {$x + $x1}] [expr {$x + $x2}] [expr {$y + $s * $y0}] $net $channel]
+}
+
+proc trunk_y {channel net} {
+    foreach {name y1 y2} $::trunks($channel) {
+        if {$name eq $net} { return [list $y1 $y2] }
+    }
+    error "no trunk for $net in channel $channel"
+}
+
+# Trunks of a channel from the bottom up, each {net width}
+proc channel {name y0 nets} {
+    set ::trunks($name) {}
+    set y $y0
+    foreach {net width} $nets {
+        lappend ::trunks($name) $net $y [expr {$y + $width}]
+        set y [expr {$y + $width + 0.6}]
+    }
+    return $y
+}
+
+set segments {}
+proc segment {layer x1 x2 y1 y2 net} {
+    lappend ::segments [list $layer $x1 $x2 [expr {min($y1, $y2)}] [expr {max($y1, $y2)}] $net]
+}
+
+proc draw_taps {} {
+    foreach t $::taps {
+        lassign $t layer x1 x2 y0 net channel
+        lassign [trunk_y $channel $net] ty1 ty2
+        set up [expr {$ty1 > $y0}]
+        set yend [expr {$up ? $ty2 : $ty1}]
+        set s [expr {$up ? 1 : -1}]
+        set start $y0
+        # A MIM top plate is on M4 already: drop to M3 under its bar.
+        if {$layer eq "m4"} {
+            via 3 [expr {$x1 + 0.1}] [expr {$y0 + $s * 0.1}] [expr {$x2 - 0.1}] [expr {$y0 + $s * 1.9}]
+            set layer m3
+        }
+        rect $layer $x1 $start $x2 $yend
+        segment $layer $x1 $x2 $start $yend $net
+        if {$layer eq "m2"} {
+            via 2 [expr {$x1 + 0.05}] [expr {$ty1 + 0.05}] [expr {$x2 - 0.05}] [expr {$ty2 - 0.05}]
+            segment m3 $x1 $x2 $ty1 $ty2 $net
+        }
+        via 3 [expr {$x1 + 0.06}] [expr {$ty1 + 0.06}] [expr {$x2 - 0.06}] [expr {$ty2 - 0.06}]
+        lappend ::reach($channel,$net) $x1 $x2
+    }
+}
+
+# Links join the trunks of one net in both channels, at the right margin.
+proc link {net x width} {
+    lassign [trunk_y A $net] a1 a2
+    lassign [trunk_y B $net] b1 b2
+    rect m3 $x $b1 [expr {$x + $width}] $a2
+    segment m3 $x [expr {$x + $width}] $b1 $a2 $net
+    foreach {y1 y2} [list $a1 $a2 $b1 $b2] {
+        via 3 [expr {$x + 0.06}] [expr {$y1 + 0.06}] [expr {$x + $width - 0.06}] [expr {$y2 - 0.06}]
+    }
+    lappend ::reach(A,$net) $x [expr {$x + $width}]
+    lappend ::reach(B,$net) $x [expr {$x + $width}]
+}
+
+proc draw_trunks {} {
+    foreach channel {A B} {
+        foreach {net y1 y2} $::trunks($channel) {
+            if {![info exists ::reach($channel,$net)]} { error "trunk $net in $channel has no tap" }
+            set xs [lsort -real $::reach($channel,$net)]
+            rect m4 [lindex $xs 0] $y1 [lindex $xs end] $y2
+            set ::trunk_box($channel,$net) [list [lindex $xs 0] $y1 [lindex $xs end] $y2]
+        }
+    }
+}
+
+# Stop on two wires of different nets that come too close on one layer.
+proc check_segments {} {
+    set n [llength $::segments]
+    set clashes 0
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $::segments $i] la ax1 ax2 ay1 ay2 na
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            lassign [lindex $::segments $j] lb bx1 bx2 by1 by2 nb
+            if {$la ne $lb || $na eq $nb} continue
+            if {$ax1 < $bx2 + 0.5 && $bx1 < $ax2 + 0.5 && $ay1 < $by2 + 0.5 && $by1 < $ay2 + 0.5} {
+                puts "wires of $na and $nb meet on $la at x [g $ax1] [g $bx1], y [g $ay1] [g $by1]"
+                incr clashes
+            }
+        }
+    }
+    if {$clashes} { error "$clashes clashes between wires" }
+}
+
+# Leaf cells: name, generator and size
+set fets {
+    m1  sky130_fd_pr__nfet_01v8     4 0.15 37 0
+    m2  sky130_fd_pr__nfet_01v8     4 0.15 90 0
+    m3  sky130_fd_pr__pfet_01v8     4 0.15 120 0
+    m6  sky130_fd_pr__nfet_01v8_lvt 4 0.15 30 0
+    mpn sky130_fd_pr__nfet_01v8     2 0.15 1 0
+    mpp sky130_fd_pr__pfet_01v8     4 0.15 1 0
+    m4  sky130_fd_pr__pfet_01v8     8 0.75 50 1
+    m7  sky130_fd_pr__nfet_01v8     4 1 38 1
+}
+foreach {cell model w l nf dummies} $fets {
+    fet lna_$cell $model $w $l $nf $dummies
+}
+fet_column lna_m5 sky130_fd_pr__nfet_01v8 1 2 33
+
+set resistors {
+    rl   1p41 4.23
+    rf   0p35 21
+    rout 5p73 8
+    rg   0p35 21
+}
+foreach {cell width l} $resistors {
+    resistor lna_$cell $width $l
+}
+
+foreach units {3 4} {
+    mim_column lna_mim$units $units
+}
+
+# Floorplan, from the bottom: MIM block L with its pins up, channel B,
+# band 2 facing down, band 1 facing up, channel A, and MIM block U facing
+# down, whose last column holds the resistors and the sink M5.
+fresh lna_core
+set pitch 33.06
+set width [expr {7 * $pitch}]
+
+# block L: COUT, CTOP, CDEC, columns of 4 or 3 units
+set block_l {cout 4 cout 4 ctop 4 ctop 4 ctop 3 cdec 3 cdec 3}
+set column 0
+foreach {cap units} $block_l {
+    set x [expr {15.93 + $column * $pitch}]
+    set hb [expr {($units - 1) * 15.8 + 15.2}]
+    place ${cap}_$column lna_mim$units $x [expr {-$hb - 4.5}]
+    incr column
+}
+
+set top_b [channel B 1.0 {
+    XR 2 VDDI 2 VSS 3 TOP 3 VDD 2 VBP 1 RFOUT 2 VSSI 1.5 VBF 1
+}]
+
+# bands of transistors, left to right with a gap for the taps
+proc band {x0 y down cells} {
+    set cursor $x0
+    foreach {inst cell} $cells {
+        lassign $::bbox($cell) x1 y1 x2 y2
+        set x [expr {$cursor - $x1}]
+        set yc [expr {$down ? $y + $y2 : $y - $y1}]
+        place $inst $cell $x $yc $down
+        set cursor [expr {$x + $x2 + 1.5}]
+    }
+}
+set y2 [expr {$top_b + 1.5}]
+band 0 $y2 1 {xm4a lna_m4 xm4b lna_m4 xm7 lna_m7}
+set y1 [expr {$y2 + 12.1 + 2.0}]
+band 0 $y1 0 {xm3 lna_m3 xm2 lna_m2 xm1 lna_m1 xmpn lna_mpn xmpp lna_mpp xm6 lna_m6}
+
+set y_a [expr {$y1 + 8.1 + 1.5}]
+set top_a [channel A $y_a {
+    TOP 3 PRE 1 PREB 1 VDD 1.5 RFOUT 2 VSS 3 VB1 1.5 VDDI 2 D1 3 G1 3 XOUT 3
+    RFIN 3 XIN 3 VSSI 1.5 VBN 1 XR 2
+}]
+
+# block U: CIN and CC, pins down
+set y_u [expr {$top_a + 1.0}]
+set block_u {cin 3 cin 3 cin 3 cin 3 cin 3 cc 3}
+set column 0
+foreach {cap units} $block_u {
+    set x [expr {15.93 + $column * $pitch}]
+    set hb [expr {($units - 1) * 15.8 + 15.2}]
+    place ${cap}_$column lna_mim$units $x [expr {$y_u + $hb + 4.5}] 1
+    incr column
+}
+band [expr {6 * $pitch + 0.5}] $y_u 1 {xm5 lna_m5 xrf lna_rf xrg lna_rg xrl lna_rl xrout lna_rout}
+
+# Taps: instance, pin, net, channel
+set connections {
+    xm3 D XOUT A   xm3 S TOP A    xm3 G XIN A    xm3 B TOP A
+    xm2 D XOUT A   xm2 S VSS A    xm2 G XIN A    xm2 B VSS A
+    xm1 D D1 A     xm1 S RFIN A   xm1 G G1 A     xm1 B VSS A
+    xmpn D G1 A    xmpn S VB1 A   xmpn G PRE A   xmpn B VSS A
+    xmpp D G1 A    xmpp S VB1 A   xmpp G PREB A  xmpp B VDD A
+    xm6 D VDDI A   xm6 S RFOUT A  xm6 G D1 A     xm6 B VSS A
+    xm4a D TOP B   xm4a S VDD B   xm4a G VBP B   xm4a B VDD B
+    xm4b D TOP B   xm4b S VDD B   xm4b G VBP B   xm4b B VDD B
+    xm7 D RFOUT B  xm7 S VSSI B   xm7 G VBF B    xm7 B VSS B
+    xm5 D RFIN A   xm5 S VSSI A   xm5 G VBN A    xm5 B VSS A
+    xrf A XIN A    xrf B XOUT A   xrf R VSS A
+    xrg A G1 A     xrg B VB1 A    xrg R VSS A
+    xrl A D1 A     xrl B VDDI A   xrl R VSS A
+    xrout A XOUT A xrout B XR A   xrout R VSS A
+}
+foreach {inst name net channel} $connections {
+    tap $inst $name $net $channel
+}
+
+# MIM plates: top plate on the left half of a column, bottom on the right
+set plates {cin XIN RFIN A cc G1 XOUT A cout XR VSS B ctop TOP VSS B cdec VDDI VSS B}
+foreach inst [array names placed] {
+    lassign [split $inst _] cap
+    set i [lsearch -exact $plates $cap]
+    if {$i < 0} continue
+    lassign [lrange $plates [expr {$i + 1}] [expr {$i + 3}]] top bottom channel
+    tap $inst TOP $top $channel {-14.0 -2.0}
+    tap $inst BOT $bottom $channel {2.0 14.0}
+}
+
+draw_taps
+set x [expr {$width + 1.5}]
+foreach net {VSS VDDI XR TOP VSSI RFOUT VDD} {
+    link $net $x 2.4
+    set x [expr {$x + 3.4}]
+}
+check_segments
+draw_trunks
+
+# Labels: ports in the schematic's order, then the inner nets
+set ports {VDD VDDI VSS VSSI RFIN RFOUT VBN VBP VB1 PRE PREB VBF}
+set inner {G1 D1 XIN XOUT TOP XR}
+set index 0
+foreach net [concat $ports $inner] {
+    set channel [expr {[info exists trunk_box(A,$net)] ? "A" : "B"}]
+    lassign $trunk_box($channel,$net) x1 y1 x2 y2
+    set xm [expr {($x1 + $x2) / 2.0}]
+    box values [g [expr {$xm - 0.5}]]um [g $y1]um [g [expr {$xm + 0.5}]]um [g $y2]um
+    label $net c metal4
+    if {$index < [llength $ports]} {
+        port make [expr {$index + 1}]
+        port use [expr {$net in {VDD VDDI} ? "power" : $net in {VSS VSSI} ? "ground" : "signal"}]
+    }
+    incr index
+}
+
+select top cell
+puts "lna_core: [magic::i2u [box width]] x [magic::i2u [box height]] um"
+save lna_core
+gds write lna_core
+quit -noprompt
