@@ -69,3 +69,23 @@ Header drop
 -----------
 
 A 32 um header dropped about 75 mV at ss_cold with 0.5 mA, against 50 mV in the plan. The header is 52 um wide. Its leakage alone is about 2 uA at ff_hot, but in power-down the off footer and the clamped sinks below VDDI hold the supply current of the IP near 1 nA.
+
+Gate contacts on one end of short fingers
+-----------------------------------------
+
+The kit's transistor generator puts the poly contact of a multi-finger device at the top and bottom of alternate fingers when L is under 0.26 um, because two 0.33 um contact pads with their 0.21 um spacing do not fit on the 0.475 um pitch it uses at L = 0.15 um. Each finger of M1, M2, M3 and M6 would then have been fed from one end only, which doubles its gate resistance. ``layout/lna_core.tcl`` passes the generator a diffusion contact 0.175 um from the gate and a minimum effective length of 0.19 um, which gives a 0.54 um pitch with room for a pad on both ends of every finger, and turns the alternation off. Each source and drain strip is 0.065 um wider, about 0.26 um2 more diffusion at W = 4 um.
+
+Finger pitch off the grid
+-------------------------
+
+With the generator's own minimum effective length of 0.185 um, half of it (0.0925 um) is off the 5 nm grid, and each finger was drawn 10 nm wider than the pitch computed in the script. Over the 37 fingers of M1 the straps then missed the last contacts by 0.18 um, and Magic's DRC reported 112 metal1 spacing errors. The effective length of 0.19 um puts the pitch on the grid for every finger count.
+
+Top plates of the MIM columns left open
+---------------------------------------
+
+The first extraction found 13 cap_mim_m3_1 groups against 5 in the schematic, and the nets of M2, M3 and M1's gate were not joined to any MIM. The script had taken the generator's row pitch of a MIM array as 32.8 um, while it is 31.6 um (the 30.4 um unit and 1.2 um of spacing), so the M4 bar that joins a column's top plates started 1.6 um above the generator's last plate connection. The column height is now computed from the 31.6 um pitch, and ``signoff extract signoff/lna_core.toml lna_core`` matches.
+
+Noise budget on the extracted core
+----------------------------------
+
+``pumice.budget`` reads the operating point of M1, M2, M3, M4, M5, M6 and M7 from a ``show`` of the schematic's instance names in ``benches/noise.sp``. The extracted netlist numbers its devices (X0, X1, ...), so ``show`` wrote an empty ``budget_devices.txt`` and the budget stopped with "no device table". ``make budget`` now runs the noise testbench with ``--schematic``, so the budget stays a hand analysis of the schematic beside its own ``.noise`` figure. The noise figure of the extracted core comes from ``signoff sim signoff/pumice_boost.toml noise``.

@@ -392,20 +392,23 @@ set top_b [channel B 1.0 {
 # bands of transistors, left to right with a gap for the taps
 proc band {x0 y down cells} {
     set cursor $x0
+    set height 0
     foreach {inst cell} $cells {
         lassign $::bbox($cell) x1 y1 x2 y2
         set x [expr {$cursor - $x1}]
         set yc [expr {$down ? $y + $y2 : $y - $y1}]
         place $inst $cell $x $yc $down
         set cursor [expr {$x + $x2 + 1.5}]
+        set height [expr {max($height, $y2 - $y1)}]
     }
+    return [list $cursor $height]
 }
 set y2 [expr {$top_b + 1.5}]
-band 0 $y2 1 {xm4a lna_m4 xm4b lna_m4 xm7 lna_m7}
-set y1 [expr {$y2 + 12.1 + 2.0}]
-band 0 $y1 0 {xm3 lna_m3 xm2 lna_m2 xm1 lna_m1 xmpn lna_mpn xmpp lna_mpp xm6 lna_m6}
+lassign [band 0 $y2 1 {xm4a lna_m4 xm4b lna_m4 xm7 lna_m7}] end2 height2
+set y1 [expr {$y2 + $height2 + 2.0}]
+lassign [band 0 $y1 0 {xm3 lna_m3 xm2 lna_m2 xm1 lna_m1 xmpn lna_mpn xmpp lna_mpp xm6 lna_m6}] end1 height1
 
-set y_a [expr {$y1 + 8.1 + 1.5}]
+set y_a [expr {$y1 + $height1 + 1.5}]
 set top_a [channel A $y_a {
     TOP 3 PRE 1 PREB 1 VDD 1.5 RFOUT 2 VSS 3 VB1 1.5 VDDI 2 D1 3 G1 3 XOUT 3
     RFIN 3 XIN 3 VSSI 1.5 VBN 1 XR 2

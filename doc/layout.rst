@@ -1,0 +1,163 @@
+Layout of lna_core
+==================
+
+The core of pumice-boost is drawn by ``layout/lna_core.tcl``, a Magic script that places the kit's own device generators (``sky130::*_draw``) and wires them. Every size comes from ``xschem/lna_core.sch``, and the schematic is the LVS reference. No layout file is committed: you build it under ``build/layout``.
+
+.. image:: lna_core_layout.png
+   :width: 60%
+
+Devices
+-------
+
+Each transistor row has its own guard ring. Drains are strapped on an M3 bar over the upper half of the fingers and sources on an M3 bar over the lower half, each fed from every diffusion strip through M2. The gate has an M1 bar on both ends of the fingers, joined by an M2 frame. Dummies at the ends of the unit rows have their gate and both diffusions on the source net, so LVS drops them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Drawn as
+     - Guard ring
+   * - M1
+     - nfet_01v8, one row of 37 fingers of 4/0.15 um
+     - VSS
+   * - M2
+     - nfet_01v8, one row of 90 fingers of 4/0.15 um
+     - VSS
+   * - M3
+     - pfet_01v8, one row of 120 fingers of 4/0.15 um in its own n-well
+     - TOP
+   * - M6
+     - nfet_01v8_lvt, one row of 30 fingers of 4/0.15 um
+     - VSS
+   * - M4
+     - pfet_01v8, two rows of 48 units of 8/0.75 um, with a dummy at each end
+     - VDD
+   * - M7
+     - nfet_01v8, one row of 36 units of 4/1 um, with a dummy at each end
+     - VSS
+   * - M5
+     - nfet_01v8, a column of 31 units of 1/2 um, with a dummy at each end
+     - VSS
+   * - MPN, MPP
+     - single fingers of 2/0.15 and 4/0.15 um
+     - VSS, VDD
+   * - R_L, R_F, R_G, R_OUT
+     - res_high_po of 1.41, 0.35, 0.35 and 5.73 um, upright
+     - VSS
+   * - C_IN, C_OUT, C_TOP, C_C, C_DEC
+     - 15, 8, 11, 3 and 6 cap_mim_m3_1 units of 30 x 30 um
+     -
+
+Fingers at L = 0.15 um are drawn at a 0.54 um pitch, which leaves room for a poly contact at both ends of every finger (see ``doc/failures.rst``). Only VSS taps the substrate. VSSI reaches only the sources of M5 and M7.
+
+Floorplan
+---------
+
+The core is 255.7 x 323.2 um (82,649 um2). From the bottom, it contains:
+
+1. MIM block L: C_OUT, C_TOP and C_DEC in seven columns of three or four units, with the plates brought out at the top.
+2. Channel B: nine M4 trunks.
+3. Band 2, facing down: the two rows of M4 and the row of M7.
+4. Band 1, facing up: M3, M2, M1, MPN, MPP and M6.
+5. Channel A: sixteen M4 trunks.
+6. MIM block U: C_IN in five columns of three units and C_C in one, with the plates brought out at the bottom. Its seventh column holds M5 and the four resistors.
+
+Each pin is joined to the trunk of its net in the nearer channel by a vertical M3 wire (M2 for gates and rings), and seven vertical links at the right edge join the nets that appear in both channels (VSS, VDDI, XR, TOP, VSSI, RFOUT, VDD). The trunks of RFIN, XIN, XOUT, G1, D1, TOP and VSS are 3 um wide. The script stops if two vertical wires of different nets come within 0.5 um of each other on one layer.
+
+The MIM units alone take 44,900 um2 at their 33.06 x 31.6 um pitch. The two channels, the bands and the links bring the first cut to about twice the 0.04 mm2 of the plan, and the ``[[goal]]`` of ``signoff/lna_core.toml`` holds it under 90,000 um2.
+
+Building
+--------
+
+You draw the layout and its GDS with:
+
+.. code-block:: sh
+
+   make layout
+
+This runs ``magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/lna_core.tcl`` and writes ``build/layout/lna_core.mag``, its subcells and ``build/layout/lna_core.gds``. The picture above is made by ``make picture`` with ``doc/layout_picture.py``.
+
+Checks
+------
+
+``signoff run signoff/lna_core.toml`` checks the core alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - What is judged
+   * - drc
+     - the kit's KLayout deck and Magic's full rules, zero errors
+   * - lvs
+     - Magic's extraction of the flattened layout against ``build/xschem/lna_core.spice`` in netgen
+   * - pex
+     - the netlist with wiring capacitance (``parasitics = "c"``) that the other checks simulate
+   * - spec
+     - the inverter gain row on ``benches/core.sp``
+   * - goals
+     - the drawn area
+   * - faults
+     - ``tests/faults/cc_plates_swapped.patch`` swaps the plates of C_C, and LVS must fail
+
+``benches/core.sp`` biases the extracted core from one unit of each bias array (the VBP, VBN and VBF diodes and a finger of M1 for VB1), drives RFIN from a 50 ohm port, and prints the gain from XIN to XOUT at 403 MHz. The row requires at least 3.
+
+``signoff/pumice_boost.toml`` gives lna_core its layout, so every row of the specification simulates the extraction of the core with the schematics of the other three blocks. ``signoff extract signoff/lna_core.toml lna_core`` writes the same netlist to ``build/extracted/lna_core.spice`` in a few seconds.
+
+The noise budget of ``make budget`` is taken on the schematic, because it names the core's devices and the extracted netlist numbers them.
+
+Results
+-------
+
+The extracted figures below come from ``signoff sim signoff/pumice_boost.toml BENCH --corner tt --samples 0`` and the schematic ones from the same command with ``--schematic``. The schematic has no estimated wire loads in the core.
+
+.. list-table:: Figures at tt
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted layout
+   * - Gain over 401 to 406 MHz (dB)
+     - 27.25
+     - 25.28
+   * - S11 over 401 to 406 MHz (dB)
+     - -15.10
+     - -19.92
+   * - Noise figure at 403 MHz (dB)
+     - 3.47
+     - 3.65
+   * - Inverter current (mA)
+     - 0.923
+     - 0.927
+   * - Common-gate current (mA)
+     - 0.296
+     - 0.298
+   * - Follower current (mA)
+     - 0.360
+     - 0.361
+   * - Loop gain margin (dB)
+     - 27.5
+     - 55.2
+   * - Loop phase margin (deg)
+     - 62.2
+     - 62.6
+
+The inverter gain of ``benches/core.sp`` is from ``signoff run signoff/lna_core.toml`` (extracted) and ``signoff sim signoff/lna_core.toml core --schematic``.
+
+.. list-table:: Inverter gain at 403 MHz (V/V)
+   :header-rows: 1
+
+   * - Corner
+     - Schematic
+     - Extracted layout
+   * - tt
+     - 5.59
+     - 4.88
+   * - ss_cold
+     - 4.38
+     - 3.39
+   * - ff_hot
+     - 4.21
+     - 3.80
+
+The extracted core has about 2 dB less gain at tt and an inverter gain 13 % lower than the schematic, and its S11 is 4.8 dB lower.
