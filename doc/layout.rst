@@ -160,4 +160,58 @@ The inverter gain of ``benches/core.sp`` is from ``signoff run signoff/lna_core.
      - 4.21
      - 3.80
 
-The extracted core has about 2 dB less gain at tt and an inverter gain 13 % lower than the schematic, and its S11 is 4.8 dB lower.
+The extracted core has about 2 dB less gain at tt and an inverter gain 13 % lower than the schematic, and its S11 is 4.8 dB lower. The loop of the schematic has no phase crossing up to 20 GHz, so ``pumice.loop`` takes its gain margin at 20 GHz. The extracted loop crosses -180 deg at 5.1 kHz, where its gain is -55 dB, and the margin is taken there.
+
+.. list-table:: Extracted core at every corner (``signoff run -j 2 signoff/pumice_boost.toml``)
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_hot
+     - ff_hot_1v62
+   * - Gain (dB)
+     - 25.28
+     - 23.31
+     - 22.12
+     - 24.59
+     - 21.03
+   * - S11 (dB)
+     - -19.92
+     - -21.42
+     - -24.94
+     - -25.61
+     - -19.87
+   * - Noise figure (dB)
+     - 3.65
+     - 4.17
+     - 4.56
+     - 4.52
+     - 4.71
+   * - IIP3 (dBm)
+     - -17.96
+     - -17.68
+     - -16.58
+     - -18.65
+     - -16.61
+   * - Inverter current (mA)
+     - 0.927
+     - 0.384
+     - 0.975
+     - 0.896
+     - 0.933
+   * - Loop gain margin (dB)
+     - 55.2
+     - 56.7
+     - 31.9
+     - 31.1
+     - 31.8
+   * - Loop phase margin (deg)
+     - 62.6
+     - 61.0
+     - 67.4
+     - 60.9
+     - 68.7
+
+In that run the ``wake`` testbench did not finish within its 20 minutes at any corner, where the extracted core has one transistor per finger (450 in all) against 169 instances in the schematic.
