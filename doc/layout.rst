@@ -214,4 +214,4 @@ The extracted core has about 2 dB less gain at tt and an inverter gain 13 % lowe
      - 60.9
      - 68.7
 
-In that run the ``wake`` testbench did not finish within its 20 minutes at any corner, where the extracted core has one transistor per finger (450 in all) against 169 instances in the schematic.
+In that run the ``wake`` testbench did not finish within its 20 minutes at any corner, because the extracted core has one transistor per finger (450 in all) against 169 instances in the schematic. Alone at tt, ``signoff sim signoff/pumice_boost.toml wake --corner tt --samples 0`` took 30 minutes and gave a wake-up of 0.32 us and a settled gain of 25.3 dB. The testbench is now allowed 60 minutes.
