@@ -11,7 +11,7 @@ RECORDED_CORNERS := tt,ss_cold,ff_hot,ss_hot,ff_hot_1v62
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all netlists venv typical cells test budget recorded crossings signoff check clean
+.PHONY: all netlists layout picture venv typical cells test budget recorded crossings signoff check clean
 
 all: netlists venv
 
@@ -24,6 +24,21 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*"; rm -f $@; exit 1; }
 
+# layout of lna_core, drawn by the kit's device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/lna_core.mag
+
+build/layout/lna_core.mag: layout/lna_core.tcl
+	@echo "drawing lna_core"
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	@test -f $@ || { echo "magic wrote no $@"; exit 1; }
+
+# picture of the layout for the documents
+picture: layout
+	$(PYTHON_EXE) doc/layout_picture.py build/layout/lna_core.gds doc/lna_core_layout.png
+
 # Python environment for the measurements
 venv: .venv/stamp
 
@@ -33,14 +48,14 @@ venv: .venv/stamp
 	touch $@
 
 # every bench once at the typical corner
-typical: netlists venv
+typical: netlists layout venv
 	@for bench in $(BENCHES); do \
 		echo "== $$bench at tt"; \
 		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	done
 
 # block testbenches at the typical corner
-cells: netlists
+cells: netlists layout
 	@for bench in $(CELL_BENCHES); do \
 		echo "== $$bench at tt"; \
 		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
@@ -50,15 +65,16 @@ cells: netlists
 test: venv
 	$(PYTHON) -m pytest
 
-# noise budget beside .noise at tt and ff_hot
-budget: netlists venv
+# noise budget beside .noise at tt and ff_hot, on the schematic because the
+# budget names the core's devices, which the extracted netlist renumbers
+budget: netlists layout venv
 	@for corner in tt ff_hot; do \
 		signoff sim $(CONFIG) budget --corner $$corner --samples 0 > /dev/null || exit 1; \
 		$(PYTHON) -m pumice.budget build/signoff/pumice_boost.sim.budget/spec/budget/$$corner || exit 1; \
 	done
 
 # every bench once at each crossing of the corners, outside CI, two simulations at a time
-crossings: netlists venv
+crossings: netlists layout venv
 	@status=0; \
 	for bench in $(BENCHES); do \
 		echo "== $$bench at the crossings"; \
@@ -68,7 +84,7 @@ crossings: netlists venv
 	exit $$status
 
 # recorded runs outside CI: supply ramps and EN low pulses, two simulations at a time
-recorded: netlists venv
+recorded: netlists layout venv
 	@status=0; \
 	echo "== startup with 1 us and 100 us ramps"; \
 	signoff sim $(CONFIG) startup --corner $(RECORDED_CORNERS) --at ramp_us=1,100 -j 2 \
@@ -79,7 +95,7 @@ recorded: netlists venv
 	exit $$status
 
 # sign-off of every configuration
-signoff: netlists venv
+signoff: netlists layout venv
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
