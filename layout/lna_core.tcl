@@ -346,7 +346,7 @@ set fets {
     m6  sky130_fd_pr__nfet_01v8_lvt 4 0.15 30 0
     mpn sky130_fd_pr__nfet_01v8     2 0.15 1 0
     mpp sky130_fd_pr__pfet_01v8     4 0.15 1 0
-    m4  sky130_fd_pr__pfet_01v8     8 0.75 50 1
+    m4  sky130_fd_pr__pfet_01v8     8 0.75 49 1
     m7  sky130_fd_pr__nfet_01v8     4 1 38 1
 }
 foreach {cell model w l nf dummies} $fets {

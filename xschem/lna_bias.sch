@@ -35,14 +35,14 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 280 200 0 0 {name=CREF model=cap_mim_m3_1 W=17
 C {devices/lab_pin.sym} 280 170 0 1 {name=l9 lab=ref}
 C {devices/lab_pin.sym} 280 230 0 1 {name=l10 lab=VSSI}
 T {VBP branch} -600 350 0 0 0.3 0.3 {}
-T {R unit sink, 10 uA} -370 500 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} -400 460 0 0 {name=MSNK W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {two R unit sinks, 20 uA, to halve the diode mismatch} -370 500 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -400 460 0 0 {name=MSNK[1:0] W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -380 430 0 1 {name=l11 lab=pgate}
 C {devices/lab_pin.sym} -420 460 0 0 {name=l12 lab=ref}
 C {devices/lab_pin.sym} -380 490 0 1 {name=l13 lab=VSSI}
 C {devices/lab_pin.sym} -380 460 0 1 {name=l14 lab=VSS}
-T {P unit diode, the M4 unit on VDD} -30 500 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} -60 460 0 0 {name=MPD W=8 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {two P unit diodes, the M4 unit on VDD, for half the mismatch of one} -30 500 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -60 460 0 0 {name=MPD[1:0] W=8 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -40 430 0 1 {name=l15 lab=VDD}
 C {devices/lab_pin.sym} -80 460 0 0 {name=l16 lab=pgate}
 C {devices/lab_pin.sym} -40 490 0 1 {name=l17 lab=pgate}
