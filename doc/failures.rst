@@ -93,4 +93,9 @@ The first extraction found 13 cap_mim_m3_1 groups against 5 in the schematic, an
 Noise budget on the extracted core
 ----------------------------------
 
-``pumice.budget`` reads the operating point of M1, M2, M3, M4, M5, M6 and M7 from a ``show`` of the schematic's instance names in ``benches/noise.sp``. The extracted netlist numbers its devices (X0, X1, ...), so ``show`` wrote an empty ``budget_devices.txt`` and the budget stopped with "no device table". ``make budget`` now runs the noise testbench with ``--schematic``, so the budget stays a hand analysis of the schematic beside its own ``.noise`` figure. The noise figure of the extracted core comes from ``signoff sim signoff/pumice_boost.toml noise``.
+The first noise testbench asked ``show`` for M1 to M7 by the schematic's instance names. The extracted netlist numbers its devices (X0, X1, ...), so ``show`` wrote an empty ``budget_devices.txt`` and the budget stopped with "no device table". The testbench now shows every device, and ``pumice.budget`` finds the core's groups by the nets they connect, so ``make budget`` reads the extraction. On the extracted core the main terms lie within 13 % of ``.noise`` at tt and ff_hot, and the total is 0.26 and 0.27 dB low (``signoff sim signoff/pumice_boost.toml budget`` at tt and ff_hot).
+
+Inverter current above 1 mA in a mismatch sample of the extracted core
+----------------------------------------------------------------------
+
+The first whole run on the extracted core gave 1.016 mA in one of the 30 mismatch samples at tt, against at most 1.0 mA, with a spread of 3.4 % and 0.927 mA without mismatch. The schematic had given 0.970 mA at most with the same seeds, because the extracted devices draw their mismatch under other names. The spread is set by the single VBP diode MPD, a unit of 8/0.75 um, against the 96 units of M4, so the inverter sat only 2.8 sigma below the limit. MPD and its sink MSNK are now two units each, at 10 uA per unit as before, and M4 is 94 units instead of 96. The extracted core then gives 0.908 mA at tt and 0.866 to 0.957 mA over the 30 samples, with a spread of 2.7 % (``signoff sim signoff/pumice_boost.toml ac --corner tt``). The 10 uA of the second sink adds 18 uW, and the two fewer units of M4 save about 35 uW. The noise figure at ff_hot_1v62 on the schematic stays at 4.49 dB.

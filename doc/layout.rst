@@ -30,7 +30,7 @@ Each transistor row has its own guard ring. Drains are strapped on an M3 bar ove
      - nfet_01v8_lvt, one row of 30 fingers of 4/0.15 um
      - VSS
    * - M4
-     - pfet_01v8, two rows of 48 units of 8/0.75 um, with a dummy at each end
+     - pfet_01v8, two rows of 47 units of 8/0.75 um, with a dummy at each end
      - VDD
    * - M7
      - nfet_01v8, one row of 36 units of 4/1 um, with a dummy at each end
@@ -104,7 +104,7 @@ Checks
 
 ``signoff/pumice_boost.toml`` gives lna_core its layout, so every row of the specification simulates the extraction of the core with the schematics of the other three blocks. ``signoff extract signoff/lna_core.toml lna_core`` writes the same netlist to ``build/extracted/lna_core.spice`` in a few seconds.
 
-The noise budget of ``make budget`` is taken on the schematic, because it names the core's devices and the extracted netlist numbers them.
+The noise budget of ``make budget`` finds the core's devices by the nets they connect, so it reads the extraction too.
 
 Results
 -------

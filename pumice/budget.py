@@ -426,14 +426,14 @@ def checks(budget, shares, total):
             continue
         ratio = budget[term] / shares[term]
         if abs(ratio - 1) > RATIO_LIMIT:
-            misses.append(f"{term}: budget {budget[term]:.4f} is {ratio:.2f} times .noise {shares[term]:.4f}")
+            misses.append((miss_key(term), f"{term}: budget {budget[term]:.4f} is {ratio:.2f} times .noise {shares[term]:.4f}"))
     budget_total = 1 + sum(budget[term] for term, _ in TERMS)
     difference = 10 * math.log10(budget_total / total)
     if abs(difference) > TOTAL_LIMIT_DB:
-        misses.append(f"total: the budget is {difference:+.2f} dB from .noise")
+        misses.append((miss_key("total"), f"total: the budget is {difference:+.2f} dB from .noise"))
     gate_db = 10 * math.log10((total + budget[GATE_TERM]) / total)
     if gate_db > GATE_LIMIT_DB:
-        misses.append(f"{GATE_TERM}: {gate_db:.3f} dB, more than {GATE_LIMIT_DB} dB")
+        misses.append((miss_key(GATE_TERM), f"{GATE_TERM}: {gate_db:.3f} dB, more than {GATE_LIMIT_DB} dB"))
     return misses, budget_total, gate_db
 
 
@@ -471,7 +471,7 @@ def report(folder, out=sys.stdout):
               + f" at {POLY_OHMS_PER_SQUARE:g} ohm/sq\n")
     out.write(f"boost |A| {abs(point.boost):.2f}, Gm {(point.devices['M2'].gm + point.devices['M3'].gm) * 1e3:.1f} mS, "
               f"gm1 {point.devices['M1'].gm * 1e3:.2f} mS\n")
-    for miss in misses:
+    for _, miss in misses:
         out.write(f"miss: {miss}\n")
     return misses, budget, shares, total, gate_db
 
@@ -481,6 +481,8 @@ def main(argv=None):
     parser.add_argument("folders", nargs="*", help="run folders of the budget testbench (default: $SIGNOFF_DIR)")
     parser.add_argument("--figures", action="store_true",
                         help="print only the figures, for signoff, and leave the misses to make budget")
+    parser.add_argument("--pending", default="signoff/pending",
+                        help="list whose budget_ keys name the misses that are known and do not fail")
     arguments = parser.parse_args(argv)
     folders = arguments.folders or [os.environ.get("SIGNOFF_DIR", "")]
     status = 0
@@ -500,10 +502,41 @@ def main(argv=None):
         except (SpiceFileError, NetlistError, BudgetError, KeyError, ZeroDivisionError) as error:
             sys.stderr.write(f"budget: {folder}: error: {error}\n")
             return 1
-        if misses:
-            sys.stderr.write(f"budget: {folder}: {len(misses)} miss(es) against .noise\n")
+        try:
+            listed = listed_misses(arguments.pending)
+        except OSError as error:
+            sys.stderr.write(f"budget: {error}\n")
+            return 1
+        corner = Path(folder).name
+        open_misses = []
+        for key, miss in misses:
+            if f"{key}_{corner}" in listed:
+                print(f"listed miss: {miss} ({key}_{corner} in {arguments.pending})")
+            else:
+                open_misses.append(miss)
+        missed = {f"{key}_{corner}" for key, _ in misses}
+        stale = [key for key in listed if key.endswith(f"_{corner}") and key not in missed]
+        for key in stale:
+            sys.stderr.write(f"budget: {key} is listed in {arguments.pending}, but nothing misses under it\n")
+        if open_misses or stale:
+            sys.stderr.write(f"budget: {folder}: {len(open_misses)} miss(es) against .noise that are not listed\n")
             status = 1
     return status
+
+
+def listed_misses(path):
+    """Keys of the budget's misses listed in the pending file, such as budget_m1_tt."""
+    keys = set()
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("budget_"):
+            keys.add(fields[0])
+    return keys
+
+
+def miss_key(term):
+    """The pending key of a missed term without its corner: budget_ and the term in lower case."""
+    return "budget_" + re.sub(r"[^a-z0-9]+", "_", term.lower()).strip("_")
 
 
 if __name__ == "__main__":

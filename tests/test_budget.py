@@ -320,11 +320,11 @@ def test_checks_flag_misses():
     terms["M1"] = 0.13
     terms[budget.GATE_TERM] = 0.1
     misses, _, _ = budget.checks(terms, shares, total)
-    assert any(miss.startswith("M1:") for miss in misses)
-    assert any(miss.startswith(budget.GATE_TERM) for miss in misses)
+    assert any(miss.startswith("M1:") and key == "budget_m1" for key, miss in misses)
+    assert any(miss.startswith(budget.GATE_TERM) for _, miss in misses)
     terms = {name: 0.2 for name in terms}
     misses, _, _ = budget.checks(terms, shares, total)
-    assert any(miss.startswith("total") for miss in misses)
+    assert any(miss.startswith("total") for _, miss in misses)
 
 
 def test_noise_without_the_port_resistor_fails(tmp_path):
@@ -363,3 +363,17 @@ def test_show_table():
     assert table["m.xdut.xcore.xm5[0].m"]["id"] == pytest.approx(9.39282e-06)
     with pytest.raises(SpiceFileError, match="two devices"):
         read_show(CASES / "show_cut_names.txt")
+
+
+def test_listed_misses_read_from_pending(tmp_path):
+    print("reading the budget keys of a pending list")
+    pending = tmp_path / "pending"
+    pending.write_text("pumice_boost:spec:gain  a row\nbudget_follower_mixer_load_ff_hot  reads 0.68 of .noise\nmodel  not built\n")
+    assert budget.listed_misses(pending) == {"budget_follower_mixer_load_ff_hot"}
+    assert budget.miss_key("follower, mixer, load") == "budget_follower_mixer_load"
+
+
+def test_missing_pending_list_fails(tmp_path):
+    print("a pending list that is missing must fail")
+    with pytest.raises(OSError):
+        budget.listed_misses(tmp_path / "absent")

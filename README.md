@@ -10,7 +10,7 @@ The amplifier is an inductorless common-gate stage. The common-gate device M1 ma
  VDD ──┬── lna_power: header (gate ENB) ──── VDDI ── R_L, follower M6, lna_bias
        ├── M4 (gate VBP) ── TOP, C_TOP ── inverter M3/M2 ── VSS
        └── lna_ctrl: EN ─► ENI, ENB, PRE, PREB
- IREF ── switch ─► lna_bias ─► VBN (sinks M5, M7), VBP (M4), VB1 (gate of M1)
+ IREF ── switch ─► lna_bias ─► VBN (sink M5), VBF (sink M7), VBP (M4), VB1 (gate of M1)
 
  RFIN ──┬── C_IN ─► inverter (R_F, R_OUT to C_OUT) ─► C_C ─► gate of M1 (R_G from VB1)
         └── source of M1 ── sink M5 ── VSSI ── lna_power: footer (gate ENI) ── VSS
@@ -21,11 +21,11 @@ The amplifier is an inductorless common-gate stage. The common-gate device M1 ma
 | Cell | Contents |
 |---|---|
 | `lna_core` | M1, R_L, the inverter M2/M3 with R_F, C_IN, R_OUT and C_OUT, M4 with C_TOP, C_C with R_G and its precharge switch, sink M5, follower M6 with sink M7, VDDI decoupling |
-| `lna_bias` | IREF switch, reference diode, mirror branches for VBN and VBP (diode on VDD), VB1 replica of M1, RC filters, precharge copies, power-down clamps |
+| `lna_bias` | IREF switch, reference diode, mirror branches for VBN, VBF and VBP (two M4 units as its diode, on VDD), VB1 replica of M1, RC filters, precharge copies, power-down clamps |
 | `lna_ctrl` | EN buffer, ENI = EN or DEL, slow ENB for the header, PRE one-shot from an RC delay |
 | `lna_power` | header pfet (52 um) from VDD to VDDI, footer nfet (24 um) from VSSI to VSS |
 
-The leaf cells are xschem schematics in `xschem/`. The level above is `spice/pumice_boost.spice`, which carries estimated wire loads.
+The leaf cells are xschem schematics in `xschem/`. lna_core is also drawn, by `layout/lna_core.tcl` (see `doc/layout.rst`), and every row simulates its extraction. The level above is `spice/pumice_boost.spice`, which carries estimated wire loads between the cells.
 
 ## Results
 
