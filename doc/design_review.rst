@@ -17,7 +17,7 @@ Severity is *blocks* where a binding row fails as planned, *degrades* where a ma
    * - DR1
      - An unloaded inverter (A0 about 20) with its output pole placed for Re{A} = 3 gives Yin of 20 - j36 mS, so S11 is about -4 dB at tt.
      - blocks s11
-     - R_OUT (one square of res_high_po, about 400 ohm) on the inverter output, returned to VSS through the 15 pF C_OUT, holds A near 4 with about 25 degrees of phase at tt. A run with C_OUT returned to XOUT, which leaves R_OUT with no AC ground, gave S11 of -17.9, -11.8 and -41.8 dB at tt, ss_cold and ff_hot and a noise figure 0.2 dB lower at ff_hot. The inverter's own output resistance (about 460 ohm at L = 0.15 um in weak inversion) already loads it, so the failing case does not arise with these devices. R_OUT stays until the loop testbench shows whether the stability rows need it.
+     - R_OUT (one square of res_high_po, about 400 ohm) on the inverter output, returned to VSS through the 15 pF C_OUT, holds A near 4 with about 25 degrees of phase at tt. A run with C_OUT returned to XOUT, which leaves R_OUT with no AC ground, gave S11 of -17.9, -11.8 and -41.8 dB at tt, ss_cold and ff_hot and a noise figure 0.2 dB lower at ff_hot. The inverter's own output resistance (about 460 ohm at L = 0.15 um in weak inversion) already loads it, so the failing case does not arise with these devices. R_OUT stays, because it holds A near 4 over the corners. The ``loop`` testbench gives at least 31.1 dB of gain margin and 60.9 deg of phase margin at the five corners on the extracted core, with R_OUT in place.
      - ``ac`` and ``loop`` at every corner.
    * - DR2
      - With Gm of 15 mS the noise figure reaches 4.7 to 5.0 dB at ff_hot.
@@ -28,7 +28,7 @@ Severity is *blocks* where a binding row fails as planned, *degrades* where a ma
      - The match ignores R_L seen through ro1, so Rin is 93 to 102 ohm at ff_hot.
      - degrades s11, nf
      - The match is set with R_L, ro1 and the body effect of M1 included. Re{Zin} is printed by the budget beside the R_L term.
-     - ``ac`` at every corner. The crossings are not run yet.
+     - ``ac`` at every corner and at the crossings of ``make crossings``.
    * - DR4
      - At ss_cold the stack M4, M3, M2 has no headroom, so M4 leaves saturation.
      - blocks s11, nf at ss_cold
@@ -43,7 +43,7 @@ Severity is *blocks* where a binding row fails as planned, *degrades* where a ma
      - The bench reference's 10 Mohm reaches the clamped bias lines in power-down and adds about 200 nA.
      - blocks power_down
      - A series switch, open while ENI is low, isolates the IREF pin, the clamps sit inside it, and the bench returns its 10 Mohm to VDD.
-     - ``supply`` at every corner. The ff, 85 C, 1.62 V crossing is not run yet.
+     - ``supply`` at every corner, ff_hot_1v62 among them, and at the crossings of ``make crossings``.
    * - DR7
      - Recharging a 1 nF DC block and the gate network of M1 takes 1.5 to 2.2 us at ss_cold.
      - blocks wake
@@ -84,3 +84,69 @@ Severity is *blocks* where a binding row fails as planned, *degrades* where a ma
      - blocks startup
      - The startup testbench must print ``settle_us`` only when its final supply current is within 2 % of the settled current after a normal EN wake-up at the same corner.
      - ``startup`` at every corner, and ``tests/test_startup.py``, in which a clamped bias and a final current 3 % from the wake-up current must fail.
+
+Review of the first cut
+-----------------------
+
+The first cut was run at ten more corners of the specification's ranges, and its gm-boost loop was measured by injection at M1's gate. The findings DR13 to DR20 below continue the numbering, and two of the crossings (``ss_hot`` and ``ff_hot_1v62``) became locked corners. The design targets of the repairs are a noise figure of at most 4.5 dB, IIP3 of at least -18.5 dBm, S11 of at most -10 dB and an inverter current of 0.8 to 1.0 mA at every corner and crossing on the schematic, a gate-resistance term of at most 0.05 dB, and budget terms within 25 % of their ``.noise`` contributions at tt and ff_hot.
+
+The figures in the last column are schematic figures from ``signoff sim signoff/pumice_boost.toml BENCH --samples 0`` at the five locked corners and from ``make crossings`` at the eight crossings (``doc/crossings.rst``), unless the column says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 14 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Figure
+   * - DR13
+     - The VBP reference pfet sat in triode behind an 84 kohm level shift, so the inverter drew 1.74 mA at ff, 1.98 V, 85 C with resistors high.
+     - blocks inverter_current, power
+     - The reference is a plain diode of two M4 units (8/0.75 um), and M4 is 94 such units, long enough that the diode's V_SD and M4's differ by little in current.
+     - ``ac`` at every corner, and the crossing ``ff_hot_res_high``
+     - 0.895 to 0.971 mA at the four corners where the stack fits and 0.971 mA at ``ff_hot_res_high``, with 96 units of M4 and one diode unit. On the extracted core with 94 units and two diode units, 0.908 mA at tt and 0.866 to 0.957 mA in 30 mismatch samples (``signoff sim signoff/pumice_boost.toml ac --corner tt``).
+   * - DR14
+     - At ss, 1.62 V, -20 C the inverter's stack needs about 1.57 V, so M4 leaves saturation and the inverter draws 0.39 mA.
+     - degrades inverter_current
+     - Three recorded attempts (wider M2 and M3, forward body bias of M3, both) in ``doc/failures.rst``. None holds the current without breaking the noise target at the hot end, so the row stays open with its best figure.
+     - ``ac`` at ss_cold, and the crossings ``ss_cold_res_low``, ``sf_cold`` and ``fs_cold``
+     - 0.395 mA at ss_cold and ``ss_cold_res_low``, 0.578 mA at ``sf_cold``, 0.749 mA at ``fs_cold``, listed in ``signoff/pending``
+   * - DR15
+     - The follower's 1/2 um sink units sat in triode at 1.62 V, and IIP3 was -21.3 dBm at ss_hot.
+     - blocks iip3
+     - The sink M7 has its own line VBF with 36 units of 4/1 um, the follower M6 is a 120 um nfet_01v8_lvt that lifts RFOUT, and the gain is held near 27 dB at ss_hot.
+     - ``twotone`` at every corner and crossing
+     - -18.51 dBm at ss_hot on the schematic, 0.01 dB short of the target, and -18.65 dBm on the extracted core, 1.35 dB above the row
+   * - DR16
+     - The noise figure was 4.87 dB at ff_hot_1v62 on the schematic, with no margin for the layout.
+     - blocks nf once extracted
+     - C_IN of 15 MIM units, R_L of 3 squares with M1 at 0.3 mA, R_OUT of 8 um and C_C of 3 units.
+     - ``noise`` at every corner and crossing
+     - 4.49 dB at ff_hot_1v62 and 4.51 dB at ``ss_hot_res_low`` on the schematic, 4.71 dB at ff_hot_1v62 on the extracted core
+   * - DR17
+     - The models carry no gate resistance, and 10 um fingers contacted at one end would cost up to 0.5 dB.
+     - hides a fault that blocks nf
+     - M1, M2 and M3 in 4 um fingers (37, 90 and 120) contacted at both ends, the same finger counts in the schematic and the layout, and a gate-resistance term in the budget from the drawn geometry.
+     - ``make budget`` at tt and ff_hot, and LVS of lna_core
+     - 2.9, 1.2, 0.9 and 3.6 ohm for M1, M2, M3 and M6, which add 0.021 dB at tt and 0.022 dB at ff_hot on the extracted core (``signoff sim signoff/pumice_boost.toml budget``)
+   * - DR18
+     - The budget took a channel-noise factor of 1 for every device, so its inverter term read 0.48 against 0.78 from ``.noise``.
+     - degrades the model
+     - Each device's drain current noise is taken from a copy of it alone at its operating point in one ``.noise`` run of the ``budget`` testbench, M1 is solved with its gds at RFIN and D1, and the devices are found by their nets, so the extraction is read too.
+     - ``make budget`` at tt and ff_hot, with ``tests/test_budget.py``
+     - M1 and the inverter at 1.01 and 0.99 of ``.noise`` at tt and 1.02 and 0.96 at ff_hot on the schematic, and at 0.87 and 0.89, and 0.94 and 0.90, on the extracted core
+   * - DR19
+     - The bench's ideal reference hid the IREF pin's compliance, and the pin sat at 1.18 to 1.21 V at the cold corners.
+     - hides a fault at the interface
+     - The reference diode and the sinks are 16/4 um units, the IREF switch is a single nfet_01v8_lvt gated by ENI, and the bench's reference is a pfet current source on VDD.
+     - every bench, through ``benches/environment.spice``, and ``ac`` at every corner, which prints ``iref_v``
+     - 0.68 to 0.76 V at the pin at the five corners and the eight crossings
+   * - DR20
+     - C_TOP, C_OUT, C_IN, C_DEC and C_C exceeded the generator's largest MIM of 30 x 30 um, and the core's wire loads were ideal capacitors.
+     - blocks LVS
+     - Every MIM is built from 30 x 30 um units (43 in all), the same in the schematic and the layout, and the core's wire loads left its schematic when it was drawn.
+     - LVS of lna_core in ``signoff/lna_core.toml``
+     - LVS matched, DRC at zero and SIGNOFF PASS in ``signoff run signoff/lna_core.toml``, with 43 units of 30 x 30 um

@@ -214,4 +214,4 @@ The extracted core has about 2 dB less gain at tt and an inverter gain 13 % lowe
      - 60.9
      - 68.7
 
-In that run the ``wake`` testbench did not finish within its 20 minutes at any corner, because the extracted core has one transistor per finger (450 in all) against 169 instances in the schematic. Alone at tt, ``signoff sim signoff/pumice_boost.toml wake --corner tt --samples 0`` took 30 minutes and gave a wake-up of 0.32 us and a settled gain of 25.3 dB. The testbench is now allowed 60 minutes.
+In that run the ``wake`` testbench did not finish within its 20 minutes at any corner, because the extracted core has one transistor per finger (450 in all) against 169 instances in the schematic. Alone at tt, ``signoff sim signoff/pumice_boost.toml wake --corner tt --samples 0`` took 30 minutes and gave a wake-up of 0.32 us and a settled gain of 25.3 dB. The testbench is now allowed 60 minutes. These figures were taken with 96 units in M4 and a VBP diode of one unit. The core now has 94 units (two rows of 47), and at tt its extraction gives 0.908 mA in the inverter, 25.20 dB of gain and -20.34 dB of S11.

@@ -3,7 +3,7 @@ Recorded runs
 
 pumice-boost clamps its bias lines while EN is low and precharges them with the PRE one-shot of lna_ctrl when EN rises. The ``startup`` row holds the supply current to 2 us after a 10 us supply ramp. The runs below cover the cases around that row: faster and slower supply ramps, and a short low pulse on EN once the LNA is awake. No row of the specification judges them, and CI does not run them.
 
-Every figure here is a schematic figure. The runs use the xschem netlists of the four cells with the estimated wire loads of the level above, and no layout is extracted yet.
+Every figure here is a schematic figure. The runs were made with ``make recorded`` on the design as it stood before lna_core was drawn: the xschem netlists of the four cells with the estimated wire loads of the core and of the level above, 96 units in M4 and a VBP diode of one unit. They are still to be repeated on the extracted core, which is listed in ``signoff/pending``.
 
 Making the runs
 ---------------
@@ -27,35 +27,29 @@ The ``startup`` testbench ramps VDD and EN together from 0 V to the corner's sup
    * - Corner
      - Wake-up current
      - 1 us ramp
-     - 10 us ramp (row)
      - 100 us ramp
    * - tt
-     - 1.5016
-     - 0.56
-     - 0
+     - 1.6301
+     - 0.33
      - 0
    * - ss_cold
-     - 0.9602
-     - 0.40
-     - 0
+     - 1.0676
+     - 1.08
      - 0
    * - ff_hot
-     - 1.5967
-     - 0.47
-     - 0
+     - 1.7059
+     - 0.62
      - 0
    * - ss_hot
-     - 1.4899
-     - 0.83
-     - 0.10
+     - 1.5823
+     - 0.31
      - 0
    * - ff_hot_1v62
-     - 1.4979
-     - 0.40
-     - 0
+     - 1.6268
+     - 0.69
      - 0
 
-In every run the final current equals the wake-up current to within 0.01 %. The 10 us column is the row itself, from ``signoff sim signoff/pumice_boost.toml startup --corner CORNER``. The slowest case is the 1 us ramp at ss_hot, with 1.17 us of margin against 2 us.
+In every run the final current equals the wake-up current to within 0.05 %. The 10 us ramp is the ``startup`` row itself, whose figures are in the README. The slowest case is the 1 us ramp at ss_cold, with 0.92 us of margin against 2 us.
 
 EN low pulses
 -------------
@@ -71,31 +65,31 @@ The ``wake_pulse`` testbench drives a -50 dBm tone at 403 MHz, raises EN at 0.1 
      - 100 ns
      - PRE high
    * - tt
-     - 0.10
+     - 0.15
      - 0.24
-     - 0.21
+     - 0.33
      - 294 to 295
    * - ss_cold
-     - 0.13
-     - 0.21
-     - 0.26
+     - 0.28
+     - 0.31
+     - 0.60
      - 288 to 290
    * - ff_hot
      - 0.10
      - 0.16
-     - 0.18
+     - 0.26
      - 305
    * - ss_hot
      - 0.15
-     - 0.39
-     - 0.18
+     - 0.19
+     - 0.33
      - 375 to 385
    * - ff_hot_1v62
-     - 0.10
-     - 0.11
-     - 0.18
+     - 0.13
+     - 0.16
+     - 0.26
      - 283 to 284
 
-PRE fires after every pulse, at every corner. Even the 5 ns pulse clamps the lines, which move by 0.33 to 0.44 V. The 20 and 100 ns pulses move them by 0.97 to 1.19 V. The final gain matches the gain just before the pulse to within 0.05 dB (25.06 dB at tt, 24.01 dB at ss_cold, 22.30 dB at ff_hot, 25.53 dB at ss_hot and 20.99 dB at ff_hot_1v62). Note that the 20 ns pulse recovers more slowly than the 100 ns pulse at tt and ss_hot, with 0.39 us at ss_hot the slowest recovery of all.
+PRE fires after every pulse, at every corner. The 5 ns pulse clamps the lines, which move by 0.52 to 0.57 V, and the 20 and 100 ns pulses move them by 1.04 to 1.25 V. The final gain is 27.10 dB at tt, 26.09 dB at ss_cold, 23.61 dB at ff_hot, 27.00 dB at ss_hot and 22.48 dB at ff_hot_1v62, the gain of ``ac`` at each corner. Just before the pulse, 2 us after EN rose, the gain was still 0.10 to 0.39 dB above that final value (27.38 dB at tt and 26.48 dB at ss_cold), so the wake-up leaves a slow tail well inside the 1 dB of the ``wake`` row. The slowest recovery is 0.60 us, after the 100 ns pulse at ss_cold.
 
 The windows are 24.8 ns long, so a recovery time is good to about one window.
