@@ -119,13 +119,13 @@ The figures in the last column are schematic figures from ``signoff sim signoff/
      - blocks iip3
      - The sink M7 has its own line VBF with 36 units of 4/1 um, the follower M6 is a 120 um nfet_01v8_lvt that lifts RFOUT, and the gain is held near 27 dB at ss_hot.
      - ``twotone`` at every corner and crossing
-     - -18.51 dBm at ss_hot on the schematic, 0.01 dB short of the target, and -18.65 dBm on the extracted core, 1.35 dB above the row
+     - -18.51 dBm at ss_hot on the schematic, 0.01 dB short of the target, and -18.61 dBm on the extracted core, 1.39 dB above the row
    * - DR16
      - The noise figure was 4.87 dB at ff_hot_1v62 on the schematic, with no margin for the layout.
      - blocks nf once extracted
      - C_IN of 15 MIM units, R_L of 3 squares with M1 at 0.3 mA, R_OUT of 8 um and C_C of 3 units.
      - ``noise`` at every corner and crossing
-     - 4.49 dB at ff_hot_1v62 and 4.51 dB at ``ss_hot_res_low`` on the schematic, 4.71 dB at ff_hot_1v62 on the extracted core
+     - 4.49 dB at ff_hot_1v62 and 4.51 dB at ``ss_hot_res_low`` on the schematic, 4.74 dB at ff_hot_1v62 on the extracted core
    * - DR17
      - The models carry no gate resistance, and 10 um fingers contacted at one end would cost up to 0.5 dB.
      - hides a fault that blocks nf

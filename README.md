@@ -31,25 +31,25 @@ The leaf cells are xschem schematics in `xschem/`. lna_core is also drawn, by `l
 
 Every row is simulated on the extraction of lna_core with the schematics of the other three cells. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and MIM high), ff_hot (ff, 1.98 V, 85 C, resistors and MIM low), ss_hot (ss, 1.62 V, 85 C, resistors and MIM high) and ff_hot_1v62 (ff, 1.62 V, 85 C, resistors and MIM low). The mismatch rows take 30 fixed-seed samples at tt.
 
-The table below is from `signoff run -j 2 signoff/pumice_boost.toml` on the extracted core with 96 units in M4 and a VBP diode of one unit. The wake figure of that run timed out at 20 minutes, and the tt value given is from `signoff sim signoff/pumice_boost.toml wake --corner tt --samples 0` alone (30 minutes). M4 has since been cut to 94 units and the VBP diode doubled (see `doc/failures.rst`), and the rows affected most were run again on the extracted core at tt (last column).
+The table below is from the testbench logs of `make check` on a clean clone of commit b3ffea7, the present design (94 units in M4, a VBP diode of two units), read from `build/signoff/pumice_boost/spec`. The wake figure is from an earlier `signoff sim signoff/pumice_boost.toml wake --corner tt --samples 0` on the extracted core with 96 units in M4, which took 30 minutes alone.
 
-| Row | Limit | tt | ss_cold | ff_hot | ss_hot | ff_hot_1v62 | tt, 94 units |
-|---|---|---|---|---|---|---|---|
-| Gain over 401 to 406 MHz (dB) | at least 15 | 25.28 | 23.31 | 22.12 | 24.59 | 21.03 | 25.20 |
-| S11 over 401 to 406 MHz (dB) | at most -8 | -19.92 | -21.42 | -24.94 | -25.61 | -19.87 | -20.34 |
-| Noise figure at 403 MHz (dB) | at most 5 | 3.65 | 4.17 | 4.56 | 4.52 | 4.71 | 3.67 |
-| IIP3 (dBm) | at least -20 | -17.96 | -17.68 | -16.58 | -18.65 | -16.61 | |
-| Wake-up from EN (us) | at most 2 | 0.32 | | | | | |
-| Power-down current (nA) | at most 200 | | | 1.63 | | | |
-| Active power (mW) | at most 3, at tt | 2.94 | | | | | |
-| Loop gain margin (dB) | at least 10 | 55.2 | 56.7 | 31.9 | 31.1 | 31.8 | |
-| Loop phase margin (deg) | at least 45 | 62.6 | 61.0 | 67.4 | 60.9 | 68.7 | |
-| Start-up after a 10 us ramp (us) | at most 2 | | 1.36 | | | | |
-| Inverter current (mA) | 0.8 to 1.0, own row | 0.927 | 0.384 | 0.975 | 0.896 | 0.933 | 0.908 |
+| Row | Limit | tt | ss_cold | ff_hot | ss_hot | ff_hot_1v62 |
+|---|---|---|---|---|---|---|
+| Gain over 401 to 406 MHz (dB) | at least 15 | 25.20 | 23.28 | 22.05 | 24.49 | 20.96 |
+| S11 over 401 to 406 MHz (dB) | at most -8 | -20.34 | -21.27 | -24.67 | -26.25 | -19.66 |
+| Noise figure at 403 MHz (dB) | at most 5 | 3.67 | 4.18 | 4.59 | 4.55 | 4.74 |
+| IIP3 (dBm) | at least -20 | -17.94 | -17.66 | -16.56 | -18.61 | -16.58 |
+| Wake-up from EN (us) | at most 2 | 0.32 | | | | |
+| Power-down current (nA) | at most 200 | 0.50 | 0.26 | 2.02 | 1.39 | 1.72 |
+| Active power (mW) | at most 3, at tt | 2.93 | 1.72 | 3.37 | 2.56 | 2.63 |
+| Loop gain margin (dB) | at least 10 | 55.3 | 56.8 | 31.9 | 31.1 | 31.8 |
+| Loop phase margin (deg) | at least 45 | 62.6 | 61.0 | 67.4 | 60.9 | 68.7 |
+| Start-up after a 10 us ramp (us) | at most 2 | 0 | 1.11 | 0 | 0.09 | 0 |
+| Inverter current (mA) | 0.8 to 1.0, own row | 0.908 | 0.381 | 0.955 | 0.879 | 0.914 |
 
-The power-down current is largest at ff_hot and the start-up slowest at ss_cold, and only those worst values are printed by that run. The noise figure at 94 units is from `signoff sim signoff/pumice_boost.toml budget --corner tt`, which runs the noise testbench, and it gives 4.59 dB at ff_hot.
+The power row applies at tt only.
 
-| Mismatch row (30 samples at tt) | Limit | 96 units, one diode unit | 94 units, two diode units |
+| Mismatch row (30 samples at tt) | Limit | 96 units, one diode unit | 94 units, two diode units (present) |
 |---|---|---|---|
 | Gain, lowest (dB) | at least 15 | 24.41 | 24.51 |
 | S11, highest (dB) | at most -8 | -16.32 | -17.63 |
@@ -59,7 +59,7 @@ The power-down current is largest at ff_hot and the start-up slowest at ss_cold,
 | Common-gate current spread (sigma/mean) | at most 0.05 | 0.048 | 0.038 |
 | Follower current spread (sigma/mean) | at most 0.05 | 0.048 | 0.043 |
 
-The second column is from `signoff sim signoff/pumice_boost.toml ac --corner tt` on the extracted core. The inverter current misses its own row at ss_cold, where the stack runs out of headroom (design review DR14, three attempts in `doc/failures.rst`). On the schematic, before lna_core was drawn, the same rows gave 27.09, 26.07, 23.61, 26.99 and 22.48 dB of gain and 3.50, 3.90, 4.36, 4.28 and 4.50 dB of noise figure at the five corners. The extraction costs about 1.5 to 2 dB of gain and up to 0.2 dB of noise figure.
+The first column is from a whole `signoff run -j 2 signoff/pumice_boost.toml` on the extracted core before the VBP diode was doubled, and the second from `signoff sim signoff/pumice_boost.toml ac --corner tt` on the extracted core. The inverter current misses its own row at ss_cold, where the stack runs out of headroom (design review DR14, three attempts in `doc/failures.rst`). On the schematic, before lna_core was drawn, the same rows gave 27.09, 26.07, 23.61, 26.99 and 22.48 dB of gain and 3.50, 3.90, 4.36, 4.28 and 4.50 dB of noise figure at the five corners. The extraction costs about 1.5 to 2.5 dB of gain and up to 0.27 dB of noise figure.
 
 ### Design targets
 
@@ -130,7 +130,7 @@ Every testbench drives RFIN from a 50 ohm port through a 100 pF DC block with 0.
 
 ## Power
 
-The active power is 2.94 mW at tt and 1.8 V on the extracted core with 96 units in M4 (the run of the results table), against the 3 mW limit of the specification. With 94 units and the second diode unit it is about 2.92 mW by the currents of the tt run at 94 units. It misses the aim of about 1.5 mW by about a factor of two. At tt the current splits as follows:
+The active power is 2.93 mW at tt and 1.8 V on the extracted core (the run of the results table), against the 3 mW limit of the specification. It misses the aim of about 1.5 mW by about a factor of two. At tt the current splits as follows:
 
 | Branch | Current (mA) | Power (mW) | What it buys |
 |---|---|---|---|
