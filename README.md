@@ -31,7 +31,7 @@ The leaf cells are xschem schematics in `xschem/`. lna_core is also drawn, by `l
 
 Every row is simulated on the extraction of lna_core with the schematics of the other three cells. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and MIM high), ff_hot (ff, 1.98 V, 85 C, resistors and MIM low), ss_hot (ss, 1.62 V, 85 C, resistors and MIM high) and ff_hot_1v62 (ff, 1.62 V, 85 C, resistors and MIM low). The mismatch rows take 30 fixed-seed samples at tt.
 
-The table below is from the testbench logs of `make check` on a clean clone of commit b3ffea7, the present design (94 units in M4, a VBP diode of two units), read from `build/signoff/pumice_boost/spec`. The wake figure is from an earlier `signoff sim signoff/pumice_boost.toml wake --corner tt --samples 0` on the extracted core with 96 units in M4, which took 30 minutes alone.
+The table below is from the testbench logs of `make check` on a clean clone of commit b3ffea7, the present design (94 units in M4, a VBP diode of two units), read from `build/signoff/pumice_boost/spec`. The wake testbench took about 30 minutes for each corner there.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot | ff_hot_1v62 |
 |---|---|---|---|---|---|---|
@@ -39,7 +39,7 @@ The table below is from the testbench logs of `make check` on a clean clone of c
 | S11 over 401 to 406 MHz (dB) | at most -8 | -20.34 | -21.27 | -24.67 | -26.25 | -19.66 |
 | Noise figure at 403 MHz (dB) | at most 5 | 3.67 | 4.18 | 4.59 | 4.55 | 4.74 |
 | IIP3 (dBm) | at least -20 | -17.94 | -17.66 | -16.56 | -18.61 | -16.58 |
-| Wake-up from EN (us) | at most 2 | 0.32 | | | | |
+| Wake-up from EN (us) | at most 2 | 0.32 | 0.40 | 0.30 | 0.47 | 0.79 |
 | Power-down current (nA) | at most 200 | 0.50 | 0.26 | 2.02 | 1.39 | 1.72 |
 | Active power (mW) | at most 3, at tt | 2.93 | 1.72 | 3.37 | 2.56 | 2.63 |
 | Loop gain margin (dB) | at least 10 | 55.3 | 56.8 | 31.9 | 31.1 | 31.8 |
