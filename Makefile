@@ -65,8 +65,7 @@ cells: netlists layout
 test: venv
 	$(PYTHON) -m pytest
 
-# noise budget beside .noise at tt and ff_hot, on the schematic because the
-# budget names the core's devices, which the extracted netlist renumbers
+# noise budget beside .noise at tt and ff_hot, on the extracted core
 budget: netlists layout venv
 	@for corner in tt ff_hot; do \
 		signoff sim $(CONFIG) budget --corner $$corner --samples 0 > /dev/null || exit 1; \
