@@ -8,6 +8,7 @@ CELL_BENCHES := bias_op ctrl_wake ctrl_glitch ctrl_powerup ctrl_sleep power_swit
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON := .venv/bin/python
 RECORDED_CORNERS := tt,ss_cold,ff_hot,ss_hot,ff_hot_1v62
+RECORDED_JOBS ?= 2
 comma := ,
 space := $(subst ,, )
 
@@ -82,14 +83,15 @@ crossings: netlists layout venv
 	done; \
 	exit $$status
 
-# recorded runs outside CI: supply ramps and EN low pulses, two simulations at a time
+# recorded runs outside CI on the extracted core: supply ramps and EN low pulses,
+# RECORDED_JOBS simulations at a time (make recorded RECORDED_JOBS=5 on 8 cores)
 recorded: netlists layout venv
 	@status=0; \
 	echo "== startup with 1 us and 100 us ramps"; \
-	signoff sim $(CONFIG) startup --corner $(RECORDED_CORNERS) --at ramp_us=1,100 -j 2 \
+	signoff sim runs/recorded.toml startup --corner $(RECORDED_CORNERS) --at ramp_us=1,100 -j $(RECORDED_JOBS) \
 		--out build/recorded/startup || status=1; \
 	echo "== wake_pulse with 5, 20 and 100 ns EN low pulses"; \
-	signoff sim runs/recorded.toml wake_pulse --corner $(RECORDED_CORNERS) --at pulse_ns=5,20,100 -j 2 \
+	signoff sim runs/recorded.toml wake_pulse --corner $(RECORDED_CORNERS) --at pulse_ns=5,20,100 -j $(RECORDED_JOBS) \
 		--out build/recorded/wake_pulse || status=1; \
 	exit $$status
 
