@@ -137,7 +137,7 @@ The figures in the last column are schematic figures from ``signoff sim signoff/
      - degrades the model
      - Each device's drain current noise is taken from a copy of it alone at its operating point in one ``.noise`` run of the ``budget`` testbench, M1 is solved with its gds at RFIN and D1, and the devices are found by their nets, so the extraction is read too.
      - ``make budget`` at tt and ff_hot, with ``tests/test_budget.py``
-     - M1 and the inverter at 1.01 and 0.99 of ``.noise`` at tt and 1.02 and 0.96 at ff_hot on the schematic, and at 0.87 and 0.89, and 0.94 and 0.90, on the extracted core
+     - M1 and the inverter at 1.01 and 0.99 of ``.noise`` at tt and 1.02 and 0.96 at ff_hot on the schematic, and at 0.87 and 0.89, and 0.94 and 0.90, on the extracted core, where the follower, mixer and load term, which takes in the mixer switches, reads 0.92 and 0.93
    * - DR19
      - The bench's ideal reference hid the IREF pin's compliance, and the pin sat at 1.18 to 1.21 V at the cold corners.
      - hides a fault at the interface

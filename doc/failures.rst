@@ -99,3 +99,8 @@ Inverter current above 1 mA in a mismatch sample of the extracted core
 ----------------------------------------------------------------------
 
 The first whole run on the extracted core gave 1.016 mA in one of the 30 mismatch samples at tt, against at most 1.0 mA, with a spread of 3.4 % and 0.927 mA without mismatch. The schematic had given 0.970 mA at most with the same seeds, because the extracted devices draw their mismatch under other names. The spread is set by the single VBP diode MPD, a unit of 8/0.75 um, against the 96 units of M4, so the inverter sat only 2.8 sigma below the limit. MPD and its sink MSNK are now two units each, at 10 uA per unit as before, and M4 is 94 units instead of 96. The extracted core then gives 0.908 mA at tt and 0.866 to 0.957 mA over the 30 samples, with a spread of 2.7 % (``signoff sim signoff/pumice_boost.toml ac --corner tt``). The 10 uA of the second sink adds 18 uW, and the two fewer units of M4 save about 35 uW. The noise figure at ff_hot_1v62 on the schematic stays at 4.49 dB.
+
+Follower term of the budget on the extracted core
+-------------------------------------------------
+
+On the extracted core the follower, mixer and load term grew to 10.2 % of F - 1 at ff_hot, so it became a main term, and the budget read 0.131 against 0.191 from ``.noise`` (0.68). The budget had referred R_BB's noise to RFOUT through the mixer's gain alone, as if the follower were an ideal source, and had left out the two mixer switches. The follower's output impedance Z_F (about 126 ohm at ff_hot) sits in series with the loop, and v(RFOUT) is only gm6 Z_F of the follower's source, which raises R_BB's share by a factor of 2.3; the switches add 0.014. The budget now finds Z_F from the loaded follower gain and the loop's impedance, and takes the switches' 4kT/gds from the operating point. The term reads 0.92 of ``.noise`` at tt and 0.93 at ff_hot (``signoff sim signoff/pumice_boost.toml budget`` at tt and ff_hot, read by ``python -m pumice.budget``).

@@ -46,8 +46,9 @@ TERMS = [
 GATE_TERM = "gate resistance"
 
 # testbench and sibling-cell elements, by their names in the environment and the top level
+SWITCHES = re.compile(r"^m\.xswitch\d+\.")
 OUTSIDE = [
-    ("follower, mixer, load", re.compile(r"^m\.xswitch\d+\.|^rbaseband$")),
+    ("follower, mixer, load", re.compile(SWITCHES.pattern + r"|^rbaseband$")),
     ("bias lines", re.compile(r"^[mr]\.xdut\.x(bias|ctrl|power)\.")),
 ]
 
@@ -102,7 +103,9 @@ class OperatingPoint:
     coupling_gain: complex
     rfin_gain: complex
     drain_gain: complex
+    follower_gain: complex
     mixer_gain: complex
+    switch_siemens: float
 
 
 def gate_resistance(devices):
@@ -285,6 +288,17 @@ def circuit_currents(rows, devices, groups):
     return currents
 
 
+def switch_conductance(rows):
+    """Channel conductance of the testbench's mixer switches, held on at zero drain-source voltage."""
+    switches = [values for row, values in rows if SWITCHES.search(row.lower())]
+    if not switches or any("gds" not in values for values in switches):
+        raise SpiceFileError("budget_devices.txt: no gds of the mixer switches xswitch1, xswitch2")
+    siemens = sum(values["gds"] for values in switches)
+    if siemens <= 0:
+        raise SpiceFileError("budget_devices.txt: the mixer switches conduct nothing")
+    return siemens
+
+
 def capacitance(rows, devices, path):
     farads = 0.0
     for device in devices:
@@ -307,7 +321,8 @@ def operating_point(folder, kelvin):
     transistors, passives = replica_noise(folder, groups, kelvin)
 
     # replicas must carry their devices' currents
-    currents = circuit_currents(read_show_rows(folder / "budget_devices.txt"), devices, groups)
+    rows = read_show_rows(folder / "budget_devices.txt")
+    currents = circuit_currents(rows, devices, groups)
     for group, entry in transistors.items():
         if abs(entry.current - currents[group]) > CURRENT_LIMIT * currents[group]:
             raise BudgetError(f"the replicas of {group} carry {entry.current * 1e3:.4f} mA against "
@@ -325,6 +340,7 @@ def operating_point(folder, kelvin):
     rfin = node("rfin")
     if abs(rfin) == 0:
         raise SpiceFileError("no signal at rfin")
+
     return OperatingPoint(
         kelvin=kelvin,
         devices=transistors,
@@ -337,7 +353,9 @@ def operating_point(folder, kelvin):
         coupling_gain=node(INSTANCE + "g1") / node(INSTANCE + "xout"),
         rfin_gain=rfin,
         drain_gain=node(INSTANCE + "d1"),
+        follower_gain=node("rfout") / node(INSTANCE + "d1"),
         mixer_gain=node("baseband") / node("rfout"),
+        switch_siemens=switch_conductance(rows),
     )
 
 
@@ -388,11 +406,19 @@ def terms(point):
         entry = point.devices.get(group) or point.resistors[group]
         return entry.density / reference
 
-    # the follower's and the baseband load's noise, as a voltage at D1
+    # The follower drives RFOUT as a source gm6 Z_F v(D1) behind Z_F, into the loop Z_L of C_MIX, the
+    # switches and R_BB; Z_L = R_BB / v(BB)/v(RFOUT), and the loaded gain gm6 (Z_F || Z_L) gives Z_F.
+    # The channel noise of M6 and M7 is a gate voltage i / gm6. A noise voltage in series in the loop
+    # reaches BB as the signal's source does, through R_BB / (Z_F + Z_L): the switches' 4kT / gds at once,
+    # R_BB's own 4kT R_BB from the other side, through (Z_F + Z_L - R_BB) / R_BB. Both refer to the
+    # gate through gm6 Z_F.
     follower = point.devices["M6"]
-    mixer = abs(point.mixer_gain)
+    loop_ohms = BASEBAND_OHMS / point.mixer_gain
+    follower_ohms = 1 / (follower.gm / point.follower_gain - 1 / loop_ohms)
+    per_gate = 1 / abs(follower.gm * follower_ohms) ** 2
     follower_volts2 = (current("M6") + current("M7")) / follower.gm ** 2
-    load_volts2 = scale * BASEBAND_OHMS * (1 - mixer) ** 2 / mixer ** 2
+    switch_volts2 = scale / point.switch_siemens * per_gate
+    load_volts2 = scale * BASEBAND_OHMS * abs((follower_ohms + loop_ohms) / BASEBAND_OHMS - 1) ** 2 * per_gate
 
     # M4 reaches the inverter through M3 against the bypass of TOP, and R_G through C_C into XOUT
     top_ohms = 1 / (omega * point.top_farads)
@@ -407,7 +433,7 @@ def terms(point):
         "sink M5": current("M5") * per_rfin_current,
         "R_F and R_G": current("R_F") * (per_rfin_current + per_xout_current)
         + current("R_G") * gate_node * per_gate_volt,
-        "follower, mixer, load": (follower_volts2 + load_volts2) * per_d1_volt,
+        "follower, mixer, load": (follower_volts2 + switch_volts2 + load_volts2) * per_d1_volt,
         "bias lines": current("M4") * top_share ** 2 * per_xout_current,
     }
     ohms = point.gate_ohms

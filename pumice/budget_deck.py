@@ -1,13 +1,12 @@
 # Noise budget testbench
 
-import argparse
-import os
 import re
 import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import command_bench
 from .core import CELL, GROUPS, find_groups, simulated_name
 from .loop_deck import OTHER_CELLS, ROOT, schematic
 from .netlist import NetlistError, cell_devices, logical_lines
@@ -277,35 +276,10 @@ def simulate(folder, header, netlist_path, corner, progress=print):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="budget_deck", description="Run the noise budget testbench.")
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default: $SIGNOFF_DIR)")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"),
-                        help="models and corner (default: $SIGNOFF_HEADER)")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
-                        help="netlist of lna_core (default: $SIGNOFF_NETLIST)")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "an unnamed corner"))
-    arguments = parser.parse_args(argv)
-
-    def progress(message):
-        print(f"budget_deck: {message}", file=sys.stderr, flush=True)
-
-    missing = [name for name in ("folder", "header", "netlist") if not getattr(arguments, name)]
-    if missing:
-        progress(f"error: no {', '.join(missing)} given and no signoff environment to take it from")
-        return 2
-    try:
-        failures = simulate(arguments.folder, Path(arguments.header).resolve(), arguments.netlist,
-                            arguments.corner, progress)
-    except (NetlistError, SpiceFileError, OSError) as error:
-        progress(f"error: {error}")
-        return 1
-    if failures:
-        for line in failures[:5]:
-            progress(f"error: {line}")
-        progress(f"error: the simulation failed; see the logs in {arguments.folder}")
-        return 1
-    progress(f"ran the noise testbench and its replicas in {arguments.folder}")
-    return 0
+    return command_bench.main(
+        "budget_deck", "Run the noise budget testbench.", simulate, (NetlistError, SpiceFileError, OSError),
+        lambda folder: f"the logs in {folder}", lambda folder: f"ran the noise testbench and its replicas in {folder}",
+        argv)
 
 
 if __name__ == "__main__":

@@ -1,13 +1,12 @@
 # Loop-break testbench of the gm-boost loop
 
-import argparse
 import math
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
+from . import command_bench
 from .netlist import NetlistError, cell_devices, one_net
 from .loop import INJECTIONS, POINTS_PER_DECADE, SOURCES, START, STOP, VECTORS, raw_name
 
@@ -195,35 +194,10 @@ def simulate(folder, header, netlist, corner, progress=print):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="loop_deck", description="Run the loop-break testbench of lna_core.")
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default: $SIGNOFF_DIR)")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"),
-                        help="models and corner (default: $SIGNOFF_HEADER)")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
-                        help="netlist of lna_core (default: $SIGNOFF_NETLIST)")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "an unnamed corner"))
-    arguments = parser.parse_args(argv)
-
-    def progress(message):
-        print(f"loop_deck: {message}", file=sys.stderr, flush=True)
-
-    missing = [name for name in ("folder", "header", "netlist") if not getattr(arguments, name)]
-    if missing:
-        progress(f"error: no {', '.join(missing)} given and no signoff environment to take it from")
-        return 2
-    try:
-        failures = simulate(arguments.folder, Path(arguments.header).resolve(), arguments.netlist,
-                            arguments.corner, progress)
-    except (NetlistError, OSError) as error:
-        progress(f"error: {error}")
-        return 1
-    if failures:
-        for line in failures[:5]:
-            progress(f"error: {line}")
-        progress(f"error: the simulation failed; see {Path(arguments.folder) / LOG}")
-        return 1
-    progress(f"ran {len(SOURCES)} sources with both injections; see {Path(arguments.folder) / LOG}")
-    return 0
+    return command_bench.main(
+        "loop_deck", "Run the loop-break testbench of lna_core.", simulate, (NetlistError, OSError),
+        lambda folder: Path(folder) / LOG,
+        lambda folder: f"ran {len(SOURCES)} sources with both injections; see {Path(folder) / LOG}", argv)
 
 
 if __name__ == "__main__":

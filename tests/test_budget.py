@@ -270,7 +270,9 @@ def known_point(**changes):
         coupling_gain=complex(1, 0),
         rfin_gain=complex(0.5, 0),
         drain_gain=complex(0.5 * 20e-3 * 2000, 0),
-        mixer_gain=complex(0.5, 0),
+        follower_gain=complex(5e-3 * 200 * 1050 / 1250, 0),
+        mixer_gain=complex(1000 / 1050, 0),
+        switch_siemens=1 / 50,
     )
     values.update(changes)
     return budget.OperatingPoint(**values)
@@ -294,6 +296,31 @@ def test_terms_of_a_matched_ideal_stage():
     per_xout_current = 150 ** 2 * per_gate_volt
     expected = 2.0 * per_gate_volt + (12e-3 ** 2 + 8e-3 ** 2) * per_xout_current + 3.0 / (20 ** 2 * 50)
     assert terms[budget.GATE_TERM] == pytest.approx(expected)
+
+
+def test_follower_mixer_and_load_as_a_series_loop():
+    print("follower gm6 = 5 mS behind Z_F = 200 ohm, into 50 ohm of switches and R_BB = 1 kohm")
+    terms = budget.terms(known_point())
+
+    # loop currents: a gate voltage drives gm6 Z_F round Z_F + R_sw + R_BB, a series noise drives itself
+    zf, switches, baseband = 200.0, 50.0, 1000.0
+    loop = zf + switches + baseband
+    signal = 5e-3 * zf * baseband / loop
+    from_switches = baseband / loop
+    from_baseband = (zf + switches) / loop
+    gate_volts2 = ((5e-3 + 2e-3) / 5e-3 ** 2 + switches * (from_switches / signal) ** 2
+                   + baseband * (from_baseband / signal) ** 2)
+    assert terms["follower, mixer, load"] == pytest.approx(gate_volts2 / (20 ** 2 * 50))
+
+
+def test_switch_conductance_from_the_show_rows():
+    print("two switches of 14 mS beside a core device; then none, no gds and no conduction")
+    core = ("m.xdut.xcore.xm6.msky", {"gds": 1e-4})
+    rows = [("m.xswitch1.msky130_fd", {"gds": 0.014}), ("m.xswitch2.msky130_fd", {"gds": 0.014}), core]
+    assert budget.switch_conductance(rows) == pytest.approx(0.028)
+    for bad in ([core], [("m.xswitch1.msky130_fd", {"id": 0.0})], [("m.xswitch1.msky130_fd", {"gds": 0.0})]):
+        with pytest.raises(SpiceFileError):
+            budget.switch_conductance(bad)
 
 
 def test_terms_scale_with_the_devices_own_noise():

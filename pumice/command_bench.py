@@ -1,0 +1,44 @@
+# Command line of the command benches: run folder, models, netlist and corner from signoff's environment
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+
+def main(prog, description, simulate, errors, log, done, argv=None):
+    """Run simulate(folder, header, netlist, corner, progress) with signoff's SIGNOFF_* values as defaults.
+
+    errors are the exceptions that end the run as a failure, log(folder) says where the logs are and
+    done(folder) is the line printed after a run without failures. Returns the exit status: 0 when the
+    simulation ran, 1 when it failed and 2 when a folder, header or netlist is missing.
+    """
+    parser = argparse.ArgumentParser(prog=prog, description=description)
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"),
+                        help="models and corner (default: $SIGNOFF_HEADER)")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
+                        help="netlist of lna_core (default: $SIGNOFF_NETLIST)")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "an unnamed corner"))
+    arguments = parser.parse_args(argv)
+
+    def progress(message):
+        print(f"{prog}: {message}", file=sys.stderr, flush=True)
+
+    missing = [name for name in ("folder", "header", "netlist") if not getattr(arguments, name)]
+    if missing:
+        progress(f"error: no {', '.join(missing)} given and no signoff environment to take it from")
+        return 2
+    try:
+        failures = simulate(arguments.folder, Path(arguments.header).resolve(), arguments.netlist,
+                            arguments.corner, progress)
+    except errors as error:
+        progress(f"error: {error}")
+        return 1
+    if failures:
+        for line in failures[:5]:
+            progress(f"error: {line}")
+        progress(f"error: the simulation failed; see {log(arguments.folder)}")
+        return 1
+    progress(done(arguments.folder))
+    return 0

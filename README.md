@@ -169,32 +169,34 @@ Each noise is carried to the output through a small-signal model of the input. M
 
 The gate resistance is in no model (rgatemod = 0), so the budget adds it from the drawn geometry. A finger of width W/nf and length L is R_sq W/(nf L) end to end, and a distributed gate fed from both ends acts as a twelfth of that (a third of each half in parallel). The nf fingers are in parallel, so R_g = R_sq (W/nf)/(12 L nf), with R_sq = 48 ohm/sq. Its noise 4kTR_g is carried like a gate voltage of M1, M2, M3 and M6.
 
-`make budget` fails when a main term (at least 10% of F - 1 in `.noise`) lies more than 25% from its `.noise` contribution, when the budget's total is more than 0.3 dB from `.noise`, or when the gate-resistance term exceeds 0.05 dB. A miss that is known is listed in `signoff/pending` under a key such as `budget_follower_mixer_load_ff_hot` (the term in lower case and the corner), and `make budget` prints it as a listed miss without failing. A listed key under which nothing misses fails. The figures below are from `make budget` on the schematic netlists, before lna_core was drawn. On the extracted core (`signoff sim signoff/pumice_boost.toml budget`) M1 and the inverter read 0.87 and 0.89 of `.noise` at tt and 0.94 and 0.90 at ff_hot, the totals are 0.26 and 0.27 dB low, and the follower term, now 10.2 % of F - 1 at ff_hot and so a main term, reads 0.68 and is listed.
+The follower's output is taken as a source gm6 Z_F v(D1) behind Z_F, driving the loop Z_L of the mixer's MIM, the two switches and the 1 kohm baseband load. Z_L is R_BB divided by the ac gain from RFOUT to BB, and the loaded follower gain gm6 (Z_F || Z_L) gives Z_F. The channel noise of M6 and M7 is a gate voltage i/gm6. The switches, held on at zero drain-source voltage, are a series noise of 4kT/gds with gds from the operating point, and R_BB's own noise reaches BB through (Z_F + Z_L - R_BB)/R_BB; both are referred to the gate through gm6 Z_F.
+
+`make budget` fails when a main term (at least 10% of F - 1 in `.noise`) lies more than 25% from its `.noise` contribution, when the budget's total is more than 0.3 dB from `.noise`, or when the gate-resistance term exceeds 0.05 dB. A miss that is known can be listed in `signoff/pending` under a key such as `budget_m1_ff_hot` (the term in lower case and the corner), and `make budget` then prints it as a listed miss without failing. A listed key under which nothing misses fails. None is listed now. The figures below are from the extracted core: `signoff sim signoff/pumice_boost.toml budget` at tt and at ff_hot, each folder then read by `python -m pumice.budget`, which is what `make budget` runs.
 
 | Term (F - 1) | tt budget | tt `.noise` | ff_hot budget | ff_hot `.noise` |
 |---|---|---|---|---|
-| M1 | 0.135 | 0.134 | 0.260 | 0.254 |
-| inverter M2, M3 | 0.745 | 0.751 | 0.901 | 0.935 |
-| R_OUT | 0.040 | 0.040 | 0.059 | 0.061 |
-| load R_L | 0.099 | 0.091 | 0.174 | 0.159 |
-| sink M5 | 0.141 | 0.135 | 0.152 | 0.144 |
+| M1 | 0.163 | 0.187 | 0.308 | 0.329 |
+| inverter M2, M3 | 0.678 | 0.761 | 0.856 | 0.949 |
+| R_OUT | 0.037 | 0.041 | 0.057 | 0.063 |
+| load R_L | 0.101 | 0.095 | 0.181 | 0.168 |
+| sink M5 | 0.142 | 0.136 | 0.154 | 0.146 |
 | R_F and R_G | 0.005 | 0.008 | 0.007 | 0.011 |
-| follower, mixer, load | 0.046 | 0.066 | 0.103 | 0.148 |
-| bias lines | 0.007 | 0.013 | 0.009 | 0.020 |
-| gate resistance | 0.012 | | 0.014 | |
-| NF (dB) | 3.46 | 3.50 | 4.26 | 4.36 |
+| follower, mixer, load | 0.081 | 0.088 | 0.178 | 0.191 |
+| bias lines | 0.007 | 0.011 | 0.009 | 0.018 |
+| gate resistance | 0.011 | | 0.015 | |
+| NF (dB) | 3.45 | 3.67 | 4.39 | 4.59 |
 
-The gate resistance is 2.9, 1.2, 0.9 and 3.6 ohm for M1, M2, M3 and M6 and adds 0.023 dB at both corners. The follower, R_F and bias terms are below the main share and read 30 to 50% low, because they leave out the mixer switches and the correlated parts of R_F's noise.
+Every main term lies within 13% of `.noise` at both corners, and the totals are 0.22 and 0.20 dB low. The gate resistance is 2.9, 1.2, 0.9 and 3.6 ohm for M1, M2, M3 and M6 and adds 0.021 dB at tt and 0.022 dB at ff_hot. The R_F and bias terms are below the main share and read about half of `.noise`, because they leave out the correlated parts of R_F's noise and the bias lines beyond M4. At ff_hot the follower term splits into 0.069 for M6, 0.059 for M7, 0.014 for the switches and 0.036 for R_BB, against 0.070, 0.073, 0.014 and 0.034 in `.noise`.
 
 | Device | gamma at tt | gamma at ff_hot |
 |---|---|---|
 | M1 | 1.28 | 1.20 |
 | M2 | 1.39 | 1.36 |
-| M3 | 1.03 | 1.15 |
-| M4 unit | 0.96 | 0.98 |
-| M5 unit | 2.10 | 2.16 |
-| M6 | 1.53 | 1.62 |
-| M7 unit | 2.10 | 2.20 |
+| M3 | 1.03 | 1.16 |
+| M4 unit | 0.96 | 0.99 |
+| M5 unit | 2.12 | 2.18 |
+| M6 | 1.54 | 1.64 |
+| M7 unit | 2.12 | 2.21 |
 
 The factors include the kit's flicker noise at 403 MHz, which is about a tenth of an nfet's channel noise. The poly resistors make 1.00 of 4kT/R at tt and 0.97 at ff_hot.
 
