@@ -111,7 +111,7 @@ The figures in the last column are schematic figures from ``signoff sim signoff/
    * - DR14
      - At ss, 1.62 V, -20 C the inverter's stack needs about 1.57 V, so M4 leaves saturation and the inverter draws 0.39 mA.
      - degrades inverter_current
-     - Three recorded attempts (wider M2 and M3, forward body bias of M3, both) in ``doc/failures.rst``. None holds the current without breaking the noise target at the hot end, so the row stays open with its best figure.
+     - Five recorded attempts (wider M2 and M3, forward body bias of M3, both, then M2 and M3 as low-threshold devices) in ``doc/failures.rst``. None holds the current without breaking the noise target at the hot end (the low-threshold pair gives 0.88 mA at 4.66 dB at ff_hot_1v62 on the schematic), so the row stays open with its best figure.
      - ``ac`` at ss_cold, and the crossings ``ss_cold_res_low``, ``sf_cold`` and ``fs_cold``
      - 0.395 mA at ss_cold and ``ss_cold_res_low``, 0.578 mA at ``sf_cold``, 0.749 mA at ``fs_cold``, listed in ``signoff/pending``
    * - DR15

@@ -22,7 +22,12 @@ At ss, 1.62 V and -20 C the inverter needs V_GS of M2 plus V_SG of M3 of about 1
 2. Forward body bias of M3, with its n-well held 0.3 V below TOP by a 30 kohm res_high_po and a 10 uA sink: 0.61 mA at ss_cold, and 0.07 dB more noise at ff_hot_1v62.
 3. Both together, with 0.4 V of forward bias: 0.81 mA at ss_cold, 0.83 and 0.87 mA at sf and fs at 1.62 V and -20 C, but 4.74 dB of noise figure at ff_hot_1v62. That is 0.24 dB above the 4.5 dB design target and leaves too little of the 5 dB row for the layout.
 
-None of them holds the inverter current at ss_cold without giving up the noise margin at the hot end, where it is scarcer, so the design keeps M2 and M3 at 360 and 480 um with M3's well on TOP. The best figure is 0.395 mA at ss_cold, and the row ``inverter_current`` stays open in ``signoff/pending``. A stack of nfet_01v8 and pfet_01v8 at its trip point has no further way to lower the sum of the two thresholds at -20 C.
+None of them holds the inverter current at ss_cold without giving up the noise margin at the hot end, where it is scarcer. After lna_core was drawn, the low-threshold devices were tried on copies of the present core's schematic, without the layout (``signoff sim`` of ``ac`` at ss_cold, tt and ff_hot, ``noise`` at ff_hot_1v62 and ``twotone`` at ss_hot and ss_cold). The same copy with the present devices gives 0.39 mA at ss_cold and 4.49 dB at ff_hot_1v62.
+
+4. M2 as an nfet_01v8_lvt of the same size: 0.58 mA at ss_cold, and 4.50 dB at ff_hot_1v62.
+5. M2 and M3 both low-threshold, M3 as a pfet_01v8_lvt of 480 um at its shortest length of 0.35 um: 0.88 mA at ss_cold and 0.93 to 0.97 mA at tt and ff_hot, but 4.66 dB at ff_hot_1v62, because the longer pfet gives less gm for more gate capacitance. M3 at 240 and 320 um gave 4.73 and 4.69 dB. The gain at ss_cold rises to 29.8 dB, S11 there to -11.1 dB, and the IM3 products at ss_cold grow by 3.4 dB/dB between -40 and -35 dBm, so the two-tone testbench gives no IIP3 there. IIP3 at ss_hot is -18.46 dBm.
+
+So the design keeps M2 and M3 as nfet_01v8 and pfet_01v8 of 360 and 480 um with M3's well on TOP. The best figure is 0.395 mA at ss_cold on the schematic (0.381 mA extracted), and the row ``inverter_current`` stays open in ``signoff/pending``. The low-threshold pair is the only change found that meets the row, and it costs 0.17 dB of noise figure at the hot end, where the extracted core already gives 4.74 dB against the 5 dB row.
 
 Inverter current following the resistor corner
 ----------------------------------------------

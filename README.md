@@ -59,7 +59,7 @@ The power row applies at tt only.
 | Common-gate current spread (sigma/mean) | at most 0.05 | 0.048 | 0.038 |
 | Follower current spread (sigma/mean) | at most 0.05 | 0.048 | 0.043 |
 
-The first column is from a whole `signoff run -j 2 signoff/pumice_boost.toml` on the extracted core before the VBP diode was doubled, and the second from `signoff sim signoff/pumice_boost.toml ac --corner tt` on the extracted core. The inverter current misses its own row at ss_cold, where the stack runs out of headroom (design review DR14, three attempts in `doc/failures.rst`). On the schematic, before lna_core was drawn, the same rows gave 27.09, 26.07, 23.61, 26.99 and 22.48 dB of gain and 3.50, 3.90, 4.36, 4.28 and 4.50 dB of noise figure at the five corners. The extraction costs about 1.5 to 2.5 dB of gain and up to 0.27 dB of noise figure.
+The first column is from a whole `signoff run -j 2 signoff/pumice_boost.toml` on the extracted core before the VBP diode was doubled, and the second from `signoff sim signoff/pumice_boost.toml ac --corner tt` on the extracted core. The inverter current misses its own row at ss_cold, where the stack runs out of headroom (design review DR14, five attempts in `doc/failures.rst`; M2 and M3 as low-threshold devices would give 0.88 mA there, at 0.17 dB more noise figure at ff_hot_1v62 on the schematic). On the schematic, before lna_core was drawn, the same rows gave 27.09, 26.07, 23.61, 26.99 and 22.48 dB of gain and 3.50, 3.90, 4.36, 4.28 and 4.50 dB of noise figure at the five corners. The extraction costs about 1.5 to 2.5 dB of gain and up to 0.27 dB of noise figure.
 
 ### Design targets
 
