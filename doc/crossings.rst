@@ -173,7 +173,7 @@ Results
 
 Every row of the specification holds at every crossing. The gain after wake-up equals the gain of ``ac`` within 0.02 dB everywhere. The IREF pin sits at 0.68 to 0.76 V (``iref_v`` of ``ac``), and the supply current after a normal wake-up is 1.07 to 1.71 mA.
 
-The inverter current misses its project row of 0.8 to 1.0 mA at the three cold crossings at 1.62 V: 0.395 mA at ss_cold_res_low, as at ss_cold, 0.578 mA at sf_cold and 0.749 mA at fs_cold. That is the headroom limit of design review DR14, and the row stays open in ``signoff/pending`` with its three recorded attempts in ``doc/failures.rst``. The gain, match and noise rows hold there.
+The inverter current misses its project row of 0.8 to 1.0 mA at the three cold crossings at 1.62 V: 0.395 mA at ss_cold_res_low, as at ss_cold, 0.578 mA at sf_cold and 0.749 mA at fs_cold. That is the headroom limit of design review DR14, and the row stays open in ``signoff/pending`` with its five recorded attempts in ``doc/failures.rst``. The gain, match and noise rows hold there.
 
 The noise figure at ss_hot_res_low is 4.51 dB, 0.49 dB inside the row and 0.01 dB above the design target of 4.5 dB. It is listed in ``signoff/pending`` beside the IIP3 target at ss_hot. The lowest phase margin and gain margin are both at ff_cold, where the loop gain at 403 MHz is highest (5.4 dB with the 150 ohm source).
 

@@ -53,13 +53,13 @@ The power row applies at tt only.
 |---|---|---|---|
 | Gain, lowest (dB) | at least 15 | 24.41 | 24.51 |
 | S11, highest (dB) | at most -8 | -16.32 | -17.63 |
-| Noise figure, highest (dB) | at most 5 | 3.77 | |
+| Noise figure, highest (dB) | at most 5 | 3.77 | 3.77 |
 | Inverter current (mA) | 0.8 to 1.0 | 0.877 to 1.016 | 0.866 to 0.957 |
 | Inverter current spread (sigma/mean) | at most 0.035 | 0.034 | 0.027 |
 | Common-gate current spread (sigma/mean) | at most 0.05 | 0.048 | 0.038 |
 | Follower current spread (sigma/mean) | at most 0.05 | 0.048 | 0.043 |
 
-The first column is from a whole `signoff run -j 2 signoff/pumice_boost.toml` on the extracted core before the VBP diode was doubled, and the second from `signoff sim signoff/pumice_boost.toml ac --corner tt` on the extracted core. The inverter current misses its own row at ss_cold, where the stack runs out of headroom (design review DR14, five attempts in `doc/failures.rst`; M2 and M3 as low-threshold devices would give 0.88 mA there, at 0.17 dB more noise figure at ff_hot_1v62 on the schematic). On the schematic, before lna_core was drawn, the same rows gave 27.09, 26.07, 23.61, 26.99 and 22.48 dB of gain and 3.50, 3.90, 4.36, 4.28 and 4.50 dB of noise figure at the five corners. The extraction costs about 1.5 to 2.5 dB of gain and up to 0.27 dB of noise figure.
+The first column is from a whole `signoff run -j 2 signoff/pumice_boost.toml` on the extracted core before the VBP diode was doubled, and the second from `signoff sim signoff/pumice_boost.toml ac --corner tt` and `noise --corner tt` on the extracted core. The inverter current misses its own row at ss_cold, where the stack runs out of headroom (design review DR14, five attempts in `doc/failures.rst`; M2 and M3 as low-threshold devices would give 0.88 mA there, at 0.17 dB more noise figure at ff_hot_1v62 on the schematic). On the schematic, before lna_core was drawn, the same rows gave 27.09, 26.07, 23.61, 26.99 and 22.48 dB of gain and 3.50, 3.90, 4.36, 4.28 and 4.50 dB of noise figure at the five corners. The extraction costs about 1.5 to 2.5 dB of gain and up to 0.27 dB of noise figure.
 
 ### Design targets
 
@@ -221,7 +221,7 @@ The loop gain rises above 0 dB below the band, because below the corner of R_OUT
 
 ## Start-up
 
-The `startup` testbench ramps VDD and EN together over 10 us and measures how long the supply current takes to settle within 2 % of the current after a normal wake-up at the same corner. The slowest corner is ss_cold, with 1.36 us on the extracted core, against 2 us. Runs with 1 us and 100 us ramps and with EN low pulses are in `doc/recorded_runs.rst`.
+The `startup` testbench ramps VDD and EN together over 10 us and measures how long the supply current takes to settle within 2 % of the current after a normal wake-up at the same corner. The slowest corner is ss_cold, with 1.11 us on the extracted core (`signoff sim signoff/pumice_boost.toml startup --corner ss_cold`), against 2 us. Runs with 1 us and 100 us ramps and with EN low pulses are in `doc/recorded_runs.rst`.
 
 ## Layout
 
