@@ -3,7 +3,7 @@ Crossings
 
 The five locked corners hold the cases where the rows are tightest. The crossings below fill in the rest of the specification's ranges: the device corners against the other resistor and MIM corner, the cold corners at the low supply with skewed devices, and tt at the low supply and 85 C. CI does not run them.
 
-Every figure on this page is a schematic figure. The runs use the xschem netlists of the four cells with the estimated wire loads of lna_core and of the level above, as they stood before lna_core was drawn.
+Every figure on this page is a schematic figure. The runs use the xschem netlists of the four cells with the estimated wire loads of lna_core and of the level above, as they stood before lna_core was drawn. Since then ``runs/crossings.toml`` takes the extracted lna_core through ``signoff/pumice_boost.toml``, so ``make crossings`` would now give extracted figures; it has not been run on the extracted core, whose wake-up transient alone takes about 30 minutes a crossing.
 
 Making the runs
 ---------------

@@ -106,7 +106,7 @@ make check
 
 `make check` is what CI runs, through `.ci/run`. The layout is drawn first by `make layout`. Because the extracted core has one transistor per finger, the `wake` testbench takes about 30 minutes for each corner, and a whole run takes more than an hour on 8 cores.
 
-The recorded runs (supply ramps of 1 us and 100 us, and EN low pulses of 5, 20 and 100 ns after a wake-up) and the crossings of the corners are not part of CI. You make them with the commands below, and their figures are kept in `doc/recorded_runs.rst` and `doc/crossings.rst`:
+The recorded runs (supply ramps of 1 us and 100 us, and EN low pulses of 5, 20 and 100 ns after a wake-up, on the extracted core) and the crossings of the corners are not part of CI. The figures of the crossings were made on the schematic before lna_core was drawn; the target now simulates the extracted core and has not been run on it. You make them with the commands below, and their figures are kept in `doc/recorded_runs.rst` and `doc/crossings.rst`:
 
 ```
 make recorded
@@ -229,4 +229,4 @@ lna_core is drawn by `layout/lna_core.tcl` with the kit's device generators. It 
 
 ## Status
 
-Open items are listed in `signoff/pending`, which CI prints. The inverter current at ss_cold (DR14), the two design targets above, one term of the noise budget at ff_hot, the recorded runs on the extracted core, the model, its fault and the datasheet are still open. The findings of the design review and their coverage are in `doc/design_review.rst`, and the design failures met so far are in `doc/failures.rst`.
+Open items are listed in `signoff/pending`, which CI prints. The inverter current at ss_cold (DR14), the two design targets above, the model, its fault and the datasheet are still open. The findings of the design review and their coverage are in `doc/design_review.rst`, and the design failures met so far are in `doc/failures.rst`.
