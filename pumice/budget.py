@@ -340,7 +340,6 @@ def operating_point(folder, kelvin):
     rfin = node("rfin")
     if abs(rfin) == 0:
         raise SpiceFileError("no signal at rfin")
-
     return OperatingPoint(
         kelvin=kelvin,
         devices=transistors,
@@ -407,7 +406,7 @@ def terms(point):
         return entry.density / reference
 
     # The follower drives RFOUT as a source gm6 Z_F v(D1) behind Z_F, into the loop Z_L of C_MIX, the
-    # switches and R_BB; Z_L = R_BB / v(BB)/v(RFOUT), and the loaded gain gm6 (Z_F || Z_L) gives Z_F.
+    # switches and R_BB; Z_L = R_BB / (v(BB) / v(RFOUT)), and the loaded gain gm6 (Z_F || Z_L) gives Z_F.
     # The channel noise of M6 and M7 is a gate voltage i / gm6. A noise voltage in series in the loop
     # reaches BB as the signal's source does, through R_BB / (Z_F + Z_L): the switches' 4kT / gds at once,
     # R_BB's own 4kT R_BB from the other side, through (Z_F + Z_L - R_BB) / R_BB. Both refer to the
