@@ -18,8 +18,12 @@ SOURCE_OHMS = 50.0
 BASEBAND_OHMS = 1000.0
 FREQUENCY = 403e6
 
-# poly sheet resistance for the gate-resistance term, which no model carries
-POLY_OHMS_PER_SQUARE = 48.0
+# poly sheet and gate contact for the gate-resistance term, which no model carries
+# Both are the typical figures of the extraction section of the kit's Magic technology file
+# (sky130A.tech): poly 48.2 ohm/sq, a licon on poly 152 ohm and the mcon above it 9.3 ohm.
+# Every finger end has one licon and one mcon in the drawn core.
+POLY_OHMS_PER_SQUARE = 48.2
+CONTACT_OHMS = 152.0 + 9.3
 GATE_RESISTANCE_GROUPS = ("M1", "M2", "M3", "M6")
 
 # checks of the budget against .noise
@@ -112,8 +116,8 @@ def gate_resistance(devices):
     """Gate resistance of a group in the noise sense, from the drawn geometry.
 
     A finger of width W/nf and length L is R_sq (W/nf)/L end to end. Fed from both ends, its
-    distributed resistance acts as a twelfth of that, and the nf fingers of a device are in
-    parallel, so R_g = R_sq (W/nf)/(12 L nf). Devices of one group add their gate noise as
+    distributed resistance acts as a twelfth of that, and the contact R_c on each end adds R_c/2.
+    The nf fingers of a device are in parallel, so R_g = (R_sq (W/nf)/(12 L) + R_c/2)/nf. Devices of one group add their gate noise as
     (w_i/w)^2 R_g,i over their share w_i/w of the group's width, and m parallel copies divide by m.
     """
     widths = [device.number("w") * device.copies for device in devices]
@@ -124,7 +128,7 @@ def gate_resistance(devices):
     for device, width in zip(devices, widths):
         fingers = device.number("nf", 1.0)
         finger = device.number("w") / fingers
-        single = POLY_OHMS_PER_SQUARE * finger / (12 * device.number("l") * fingers)
+        single = (POLY_OHMS_PER_SQUARE * finger / (12 * device.number("l")) + CONTACT_OHMS / 2) / fingers
         ohms += (width / total) ** 2 * single / device.copies
     return ohms
 
@@ -493,7 +497,7 @@ def report(folder, out=sys.stdout):
     for group, entry in point.resistors.items():
         out.write(f"{group:8} {'':>7} {entry.ohms:8.1f} ohm {'':>4} {entry.factor:6.3f} of 4kT/R\n")
     out.write("gate resistance: " + ", ".join(f"{group} {ohms:.2f} ohm" for group, ohms in point.gate_ohms.items())
-              + f" at {POLY_OHMS_PER_SQUARE:g} ohm/sq\n")
+              + f" at {POLY_OHMS_PER_SQUARE:g} ohm/sq and {CONTACT_OHMS:g} ohm a finger end\n")
     out.write(f"boost |A| {abs(point.boost):.2f}, Gm {(point.devices['M2'].gm + point.devices['M3'].gm) * 1e3:.1f} mS, "
               f"gm1 {point.devices['M1'].gm * 1e3:.2f} mS\n")
     for _, miss in misses:

@@ -112,10 +112,10 @@ def test_circuit_currents_through_cut_names():
 
 
 def test_gate_resistance_of_the_drawn_geometry():
-    print("gate resistance of 37 fingers of 4 um, as one device and as 37")
+    print("gate resistance of 37 fingers of 4 um with a contact on each end, as one device and as 37")
     one = cell_devices(".subckt lna_core a b c d\nX1 D1 G1 RFIN VSS sky130_fd_pr__nfet_01v8 W=148 L=0.15 nf=37\n.ends\n",
                        "lna_core")[2]
-    expected = 48 * 4 / (12 * 0.15 * 37)
+    expected = (48.2 * 4 / (12 * 0.15) + (152 + 9.3) / 2) / 37
     assert budget.gate_resistance(one) == pytest.approx(expected)
     lines = "".join(f"X{index} D1 G1 RFIN VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1\n" for index in range(37))
     split = cell_devices(f".subckt lna_core a b c d\n{lines}.ends\n", "lna_core")[2]
