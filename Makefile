@@ -12,7 +12,7 @@ RECORDED_JOBS ?= 2
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all netlists layout picture venv typical cells test budget recorded crossings signoff check clean
+.PHONY: all netlists layout picture venv typical cells test budget recorded crossings touchstone signoff check clean
 
 all: netlists venv
 
@@ -94,6 +94,14 @@ recorded: netlists layout venv
 	signoff sim runs/recorded.toml wake_pulse --corner $(RECORDED_CORNERS) --at pulse_ns=5,20,100 -j $(RECORDED_JOBS) \
 		--out build/recorded/wake_pulse || status=1; \
 	exit $$status
+
+# two-port S-parameters with noise at the five corners, outside CI
+touchstone: netlists layout venv
+	signoff sim runs/datasheet.toml sparameters --corner $(RECORDED_CORNERS) --samples 0 -j 2 \
+		--out build/touchstone/run
+	@mkdir -p build/touchstone
+	cp build/touchstone/run/spec/sparameters/*/pumice_boost_*.s2p build/touchstone/
+	@ls build/touchstone/*.s2p
 
 # sign-off of every configuration
 signoff: netlists layout venv

@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -42,3 +43,16 @@ def main(prog, description, simulate, errors, log, done, argv=None):
         return 1
     progress(done(arguments.folder))
     return 0
+
+
+def run_deck(folder, deck, log, failures):
+    """Run ngspice on a deck in folder and return the log lines that match failures, and a bad exit."""
+    folder = Path(folder)
+    with open(folder / log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                              stdin=subprocess.DEVNULL)
+    text = (folder / log).read_text(errors="replace")
+    found = [line.strip() for line in text.splitlines() if failures.search(line)]
+    if done.returncode != 0:
+        found.append(f"ngspice exited with {done.returncode}")
+    return found

@@ -2,7 +2,6 @@
 
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -179,13 +178,7 @@ def simulate(folder, header, netlist, corner, progress=print):
         for injection in INJECTIONS:
             (folder / raw_name(source, injection)).unlink(missing_ok=True)
 
-    with open(folder / LOG, "w") as log:
-        done = subprocess.run(["ngspice", "-b", DECK], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL)
-    text = (folder / LOG).read_text(errors="replace")
-    failures = [line.strip() for line in text.splitlines() if FAILURES.search(line)]
-    if done.returncode != 0:
-        failures.append(f"ngspice exited with {done.returncode}")
+    failures = command_bench.run_deck(folder, DECK, LOG, FAILURES)
     missing = [raw_name(source, injection) for source in SOURCES for injection in INJECTIONS
                if not (folder / raw_name(source, injection)).is_file()]
     if missing:
