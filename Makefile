@@ -12,7 +12,7 @@ RECORDED_JOBS ?= 2
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all netlists layout picture venv typical cells test budget recorded crossings touchstone signoff check clean
+.PHONY: all netlists layout picture venv typical cells test budget recorded crossings touchstone datasheet signoff check clean
 
 all: netlists venv
 
@@ -102,6 +102,23 @@ touchstone: netlists layout venv
 	@mkdir -p build/touchstone
 	cp build/touchstone/run/spec/sparameters/*/pumice_boost_*.s2p build/touchstone/
 	@ls build/touchstone/*.s2p
+
+# datasheet runs and plots outside CI; the wake runs go on beside the others
+DATASHEET := signoff sim runs/datasheet.toml
+
+datasheet: touchstone
+	@rm -rf build/datasheet; mkdir -p build/datasheet
+	@$(DATASHEET) wake --corner $(RECORDED_CORNERS) --samples 0 -j 5 --out build/datasheet/wake \
+		> build/datasheet/wake.log 2>&1 & wake=$$!; \
+	status=0; \
+	$(DATASHEET) sweep --corner $(RECORDED_CORNERS) --samples 0 -j 2 --out build/datasheet/sweep || status=1; \
+	$(DATASHEET) twotone --corner tt --samples 0 --out build/datasheet/twotone || status=1; \
+	$(DATASHEET) twotone_levels --corner tt --samples 0 --out build/datasheet/twotone_levels || status=1; \
+	$(DATASHEET) supply --corner tt --samples 30 -j 2 --out build/datasheet/supply || status=1; \
+	wait $$wake || status=1; \
+	cat build/datasheet/wake.log; \
+	exit $$status
+	$(PYTHON) -m pumice.datasheet build/datasheet build/touchstone doc
 
 # sign-off of every configuration
 signoff: netlists layout venv

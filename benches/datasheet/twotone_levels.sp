@@ -1,0 +1,32 @@
+* pumice-boost two-tone intermodulation at more input levels
+
+.include benches/environment.spice
+vsupply vdd_source 0 {vdd}
+ven enable_source 0 {vdd}
+.param tone_emf=3.557m
+vport port_source port_tone sin(0 {tone_emf} 402e6)
+vport2 port_tone 0 sin(0 {tone_emf} 404e6)
+
+.control
+set num_threads=1
+save v(rfin) v(baseband)
+
+* -45 dBm available per tone (EMF amplitude twice the matched swing)
+alterparam tone_emf = 3.557m
+reset
+tran 40p 0.8u 0 40p
+wrdata twotone_m45 v(rfin) v(baseband)
+
+* -30 dBm available per tone
+alterparam tone_emf = 20m
+reset
+tran 40p 0.8u 0 40p
+wrdata twotone_m30 v(rfin) v(baseband)
+
+* -25 dBm available per tone
+alterparam tone_emf = 35.57m
+reset
+tran 40p 0.8u 0 40p
+wrdata twotone_m25 v(rfin) v(baseband)
+.endc
+.end
