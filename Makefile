@@ -73,12 +73,14 @@ budget: netlists layout venv
 		$(PYTHON) -m pumice.budget build/signoff/pumice_boost.sim.budget/spec/budget/$$corner || exit 1; \
 	done
 
-# every bench once at each crossing of the corners, outside CI, two simulations at a time
+# every bench once at each crossing of the corners, outside CI, CROSSING_JOBS simulations at a time
+CROSSING_JOBS ?= 2
+
 crossings: netlists layout venv
 	@status=0; \
 	for bench in $(BENCHES); do \
 		echo "== $$bench at the crossings"; \
-		signoff sim runs/crossings.toml $$bench --corner $(subst $(space),$(comma),$(CROSSINGS)) --samples 0 -j 2 \
+		signoff sim runs/crossings.toml $$bench --corner $(subst $(space),$(comma),$(CROSSINGS)) --samples 0 -j $(CROSSING_JOBS) \
 			--out build/crossings/$$bench || status=1; \
 	done; \
 	exit $$status
