@@ -346,8 +346,8 @@ set fets {
     m6  sky130_fd_pr__nfet_01v8_lvt 4 0.15 30 0
     mpn sky130_fd_pr__nfet_01v8     2 0.15 1 0
     mpp sky130_fd_pr__pfet_01v8     4 0.15 1 0
-    m4  sky130_fd_pr__pfet_01v8     8 0.75 49 1
-    m7  sky130_fd_pr__nfet_01v8     4 1 38 1
+    m4  sky130_fd_pr__pfet_01v8     8 0.75 44 1
+    m7  sky130_fd_pr__nfet_01v8     4 1 36 1
 }
 foreach {cell model w l nf dummies} $fets {
     fet lna_$cell $model $w $l $nf $dummies

@@ -41,11 +41,16 @@ C {devices/lab_pin.sym} -380 430 0 1 {name=l11 lab=pgate}
 C {devices/lab_pin.sym} -420 460 0 0 {name=l12 lab=ref}
 C {devices/lab_pin.sym} -380 490 0 1 {name=l13 lab=VSSI}
 C {devices/lab_pin.sym} -380 460 0 1 {name=l14 lab=VSS}
-T {two P unit diodes, the M4 unit on VDD, for half the mismatch of one} -30 500 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} -60 460 0 0 {name=MPD[1:0] W=8 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {P unit diode, four over four in series for the area of eight at 20 uA. Its V_SG is that of one unit at about 10.4 uA, which each M4 unit then carries.} -30 500 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -60 460 0 0 {name=MPDA[3:0] W=8 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 110 460 0 0 {name=MPDB[3:0] W=8 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 130 430 0 1 {name=l201 lab=pdmid}
+C {devices/lab_pin.sym} 90 460 0 0 {name=l202 lab=pgate}
+C {devices/lab_pin.sym} 130 490 0 1 {name=l203 lab=pgate}
+C {devices/lab_pin.sym} 130 460 0 1 {name=l204 lab=VDD}
 C {devices/lab_pin.sym} -40 430 0 1 {name=l15 lab=VDD}
 C {devices/lab_pin.sym} -80 460 0 0 {name=l16 lab=pgate}
-C {devices/lab_pin.sym} -40 490 0 1 {name=l17 lab=pgate}
+C {devices/lab_pin.sym} -40 490 0 1 {name=l17 lab=pdmid}
 C {devices/lab_pin.sym} -40 460 0 1 {name=l18 lab=VDD}
 T {60k, tau 0.25 us with the core's gates} 310 500 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 280 460 0 0 {name=RBP W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
@@ -57,11 +62,16 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 620 460 0 0 {name=CBP model=cap_mim_m3_1 W=19.
 C {devices/lab_pin.sym} 620 430 0 1 {name=l22 lab=VBP}
 C {devices/lab_pin.sym} 620 490 0 1 {name=l23 lab=VDD}
 T {VBF branch} -600 610 0 0 0.3 0.3 {}
-T {P unit, 10 uA into the F diode} -370 760 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} -400 720 0 0 {name=MPF W=8 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {P units two over two like the diode, 10 uA into the F diode} -370 760 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -400 720 0 0 {name=MPFA[1:0] W=8 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -230 720 0 0 {name=MPFB[1:0] W=8 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -210 690 0 1 {name=l205 lab=pfmid}
+C {devices/lab_pin.sym} -250 720 0 0 {name=l206 lab=pgate}
+C {devices/lab_pin.sym} -210 750 0 1 {name=l207 lab=fbias}
+C {devices/lab_pin.sym} -210 720 0 1 {name=l208 lab=VDD}
 C {devices/lab_pin.sym} -380 690 0 1 {name=l24 lab=VDD}
 C {devices/lab_pin.sym} -420 720 0 0 {name=l25 lab=pgate}
-C {devices/lab_pin.sym} -380 750 0 1 {name=l26 lab=fbias}
+C {devices/lab_pin.sym} -380 750 0 1 {name=l26 lab=pfmid}
 C {devices/lab_pin.sym} -380 720 0 1 {name=l27 lab=VDD}
 T {F unit diode, the M7 unit} -30 760 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} -60 720 0 0 {name=MFD W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -79,11 +89,16 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 620 720 0 0 {name=CBF model=cap_mim_m3_1 W=24.
 C {devices/lab_pin.sym} 620 690 0 1 {name=l35 lab=VBF}
 C {devices/lab_pin.sym} 620 750 0 1 {name=l36 lab=VSSI}
 T {VBN branch} -600 870 0 0 0.3 0.3 {}
-T {P unit, 10 uA into the N diode} -370 1020 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} -400 980 0 0 {name=MPBN W=8 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {P units two over two like the diode, 10 uA into the N diode} -370 1020 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -400 980 0 0 {name=MPBNA[1:0] W=8 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -230 980 0 0 {name=MPBNB[1:0] W=8 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -210 950 0 1 {name=l209 lab=pnmid}
+C {devices/lab_pin.sym} -250 980 0 0 {name=l210 lab=pgate}
+C {devices/lab_pin.sym} -210 1010 0 1 {name=l211 lab=nbias}
+C {devices/lab_pin.sym} -210 980 0 1 {name=l212 lab=VDD}
 C {devices/lab_pin.sym} -380 950 0 1 {name=l37 lab=VDD}
 C {devices/lab_pin.sym} -420 980 0 0 {name=l38 lab=pgate}
-C {devices/lab_pin.sym} -380 1010 0 1 {name=l39 lab=nbias}
+C {devices/lab_pin.sym} -380 1010 0 1 {name=l39 lab=pnmid}
 C {devices/lab_pin.sym} -380 980 0 1 {name=l40 lab=VDD}
 T {N unit diode, the M5 unit} -30 1020 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} -60 980 0 0 {name=MNB W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -101,11 +116,16 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 620 980 0 0 {name=CBN model=cap_mim_m3_1 W=24.
 C {devices/lab_pin.sym} 620 950 0 1 {name=l48 lab=VBN}
 C {devices/lab_pin.sym} 620 1010 0 1 {name=l49 lab=VSSI}
 T {VB1 replica} -600 1130 0 0 0.3 0.3 {}
-T {P unit, 10 uA into replica} -370 1280 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} -400 1240 0 0 {name=MPB1 W=8 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {P units two over two like the diode, 10 uA into replica} -370 1280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -400 1240 0 0 {name=MPB1A[1:0] W=8 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -230 1240 0 0 {name=MPB1B[1:0] W=8 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -210 1210 0 1 {name=l213 lab=p1mid}
+C {devices/lab_pin.sym} -250 1240 0 0 {name=l214 lab=VBP}
+C {devices/lab_pin.sym} -210 1270 0 1 {name=l215 lab=VB1}
+C {devices/lab_pin.sym} -210 1240 0 1 {name=l216 lab=VDD}
 C {devices/lab_pin.sym} -380 1210 0 1 {name=l50 lab=VDD}
 C {devices/lab_pin.sym} -420 1240 0 0 {name=l51 lab=VBP}
-C {devices/lab_pin.sym} -380 1270 0 1 {name=l52 lab=VB1}
+C {devices/lab_pin.sym} -380 1270 0 1 {name=l52 lab=p1mid}
 C {devices/lab_pin.sym} -380 1240 0 1 {name=l53 lab=VDD}
 T {M1 scaled 1/31} -30 1280 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} -60 1240 0 0 {name=MR W=4.8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

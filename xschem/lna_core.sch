@@ -64,12 +64,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 300 0 0 {name=COUT model=cap_mim_m3_1 W=3
 C {devices/lab_pin.sym} 1600 270 0 1 {name=l28 lab=XR}
 C {devices/lab_pin.sym} 1600 330 0 1 {name=l29 lab=VSS}
 T {14 pF in 8 units, AC ground for ROUT} 1640 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M4[93:0] W=8 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M4[83:0] W=8 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l32 lab=VDD}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l33 lab=TOP}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l34 lab=VBP}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l35 lab=VDD}
-T {94 source units, 0.90 mA, L 0.75 for output resistance, a mismatch sample under 1 mA} 60 580 0 0 0.2 0.2 {}
+T {84 source units, 0.88 mA, L 0.75 for output resistance} 60 580 0 0 0.2 0.2 {}
 T {source on VDD keeps the header drop out of the stack} 60 610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 600 0 0 {name=CTOP model=cap_mim_m3_1 W=30 L=30 MF=11 spiceprefix=X}
 C {devices/lab_pin.sym} 400 570 0 1 {name=l36 lab=TOP}
@@ -102,12 +102,12 @@ C {devices/lab_pin.sym} 20 930 0 1 {name=l52 lab=RFOUT}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l53 lab=D1}
 C {devices/lab_pin.sym} 20 900 0 1 {name=l54 lab=VSS}
 T {low-threshold follower lifts RFOUT for the sink at 1.62 V} 60 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=M7[35:0] W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=M7[33:0] W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 870 0 1 {name=l55 lab=RFOUT}
 C {devices/lab_pin.sym} 420 930 0 1 {name=l56 lab=VSSI}
 C {devices/lab_pin.sym} 380 900 0 0 {name=l57 lab=VBF}
 C {devices/lab_pin.sym} 420 900 0 1 {name=l58 lab=VSS}
-T {36 low-overdrive units on VBF, 0.36 mA, saturated at 0.2 V} 460 880 0 0 0.2 0.2 {}
+T {34 low-overdrive units on VBF, 0.34 mA, saturated at 0.2 V} 460 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 900 0 0 {name=CDEC model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
 C {devices/lab_pin.sym} 700 870 0 1 {name=l59 lab=VDDI}
 C {devices/lab_pin.sym} 700 930 0 1 {name=l60 lab=VSS}
