@@ -109,3 +109,46 @@ Follower term of the budget on the extracted core
 -------------------------------------------------
 
 On the extracted core the follower, mixer and load term grew to 10.2 % of F - 1 at ff_hot, so it became a main term, and the budget read 0.131 against 0.191 from ``.noise`` (0.68). The budget had referred R_BB's noise to RFOUT through the mixer's gain alone, as if the follower were an ideal source, and had left out the two mixer switches. The follower's output impedance Z_F (about 126 ohm at ff_hot) sits in series with the loop, and v(RFOUT) is only gm6 Z_F of the follower's source, which raises R_BB's share by a factor of 2.3; the switches add 0.014. The budget now finds Z_F from the loaded follower gain and the loop's impedance, and takes the switches' 4kT/gds from the operating point. The term reads 0.92 of ``.noise`` at tt and 0.93 at ff_hot (``signoff sim signoff/pumice_boost.toml budget`` at tt and ff_hot, read by ``python -m pumice.budget``).
+
+Active power above 3 mW in mismatch samples
+-------------------------------------------
+
+With 94 units in M4 and 36 in M7, the supply testbench gave 2.775 to 3.106 mW in 30 mismatch samples at tt on the extracted core, with a sigma of 0.083 mW around 2.93 mW, so 7 samples exceeded the 3 mW row. Every branch mirrors IREF through the VBP diode MPD, so a mismatch there moves all branches together. The drain currents of the bias devices in 30 samples of ``signoff sim signoff/pumice_boost.toml ac --corner tt`` split the spread of the core current (2.84 %) as follows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ratio
+     - Devices
+     - sigma/mean (%)
+   * - IREF
+     - the testbench's reference pfets
+     - 0.97
+   * - MSNK over IREF
+     - MREF and MSNK
+     - 0.65
+   * - inverter over MSNK
+     - MPD (two units) against M4
+     - 2.40
+   * - MPBN over MSNK
+     - MPBN (one unit) against MPD
+     - 3.19
+   * - MPF over MSNK
+     - MPF (one unit) against MPD
+     - 3.87
+   * - common gate over MPBN
+     - MNB against M5
+     - 1.48
+   * - follower over MPF
+     - MFD against M7
+     - 2.37
+
+MPD alone carried about two thirds of the variance. Five changes were tried before the present design (schematic, ``noise`` at ff_hot_1v62 and ``twotone`` at ss_hot, against 4.49 dB and -18.51 dBm):
+
+1. M7 cut to 30 and 24 units: -19.07 and -20.00 dBm of IIP3 at ss_hot, for 0.11 and 0.22 mW. The follower's linearity cannot give up current.
+2. M4 cut to 90 units alone: 4.55 dB for 0.07 mW. The spread stays, so about 0.25 mW would have to come out of the inverter, at about 0.2 dB of noise figure.
+3. MPD as a stack of eight units, four in parallel over four, with the single-unit mirror outputs kept: the stack needs the V_SG of one unit at about 10.8 uA, so every pfet mirror output rose by 8 % (0.98, 0.32 and 0.39 mA in the three branches at tt). A stack of three rows of six gave 11 %.
+4. The same stack with the sinks MSNK narrowed to 14.8 um to restore 10 uA per unit, and 90 units in M4: 4.57 dB. The stack's excess current falls by about 1 % at the hot corners, so the common-gate and follower currents dropped there with the inverter current.
+5. The present stacks with 82 units in M4 and 35 in M7: 4.58 dB and -18.45 dBm, which leaves almost none of the 0.1 dB that the noise figure at ff_hot_1v62 may give up.
+
+MPD is now that stack, and MPBN, MPF and MPB1 are stacks of two units over two from the same gate, so they copy the diode's 10 uA exactly and only M4 sees the stack's excess. M4 is 84 units (about 10.4 uA each) and M7 is 34. On the extracted core the 30 samples give 2.755 to 2.944 mW with a sigma of 0.050 mW around a mean of 2.834 mW, so the mean plus 3 sigma is 2.98 mW (``signoff sim signoff/pumice_boost.toml supply --corner tt``). The noise figure at ff_hot_1v62 rose from 4.74 to 4.81 dB and IIP3 at ss_hot fell from -18.61 to -18.65 dBm. What remains of the spread is the testbench's reference (0.97 %), MREF against MSNK (0.68 %) and MFD against M7 (2.64 %), and the diode against M4 is down to 0.79 %.

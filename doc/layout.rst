@@ -30,10 +30,10 @@ Each transistor row has its own guard ring. Drains are strapped on an M3 bar ove
      - nfet_01v8_lvt, one row of 30 fingers of 4/0.15 um
      - VSS
    * - M4
-     - pfet_01v8, two rows of 47 units of 8/0.75 um, with a dummy at each end
+     - pfet_01v8, two rows of 42 units of 8/0.75 um, with a dummy at each end
      - VDD
    * - M7
-     - nfet_01v8, one row of 36 units of 4/1 um, with a dummy at each end
+     - nfet_01v8, one row of 34 units of 4/1 um, with a dummy at each end
      - VSS
    * - M5
      - nfet_01v8, a column of 31 units of 1/2 um, with a dummy at each end
@@ -214,4 +214,4 @@ The extracted core has about 2 dB less gain at tt and an inverter gain 13 % lowe
      - 60.9
      - 68.7
 
-In that run the ``wake`` testbench did not finish within its 20 minutes at any corner, because the extracted core has one transistor per finger (450 in all) against 169 instances in the schematic. Alone at tt, ``signoff sim signoff/pumice_boost.toml wake --corner tt --samples 0`` took 30 minutes and gave a wake-up of 0.32 us and a settled gain of 25.3 dB. The testbench is now allowed 60 minutes. These figures were taken with 96 units in M4 and a VBP diode of one unit. The core now has 94 units (two rows of 47), and at tt its extraction gives 0.908 mA in the inverter, 25.20 dB of gain and -20.34 dB of S11.
+In that run the ``wake`` testbench did not finish within its 20 minutes at any corner, because the extracted core has one transistor per finger (450 in all) against 169 instances in the schematic. Alone at tt, ``signoff sim signoff/pumice_boost.toml wake --corner tt --samples 0`` took 30 minutes and gave a wake-up of 0.32 us and a settled gain of 25.3 dB. The testbench is now allowed 60 minutes. These figures were taken with 96 units in M4 and a VBP diode of one unit. The core now has 84 units in M4 (two rows of 42) and 34 in M7, and at tt its extraction gives 0.880 mA in the inverter, 25.06 dB of gain and -20.87 dB of S11 (``signoff sim signoff/pumice_boost.toml ac --corner tt``).

@@ -21,7 +21,7 @@ The amplifier is an inductorless common-gate stage. The common-gate device M1 ma
 | Cell | Contents |
 |---|---|
 | `lna_core` | M1, R_L, the inverter M2/M3 with R_F, C_IN, R_OUT and C_OUT, M4 with C_TOP, C_C with R_G and its precharge switch, sink M5, follower M6 with sink M7, VDDI decoupling |
-| `lna_bias` | IREF switch, reference diode, mirror branches for VBN, VBF and VBP (two M4 units as its diode, on VDD), VB1 replica of M1, RC filters, precharge copies, power-down clamps |
+| `lna_bias` | IREF switch, reference diode, mirror branches for VBN, VBF and VBP (eight M4 units as its diode, four over four, on VDD), VB1 replica of M1, RC filters, precharge copies, power-down clamps |
 | `lna_ctrl` | EN buffer, ENI = EN or DEL, slow ENB for the header, PRE one-shot from an RC delay |
 | `lna_power` | header pfet (52 um) from VDD to VDDI, footer nfet (24 um) from VSSI to VSS |
 
@@ -31,49 +31,51 @@ The leaf cells are xschem schematics in `xschem/`. lna_core is also drawn, by `l
 
 Every row is simulated on the extraction of lna_core with the schematics of the other three cells. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and MIM high), ff_hot (ff, 1.98 V, 85 C, resistors and MIM low), ss_hot (ss, 1.62 V, 85 C, resistors and MIM high) and ff_hot_1v62 (ff, 1.62 V, 85 C, resistors and MIM low). The mismatch rows take 30 fixed-seed samples at tt.
 
-The table below is from the testbench logs of `make check` on a clean clone of commit b3ffea7, the present design (94 units in M4, a VBP diode of two units), read from `build/signoff/pumice_boost/spec`. The wake testbench took about 30 minutes for each corner there.
+The table below is from single-corner runs of the present design (84 units in M4, 34 in M7, a VBP diode of eight units) on the extracted core, one `signoff sim signoff/pumice_boost.toml BENCH --corner C --samples 0` for each bench and corner. The wake-up figures are from the testbench logs of `make check` on a clean clone of commit b3ffea7, with 94 units in M4 and 36 in M7, read from `build/signoff/pumice_boost/spec`. The wake testbench took about 30 minutes for each corner there, and it has not been run again except where noted below the table.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot | ff_hot_1v62 |
 |---|---|---|---|---|---|---|
-| Gain over 401 to 406 MHz (dB) | at least 15 | 25.20 | 23.28 | 22.05 | 24.49 | 20.96 |
-| S11 over 401 to 406 MHz (dB) | at most -8 | -20.34 | -21.27 | -24.67 | -26.25 | -19.66 |
-| Noise figure at 403 MHz (dB) | at most 5 | 3.67 | 4.18 | 4.59 | 4.55 | 4.74 |
-| IIP3 (dBm) | at least -20 | -17.94 | -17.66 | -16.56 | -18.61 | -16.58 |
-| Wake-up from EN (us) | at most 2 | 0.32 | 0.40 | 0.30 | 0.47 | 0.79 |
-| Power-down current (nA) | at most 200 | 0.50 | 0.26 | 2.02 | 1.39 | 1.72 |
-| Active power (mW) | at most 3, at tt | 2.93 | 1.72 | 3.37 | 2.56 | 2.63 |
-| Loop gain margin (dB) | at least 10 | 55.3 | 56.8 | 31.9 | 31.1 | 31.8 |
-| Loop phase margin (deg) | at least 45 | 62.6 | 61.0 | 67.4 | 60.9 | 68.7 |
-| Start-up after a 10 us ramp (us) | at most 2 | 0 | 1.11 | 0 | 0.09 | 0 |
-| Inverter current (mA) | 0.8 to 1.0, own row | 0.908 | 0.381 | 0.955 | 0.879 | 0.914 |
+| Gain over 401 to 406 MHz (dB) | at least 15 | 25.06 | 23.19 | 21.87 | 24.31 | 20.81 |
+| S11 over 401 to 406 MHz (dB) | at most -8 | -20.87 | -21.16 | -24.09 | -27.08 | -19.36 |
+| Noise figure at 403 MHz (dB) | at most 5 | 3.71 | 4.21 | 4.65 | 4.62 | 4.81 |
+| IIP3 (dBm) | at least -20 | -18.01 | -17.68 | -16.63 | -18.65 | -16.59 |
+| Wake-up from EN (us), 94 units in M4 | at most 2 | 0.32 | 0.40 | 0.30 | 0.47 | 0.79 |
+| Power-down current (nA) | at most 200 | 0.48 | 0.25 | 1.63 | 1.01 | 1.34 |
+| Active power (mW) | at most 3, at tt | 2.85 | 1.69 | 3.25 | 2.48 | 2.55 |
+| Loop gain margin (dB) | at least 10 | 55.2 | 56.6 | 31.8 | 31.3 | 32.1 |
+| Loop phase margin (deg) | at least 45 | 62.8 | 61.4 | 67.6 | 61.3 | 69.0 |
+| Start-up after a 10 us ramp (us) | at most 2 | 0 | 1.11 | 0 | 0.03 | 0 |
+| Inverter current (mA) | 0.8 to 1.0, own row | 0.880 | 0.374 | 0.918 | 0.845 | 0.878 |
 
-The power row applies at tt only.
+The power row applies at tt only. Before M4 and M7 were cut, the same rows gave 4.74 dB of noise figure at ff_hot_1v62 and -18.61 dBm of IIP3 at ss_hot, so the cut costs 0.07 and 0.04 dB of those margins.
 
-| Mismatch row (30 samples at tt) | Limit | 96 units, one diode unit | 94 units, two diode units (present) |
-|---|---|---|---|
-| Gain, lowest (dB) | at least 15 | 24.41 | 24.51 |
-| S11, highest (dB) | at most -8 | -16.32 | -17.63 |
-| Noise figure, highest (dB) | at most 5 | 3.77 | 3.77 |
-| Inverter current (mA) | 0.8 to 1.0 | 0.877 to 1.016 | 0.866 to 0.957 |
-| Inverter current spread (sigma/mean) | at most 0.035 | 0.034 | 0.027 |
-| Common-gate current spread (sigma/mean) | at most 0.05 | 0.048 | 0.038 |
-| Follower current spread (sigma/mean) | at most 0.05 | 0.048 | 0.043 |
+| Mismatch row (30 samples at tt) | Limit | 96 units, one diode unit | 94 units, two diode units | 84 units, stacked diode (present) |
+|---|---|---|---|---|
+| Gain, lowest (dB) | at least 15 | 24.41 | 24.51 | 24.65 |
+| S11, highest (dB) | at most -8 | -16.32 | -17.63 | -19.75 |
+| Noise figure, highest (dB) | at most 5 | 3.77 | 3.77 | 3.79 |
+| Active power, highest (mW) | at most 3 | not run | 3.106 | 2.944 |
+| Active power, mean plus 3 sigma (mW) | at most 3, design target | not run | not run | 2.98 |
+| Inverter current (mA) | 0.8 to 1.0 | 0.877 to 1.016 | 0.866 to 0.957 | 0.846 to 0.902 |
+| Inverter current spread (sigma/mean) | at most 0.035 | 0.034 | 0.027 | 0.017 |
+| Common-gate current spread (sigma/mean) | at most 0.05 | 0.048 | 0.038 | 0.023 |
+| Follower current spread (sigma/mean) | at most 0.05 | 0.048 | 0.043 | 0.033 |
 
-The first column is from a whole `signoff run -j 2 signoff/pumice_boost.toml` on the extracted core before the VBP diode was doubled, and the second from `signoff sim signoff/pumice_boost.toml ac --corner tt` and `noise --corner tt` on the extracted core. The inverter current misses its own row at ss_cold, where the stack runs out of headroom (design review DR14, five attempts in `doc/failures.rst`; M2 and M3 as low-threshold devices would give 0.88 mA there, at 0.17 dB more noise figure at ff_hot_1v62 on the schematic). On the schematic, before lna_core was drawn, the same rows gave 27.09, 26.07, 23.61, 26.99 and 22.48 dB of gain and 3.50, 3.90, 4.36, 4.28 and 4.50 dB of noise figure at the five corners. The extraction costs about 1.5 to 2.5 dB of gain and up to 0.27 dB of noise figure.
+The first column is from a whole `signoff run -j 2 signoff/pumice_boost.toml` on the extracted core before the VBP diode was doubled, and the other two from `signoff sim signoff/pumice_boost.toml ac --corner tt`, `noise --corner tt` and `supply --corner tt` on the extracted core. The inverter current misses its own row at ss_cold, where the stack runs out of headroom (design review DR14, five attempts in `doc/failures.rst`; M2 and M3 as low-threshold devices would give 0.88 mA there, at 0.17 dB more noise figure at ff_hot_1v62 on the schematic). On the schematic, before lna_core was drawn, the same rows gave 27.09, 26.07, 23.61, 26.99 and 22.48 dB of gain and 3.50, 3.90, 4.36, 4.28 and 4.50 dB of noise figure at the five corners. The extraction costs about 1.5 to 2.5 dB of gain and up to 0.27 dB of noise figure.
 
 ### Design targets
 
-Before the core was drawn, the schematic was held to tighter targets than the rows at the five corners and at the eight crossings of `doc/crossings.rst`. Two are missed by a few hundredths of a dB, and both are listed in `signoff/pending`.
+Before the core was drawn, the schematic was held to tighter targets than the rows at the five corners and at the eight crossings of `doc/crossings.rst`. The noise figure and IIP3 targets were missed by 0.01 dB with 94 units in M4 and 36 in M7, and by 0.07 dB since those were cut for the active power under mismatch. Both are listed in `signoff/pending`. The figures below are from the present schematic (`signoff sim ... --schematic --samples 0` of `ac`, `noise` and `twotone` at the five corners and, through `runs/crossings.toml`, at the eight crossings, with `twotone` at ss_hot alone).
 
 | Target | Worst on the schematic | Where |
 |---|---|---|
-| Noise figure at most 4.5 dB | 4.51 dB | crossing ss_hot_res_low |
-| IIP3 at least -18.5 dBm | -18.51 dBm | ss_hot |
-| S11 at most -10 dB | -13.07 dB | crossing ff_cold |
+| Noise figure at most 4.5 dB | 4.57 dB | crossing ss_hot_res_low |
+| IIP3 at least -18.5 dBm | -18.57 dBm | ss_hot |
+| S11 at most -10 dB | -12.98 dB | crossing ff_cold |
 | Inverter current 0.8 to 1.0 mA | 0.39 mA | ss_cold (DR14) |
 | Gate-resistance term at most 0.05 dB | 0.022 dB | ff_hot, extracted |
 
-The three follower currents tried against the noise figure and IIP3 are in `doc/failures.rst`, and the 3 mW row leaves no room for more current.
+The three follower currents tried against the noise figure and IIP3, and the five attempts on the active power under mismatch, are in `doc/failures.rst`. The 3 mW row leaves no room for more current.
 
 ## Ports
 
@@ -130,16 +132,18 @@ Every testbench drives RFIN from a 50 ohm port through a 100 pF DC block with 0.
 
 ## Power
 
-The active power is 2.93 mW at tt and 1.8 V on the extracted core (the run of the results table), against the 3 mW limit of the specification. It misses the aim of about 1.5 mW by about a factor of two. At tt the current splits as follows:
+The active power is 2.85 mW at tt and 1.8 V on the extracted core, against the 3 mW limit of the specification. It misses the aim of about 1.5 mW by about a factor of two. At tt the current splits as follows (`signoff sim signoff/pumice_boost.toml supply --corner tt` and `ac --corner tt`):
 
 | Branch | Current (mA) | Power (mW) | What it buys |
 |---|---|---|---|
-| Inverter M2, M3 from M4 | 0.91 | 1.63 | the boost Gm of about 28 mS, the largest noise term, 0.9 of F - 1 at ff_hot |
+| Inverter M2, M3 from M4 | 0.88 | 1.58 | the boost Gm of about 28 mS, the largest noise term, 0.9 of F - 1 at ff_hot |
 | Common-gate M1 and sink M5 | 0.30 | 0.54 | the 50 ohm match with the boost, and the gain |
-| Follower M6 and sink M7 | 0.36 | 0.65 | IIP3 with the mixer's load, -18.5 dBm at ss_hot |
-| Bias, reference and control | 0.06 | 0.10 | the four bias lines and their precharge |
+| Follower M6 and sink M7 | 0.34 | 0.61 | IIP3 with the mixer's load, -18.65 dBm at ss_hot |
+| Bias, reference and control | 0.06 | 0.11 | the four bias lines and their precharge |
 
-Each part is held by a row at its worst corner. The inverter at 0.55 mA gave 6.3 dB of noise figure at ff_hot, and the follower at 0.23 mA gave -19.1 dBm at tt (`doc/failures.rst`). The noise figure at ff_hot_1v62 and IIP3 at ss_hot are within 0.3 and 1.4 dB of their rows on the extracted core, so no current was taken out for the aim.
+Every branch mirrors the 10 uA reference, so the branches move together under mismatch. In 30 mismatch samples at tt the active power lies between 2.755 and 2.944 mW, with a mean of 2.834 mW and a sigma of 0.050 mW, so the mean plus three sigma is 2.98 mW. The row `power_mismatch` holds every sample to the 3 mW limit. The spread is kept down by the VBP diode, which is a stack of eight M4 units (four in parallel over four) at 20 uA, and by the pfet mirror outputs MPBN, MPF and MPB1, which are stacks of two units over two from the same gate. The stack needs the V_SG of a single unit at about 10.4 uA, so each of the 84 units of M4 carries that current, while the stacked outputs copy the diode's 10 uA exactly. The remaining spread comes from the testbench's reference (0.97 %), from MREF against MSNK (0.68 %) and from the follower's diode MFD against M7 (2.64 %).
+
+Each part is held by a row at its worst corner. The inverter at 0.55 mA gave 6.3 dB of noise figure at ff_hot, and the follower at 0.23 mA gave -19.1 dBm at tt (`doc/failures.rst`). The noise figure at ff_hot_1v62 and IIP3 at ss_hot are within 0.19 and 1.35 dB of their rows on the extracted core. Cutting the follower further costs IIP3 at ss_hot quickly (30 units of M7 gave -19.07 dBm on the schematic), and cutting the inverter costs noise figure at ff_hot_1v62, so no more current was taken out for the aim.
 
 ## Logic
 
@@ -206,15 +210,15 @@ The gm-boost loop is measured by the `loop` testbench, which breaks it at the ga
 
 `pumice.loop` forms the loop gain T = (Tv Ti - 1)/(Tv + Ti + 2), which is positive at mid-band for this negative-feedback loop. At every unity crossing the phase margin is the angle between T and -1 (180 + arg T where T lags, and the same angle on the leading side below the high-pass corners). At every crossing of the negative real axis the gain margin is the distance of |T| below 0 dB. The figures are the smallest over every crossing and every source. Where |T| never reaches 0 dB, the phase margin is 180 deg only if |T| at 403 MHz lies within 20 dB of unity, and the run fails otherwise. Where T has no phase crossing, the gain margin is taken at each end of the sweep whose phase lies within 90 deg of -180 deg and at every point within 10 deg of it. A run that cannot be measured prints no figure.
 
-The figures below are the smallest over the three sources. The extracted ones come from the `signoff run -j 2 signoff/pumice_boost.toml` of the results table, and the schematic ones from `make crossings`, before the core was drawn.
+The figures below are the smallest over the three sources. The extracted ones come from the `signoff sim signoff/pumice_boost.toml loop` runs of the results table, and the schematic ones from `make crossings`, before the core was drawn.
 
 | Corner | Gain margin (dB) | Phase margin (deg) | Netlist |
 |---|---|---|---|
-| tt | 55.2 | 62.6 | extracted |
-| ss_cold | 56.7 | 61.0 | extracted |
-| ff_hot | 31.9 | 67.4 | extracted |
-| ss_hot | 31.1 | 60.9 | extracted |
-| ff_hot_1v62 | 31.8 | 68.7 | extracted |
+| tt | 55.2 | 62.8 | extracted |
+| ss_cold | 56.6 | 61.4 | extracted |
+| ff_hot | 31.8 | 67.6 | extracted |
+| ss_hot | 31.3 | 61.3 | extracted |
+| ff_hot_1v62 | 32.1 | 69.0 | extracted |
 | worst of the eight crossings | 27.6 (ff_cold) | 61.1 (ff_cold) | schematic |
 
 The loop gain rises above 0 dB below the band, because below the corner of R_OUT and C_OUT the inverter is no longer loaded by R_OUT, and the lowest phase margin is at that lower unity crossing. The extracted loop crosses -180 deg at about 5 kHz at tt, where |T| is about -55 dB. With the 150 ohm source |T| at 403 MHz reaches up to 5.4 dB (ff_cold), and the margins still hold.
