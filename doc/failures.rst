@@ -103,7 +103,7 @@ The first noise testbench asked ``show`` for M1 to M7 by the schematic's instanc
 Inverter current above 1 mA in a mismatch sample of the extracted core
 ----------------------------------------------------------------------
 
-The first whole run on the extracted core gave 1.016 mA in one of the 30 mismatch samples at tt, against at most 1.0 mA, with a spread of 3.4 % and 0.927 mA without mismatch. The schematic had given 0.970 mA at most with the same seeds, because the extracted devices draw their mismatch under other names. The spread is set by the single VBP diode MPD, a unit of 8/0.75 um, against the 96 units of M4, so the inverter sat only 2.8 sigma below the limit. MPD and its sink MSNK are now two units each, at 10 uA per unit as before, and M4 is 94 units instead of 96. The extracted core then gives 0.908 mA at tt and 0.866 to 0.957 mA over the 30 samples, with a spread of 2.7 % (``signoff sim signoff/pumice_boost.toml ac --corner tt``). The 10 uA of the second sink adds 18 uW, and the two fewer units of M4 save about 35 uW. The noise figure at ff_hot_1v62 on the schematic stays at 4.49 dB.
+The first whole run on the extracted core gave 1.016 mA in one of the 30 mismatch samples at tt, against at most 1.0 mA, with a spread of 3.4 % and 0.927 mA without mismatch. The schematic had given 0.970 mA at most with the same seeds, because the extracted devices draw their mismatch under other names. The spread is set by the single VBP diode MPD, a unit of 8/0.75 um, against the 96 units of M4, so the inverter sat only 2.8 sigma below the limit. MPD and its sink MSNK were made two units each, at 10 uA per unit as before, and M4 94 units instead of 96 (the note on the active power below gives the present sizes). The extracted core then gives 0.908 mA at tt and 0.866 to 0.957 mA over the 30 samples, with a spread of 2.7 % (``signoff sim signoff/pumice_boost.toml ac --corner tt``). The 10 uA of the second sink adds 18 uW, and the two fewer units of M4 save about 35 uW. The noise figure at ff_hot_1v62 on the schematic stays at 4.49 dB.
 
 Follower term of the budget on the extracted core
 -------------------------------------------------
