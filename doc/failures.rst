@@ -149,6 +149,6 @@ MPD alone carried about two thirds of the variance. Five changes were tried befo
 2. M4 cut to 90 units alone: 4.55 dB for 0.07 mW. The spread stays, so about 0.25 mW would have to come out of the inverter, at about 0.2 dB of noise figure.
 3. MPD as a stack of eight units, four in parallel over four, with the single-unit mirror outputs kept: the stack needs the V_SG of one unit at about 10.8 uA, so every pfet mirror output rose by 8 % (0.98, 0.32 and 0.39 mA in the three branches at tt). A stack of three rows of six gave 11 %.
 4. The same stack with the sinks MSNK narrowed to 14.8 um to restore 10 uA per unit, and 90 units in M4: 4.57 dB. The stack's excess current falls by about 1 % at the hot corners, so the common-gate and follower currents dropped there with the inverter current.
-5. The present stacks with 82 units in M4 and 35 in M7: 4.58 dB and -18.45 dBm, which leaves almost none of the 0.1 dB that the noise figure at ff_hot_1v62 may give up.
+5. The present stacks with 82 units in M4 and 35 in M7: 4.58 dB and -18.45 dBm. The noise figure at ff_hot_1v62 rises by 0.09 dB there, against 0.06 dB with 84 and 34 units (4.55 dB and -18.57 dBm).
 
-MPD is now that stack, and MPBN, MPF and MPB1 are stacks of two units over two from the same gate, so they copy the diode's 10 uA exactly and only M4 sees the stack's excess. M4 is 84 units (about 10.4 uA each) and M7 is 34. On the extracted core the 30 samples give 2.755 to 2.944 mW with a sigma of 0.050 mW around a mean of 2.834 mW, so the mean plus 3 sigma is 2.98 mW (``signoff sim signoff/pumice_boost.toml supply --corner tt``). The noise figure at ff_hot_1v62 rose from 4.74 to 4.81 dB and IIP3 at ss_hot fell from -18.61 to -18.65 dBm. What remains of the spread is the testbench's reference (0.97 %), MREF against MSNK (0.68 %) and MFD against M7 (2.64 %), and the diode against M4 is down to 0.79 %.
+MPD is now that stack, and MPBN, MPF and MPB1 are stacks of two units over two from the same gate, which carry half the diode's 20 uA, so only M4 sees the stack's excess. M4 is 84 units (about 10.4 uA each) and M7 is 34. On the extracted core the 30 samples give 2.755 to 2.944 mW with a sigma of 0.050 mW around a mean of 2.834 mW, so the mean plus 3 sigma is 2.98 mW (``signoff sim signoff/pumice_boost.toml supply --corner tt``). The noise figure at ff_hot_1v62 rose from 4.74 to 4.81 dB and IIP3 at ss_hot fell from -18.61 to -18.65 dBm. What remains of the spread is the testbench's reference (0.97 %), MREF against MSNK (0.68 %) and MFD against M7 (2.64 %), and the diode against M4 is down to 0.79 %.

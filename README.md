@@ -141,7 +141,7 @@ The active power is 2.85 mW at tt and 1.8 V on the extracted core, against the 3
 | Follower M6 and sink M7 | 0.34 | 0.61 | IIP3 with the mixer's load, -18.65 dBm at ss_hot |
 | Bias, reference and control | 0.06 | 0.11 | the four bias lines and their precharge |
 
-Every branch mirrors the 10 uA reference, so the branches move together under mismatch. In 30 mismatch samples at tt the active power lies between 2.755 and 2.944 mW, with a mean of 2.834 mW and a sigma of 0.050 mW, so the mean plus three sigma is 2.98 mW. The row `power_mismatch` holds every sample to the 3 mW limit. The spread is kept down by the VBP diode, which is a stack of eight M4 units (four in parallel over four) at 20 uA, and by the pfet mirror outputs MPBN, MPF and MPB1, which are stacks of two units over two from the same gate. The stack needs the V_SG of a single unit at about 10.4 uA, so each of the 84 units of M4 carries that current, while the stacked outputs copy the diode's 10 uA exactly. The remaining spread comes from the testbench's reference (0.97 %), from MREF against MSNK (0.68 %) and from the follower's diode MFD against M7 (2.64 %).
+Every branch mirrors the 10 uA reference, so the branches move together under mismatch. In 30 mismatch samples at tt the active power lies between 2.755 and 2.944 mW, with a mean of 2.834 mW and a sigma of 0.050 mW, so the mean plus three sigma is 2.98 mW. The row `power_mismatch` holds every sample to the 3 mW limit. The spread is kept down by the VBP diode, which is a stack of eight M4 units (four in parallel over four) at 20 uA, and by the pfet mirror outputs MPBN, MPF and MPB1, which are stacks of two units over two from the same gate. The stack needs the V_SG of a single unit at about 10.4 uA, so each of the 84 units of M4 carries that current, while the stacked outputs carry half the diode's 20 uA. The remaining spread comes from the testbench's reference (0.97 %), from MREF against MSNK (0.68 %) and from the follower's diode MFD against M7 (2.64 %).
 
 Each part is held by a row at its worst corner. The inverter at 0.55 mA gave 6.3 dB of noise figure at ff_hot, and the follower at 0.23 mA gave -19.1 dBm at tt (`doc/failures.rst`). The noise figure at ff_hot_1v62 and IIP3 at ss_hot are within 0.19 and 1.35 dB of their rows on the extracted core. Cutting the follower further costs IIP3 at ss_hot quickly (30 units of M7 gave -19.07 dBm on the schematic), and cutting the inverter costs noise figure at ff_hot_1v62, so no more current was taken out for the aim.
 
