@@ -31,7 +31,7 @@ The leaf cells are xschem schematics in `xschem/`. lna_core is also drawn, by `l
 
 Every row is simulated on the extraction of lna_core with the schematics of the other three cells. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and MIM high), ff_hot (ff, 1.98 V, 85 C, resistors and MIM low), ss_hot (ss, 1.62 V, 85 C, resistors and MIM high) and ff_hot_1v62 (ff, 1.62 V, 85 C, resistors and MIM low). The mismatch rows take 30 fixed-seed samples at tt.
 
-The table below is from single-corner runs of the present design (84 units in M4, 34 in M7, a VBP diode of eight units) on the extracted core, one `signoff sim signoff/pumice_boost.toml BENCH --corner C --samples 0` for each bench and corner. The wake-up figures are from the testbench logs of `make check` on a clean clone of commit b3ffea7, with 94 units in M4 and 36 in M7, read from `build/signoff/pumice_boost/spec`. The wake testbench took about 30 minutes for each corner there, and it has not been run again except where noted below the table.
+The table below is from single-corner runs of the present design (84 units in M4, 34 in M7, a VBP diode of eight units) on the extracted core, one `signoff sim signoff/pumice_boost.toml BENCH --corner C --samples 0` for each bench and corner. The wake testbench took about 9 minutes a corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot | ff_hot_1v62 |
 |---|---|---|---|---|---|---|
@@ -39,7 +39,7 @@ The table below is from single-corner runs of the present design (84 units in M4
 | S11 over 401 to 406 MHz (dB) | at most -8 | -20.87 | -21.16 | -24.09 | -27.08 | -19.36 |
 | Noise figure at 403 MHz (dB) | at most 5 | 3.71 | 4.21 | 4.65 | 4.62 | 4.81 |
 | IIP3 (dBm) | at least -20 | -18.01 | -17.68 | -16.63 | -18.65 | -16.59 |
-| Wake-up from EN (us), 94 units in M4 | at most 2 | 0.32 | 0.40 | 0.30 | 0.47 | 0.79 |
+| Wake-up from EN (us) | at most 2 | 0.42 | 0.45 | 0.30 | 0.87 | 0.84 |
 | Power-down current (nA) | at most 200 | 0.48 | 0.25 | 1.63 | 1.01 | 1.34 |
 | Active power (mW) | at most 3, at tt | 2.85 | 1.69 | 3.25 | 2.48 | 2.55 |
 | Loop gain margin (dB) | at least 10 | 55.2 | 56.6 | 31.8 | 31.3 | 32.1 |
@@ -47,7 +47,7 @@ The table below is from single-corner runs of the present design (84 units in M4
 | Start-up after a 10 us ramp (us) | at most 2 | 0 | 1.11 | 0 | 0.03 | 0 |
 | Inverter current (mA) | 0.8 to 1.0, own row | 0.880 | 0.374 | 0.918 | 0.845 | 0.878 |
 
-The power row applies at tt only. Before M4 and M7 were cut, the same rows gave 4.74 dB of noise figure at ff_hot_1v62 and -18.61 dBm of IIP3 at ss_hot, so the cut costs 0.07 and 0.04 dB of those margins.
+The power row applies at tt only. Before M4 and M7 were cut, `make check` on a clean clone of commit b3ffea7 gave 4.74 dB of noise figure at ff_hot_1v62 and -18.61 dBm of IIP3 at ss_hot, so the cut costs 0.07 and 0.04 dB of those margins. The same run gave wake-up times of 0.32, 0.40, 0.30, 0.47 and 0.79 us. The rise at ss_hot, from 0.47 to 0.87 us, lies on the slow tail that design review DR23 describes there, where a small change of the start state moves the figure by several hundred nanoseconds.
 
 | Mismatch row (30 samples at tt) | Limit | 96 units, one diode unit | 94 units, two diode units | 84 units, stacked diode (present) |
 |---|---|---|---|---|
