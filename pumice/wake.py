@@ -23,6 +23,10 @@ POINTS_PER_PERIOD = 20
 MIN_INPUT_VOLTS = 1e-6
 MIN_INPUT_RATIO = 0.1
 
+# power-down start states, one run folder each
+STARTS = ("vddi_low", "vddi_high")
+AGREEMENT_DB = 0.1
+
 
 def window_gains(wave):
     """Gain in dB of every whole 10-cycle window from EN on, with the window end times."""
@@ -114,9 +118,46 @@ def measure_wake(folder, progress=None):
     return {"wake_us": float(crossing - ENABLE_TIME) * 1e6, "gain_db": final_gain}
 
 
+def slower_start(figures, progress=None):
+    """The slower wake-up and the lower final gain of the start states.
+
+    Every start state must wake to the same operating point, so final gains that differ by more
+    than AGREEMENT_DB are refused. The lower gain is kept because the function rows are minimums.
+    """
+    missing = [start for start in STARTS if start not in figures]
+    if missing:
+        raise MeasurementError(f"no figures from the start state {', '.join(missing)}")
+    slowest = max(STARTS, key=lambda start: figures[start]["wake_us"])
+    gains = [figures[start]["gain_db"] for start in STARTS]
+    spread = max(gains) - min(gains)
+    if progress:
+        progress("wake-up " + ", ".join(f"{start} {figures[start]['wake_us']:.4f} us" for start in STARTS)
+                 + f"; {slowest} is slower, final gains differ by {spread:.3f} dB")
+    if spread > AGREEMENT_DB:
+        listed = ", ".join(f"{start} {figures[start]['gain_db']:.3f} dB" for start in STARTS)
+        raise MeasurementError(
+            f"the final gains of the start states differ by {spread:.3f} dB ({listed}), more than "
+            f"{AGREEMENT_DB:g} dB, so the runs did not reach one operating point")
+    return {"wake_us": figures[slowest]["wake_us"], "gain_db": min(gains)}
+
+
+def measure_starts(folder, progress=None):
+    """Wake-up time and final gain over both start states, each in its own folder."""
+    figures = {}
+    for start in STARTS:
+        if progress:
+            progress(f"start state {start}")
+        try:
+            figures[start] = measure_wake(Path(folder) / start, progress)
+        except MeasurementError as error:
+            raise type(error)(f"{start}: {error}") from None
+    return slower_start(figures, progress)
+
+
 def main(argv=None):
     return command_line(
-        "wake", "Wake-up time and final gain from the EN transient.", measure_wake, argv)
+        "wake", "Wake-up time and final gain from the EN transients of both start states.",
+        measure_starts, argv)
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pumice.wake import measure_wake
+from pumice.wake import STARTS, measure_starts, measure_wake, slower_start
 from pumice.waveform import MeasurementError, WaveformError
 from signals import available_amplitude, sample_times, write_wrdata
 
@@ -38,8 +38,8 @@ def write_wake(folder, envelope, stop=RUN_END, start=0.0, source=AMPLITUDE, drif
     print(f"wrote {folder / 'wake'} ({len(times)} points to {stop * 1e6:.4f} us)")
 
 
-def first_order(tau):
-    return lambda t: np.where(t > ENABLE, GAIN * (1 - np.exp(-(t - ENABLE) / tau)), 0.0)
+def first_order(tau, gain=GAIN):
+    return lambda t: np.where(t > ENABLE, gain * (1 - np.exp(-(t - ENABLE) / tau)), 0.0)
 
 
 def piecewise(*segments):
@@ -140,6 +140,69 @@ def test_bad_file_fails(tmp_path, kind):
     print(f"{kind} file: refused with: {failure.value}")
 
 
+def write_starts(folder, taus, gains=(GAIN, GAIN)):
+    """One wake record in the folder of each start state."""
+    for start, tau, gain in zip(STARTS, taus, gains):
+        (folder / start).mkdir()
+        write_wake(folder / start, first_order(tau, gain))
+
+
+@pytest.mark.parametrize("taus", [(0.2e-6, 0.6e-6), (0.6e-6, 0.2e-6)])
+def test_slower_start_is_taken(tmp_path, taus):
+    write_starts(tmp_path, taus)
+    figures = measure_starts(tmp_path, progress=print)
+    expected = CROSSING_TAUS * max(taus) * 1e6
+    print(f"taus {taus[0] * 1e6:g} and {taus[1] * 1e6:g} us: wake {figures['wake_us']:.4f} us, "
+          f"analytic {expected:.4f} us")
+    assert abs(figures["wake_us"] - expected) <= WINDOW_US
+    assert abs(figures["gain_db"] - GAIN_DB) <= 0.05
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_slower_start_figures(order):
+    values = [{"wake_us": 0.4, "gain_db": 25.03}, {"wake_us": 0.9, "gain_db": 24.98}]
+    figures = slower_start({STARTS[index]: values[position] for position, index in enumerate(order)},
+                           progress=print)
+    print(f"order {order}: {figures}")
+    assert figures == {"wake_us": 0.9, "gain_db": 24.98}
+
+
+def test_lower_gain_is_taken(tmp_path):
+    write_starts(tmp_path, (0.3e-6, 0.3e-6), gains=(GAIN, GAIN * 10 ** (-0.08 / 20)))
+    figures = measure_starts(tmp_path, progress=print)
+    print(f"gains 20 and 19.92 dB: gain {figures['gain_db']:.3f} dB")
+    assert abs(figures["gain_db"] - (GAIN_DB - 0.08)) <= 0.02
+
+
+def test_start_states_that_disagree_fail(tmp_path):
+    write_starts(tmp_path, (0.3e-6, 0.3e-6), gains=(GAIN, GAIN * 10 ** (-0.5 / 20)))
+    with pytest.raises(MeasurementError, match="one operating point") as failure:
+        measure_starts(tmp_path)
+    print(f"gains 0.5 dB apart: refused with: {failure.value}")
+
+
+def test_missing_start_figures_fail():
+    with pytest.raises(MeasurementError, match=STARTS[1]) as failure:
+        slower_start({STARTS[0]: {"wake_us": 0.4, "gain_db": 25.0}})
+    print(f"one start state: refused with: {failure.value}")
+
+
+@pytest.mark.parametrize("broken", STARTS)
+@pytest.mark.parametrize("kind", ["missing", "text"])
+def test_bad_start_record_fails(tmp_path, broken, kind):
+    write_starts(tmp_path, (0.3e-6, 0.3e-6))
+    path = tmp_path / broken / "wake"
+    if kind == "missing":
+        path.unlink()
+    else:
+        lines = path.read_text().splitlines()
+        lines[3000] = lines[3000].replace(lines[3000].split()[1], "garbage", 1)
+        path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(WaveformError, match=broken) as failure:
+        measure_starts(tmp_path)
+    print(f"{kind} record of {broken}: refused with: {failure.value}")
+
+
 def run_command(folder):
     env = dict(os.environ, PYTHONPATH=str(ROOT))
     return subprocess.run([sys.executable, "-m", "pumice.wake", str(folder)], cwd=ROOT, env=env,
@@ -150,8 +213,9 @@ def test_command_line(tmp_path):
     good, bad = tmp_path / "good", tmp_path / "bad"
     good.mkdir()
     bad.mkdir()
-    write_wake(good, first_order(0.3e-6))
-    write_wake(bad, first_order(0.3e-6), stop=5.5e-6)
+    write_starts(good, (0.3e-6, 0.5e-6))
+    write_starts(bad, (0.3e-6, 0.3e-6))
+    write_wake(bad / STARTS[1], first_order(0.3e-6), stop=5.5e-6)
 
     result = run_command(good)
     print(result.stdout, end="")
@@ -159,6 +223,7 @@ def test_command_line(tmp_path):
     figures = dict(re.fullmatch(r"(\w+) = (-?\d+\.\d+)", line).groups()
                    for line in result.stdout.splitlines())
     assert set(figures) == {"wake_us", "gain_db"}
+    assert abs(float(figures["wake_us"]) - CROSSING_TAUS * 0.5) <= WINDOW_US
     assert abs(float(figures["gain_db"]) - GAIN_DB) <= 0.05
 
     result = run_command(bad)
