@@ -409,10 +409,10 @@ lassign [band 0 $y2 1 {xm4a lna_m4 xm4b lna_m4 xm7 lna_m7}] end2 height2
 set y1 [expr {$y2 + $height2 + 2.0}]
 lassign [band 0 $y1 0 {xm3 lna_m3 xm2 lna_m2 xm1 lna_m1 xmpn lna_mpn xmpp lna_mpp xm6 lna_m6}] end1 height1
 
-# RF precharge switch right of the links, where no tap comes down from block U
-set links {VSS VDDI XR TOP VSSI RFOUT VDD}
-set x_links [expr {$width + 1.5}]
-band [expr {$x_links + [llength $links] * 3.4 + 1.5}] $y1 0 {xmfn lna_mfn xmfp lna_mpp}
+# R_F precharge switch at the right end of band 1
+# It sits 8.2 um inside the block edge, so that its XIN lead passes between the VSS lead of R_OUT's ring
+# and its XOUT lead, which come down from block U.
+band [expr {$width - 8.2}] $y1 0 {xmfn lna_mfn}
 
 set y_a [expr {$y1 + $height1 + 1.5}]
 set top_a [channel A $y_a {
@@ -440,7 +440,6 @@ set connections {
     xmpn D G1 A    xmpn S VB1 A   xmpn G PRE A   xmpn B VSS A
     xmpp D G1 A    xmpp S VB1 A   xmpp G PREB A  xmpp B VDD A
     xmfn D XIN A   xmfn S XOUT A  xmfn G PRE A   xmfn B VSS A
-    xmfp D XIN A   xmfp S XOUT A  xmfp G PREB A  xmfp B VDD A
     xm6 D VDDI A   xm6 S RFOUT A  xm6 G D1 A     xm6 B VSS A
     xm4a D TOP B   xm4a S VDD B   xm4a G VBP B   xm4a B VDD B
     xm4b D TOP B   xm4b S VDD B   xm4b G VBP B   xm4b B VDD B
@@ -467,8 +466,8 @@ foreach inst [array names placed] {
 }
 
 draw_taps
-set x $x_links
-foreach net $links {
+set x [expr {$width + 1.5}]
+foreach net {VSS VDDI XR TOP VSSI RFOUT VDD} {
     link $net $x 2.4
     set x [expr {$x + 3.4}]
 }

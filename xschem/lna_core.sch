@@ -69,13 +69,7 @@ C {devices/lab_pin.sym} 1920 270 0 1 {name=l61 lab=XIN}
 C {devices/lab_pin.sym} 1920 330 0 1 {name=l62 lab=XOUT}
 C {devices/lab_pin.sym} 1880 300 0 0 {name=l63 lab=PRE}
 C {devices/lab_pin.sym} 1920 300 0 1 {name=l64 lab=VSS}
-T {precharge switch across RF, 4 um for XIN near mid-rail at 1.62 V} 1960 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 300 0 0 {name=MFP W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 270 0 1 {name=l65 lab=XOUT}
-C {devices/lab_pin.sym} 2220 330 0 1 {name=l66 lab=XIN}
-C {devices/lab_pin.sym} 2180 300 0 0 {name=l67 lab=PREB}
-C {devices/lab_pin.sym} 2220 300 0 1 {name=l68 lab=VDD}
-T {precharge switch across RF} 2260 280 0 0 0.2 0.2 {}
+T {precharge switch across RF, nfet alone since XIN sits near 0.7 V, 4 um} 1960 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M4[93:0] W=8 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l32 lab=VDD}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l33 lab=TOP}
