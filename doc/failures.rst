@@ -109,3 +109,36 @@ Follower term of the budget on the extracted core
 -------------------------------------------------
 
 On the extracted core the follower, mixer and load term grew to 10.2 % of F - 1 at ff_hot, so it became a main term, and the budget read 0.131 against 0.191 from ``.noise`` (0.68). The budget had referred R_BB's noise to RFOUT through the mixer's gain alone, as if the follower were an ideal source, and had left out the two mixer switches. The follower's output impedance Z_F (about 126 ohm at ff_hot) sits in series with the loop, and v(RFOUT) is only gm6 Z_F of the follower's source, which raises R_BB's share by a factor of 2.3; the switches add 0.014. The budget now finds Z_F from the loaded follower gain and the loop's impedance, and takes the switches' 4kT/gds from the operating point. The term reads 0.92 of ``.noise`` at tt and 0.93 at ff_hot (``signoff sim signoff/pumice_boost.toml budget`` at tt and ff_hot, read by ``python -m pumice.budget``).
+
+Slow tail and overshoot of the wake-up gain
+-------------------------------------------
+
+The gain reached its final value on a slow tail after PRE ended, and then overshot it. On the schematic, from the power-down state that gmin set, the gain was 0.83 dB below its final value 0.5 us after EN rose at ss_cold and 0.45 dB above it at 1.44 us. At ss_hot it was still 0.65 dB low at 0.8 us and 0.33 dB high at 1.96 us. The inner nodes show the cause. When PRE ended, XIN was within 12 mV of its final level at both corners, but XOUT sat 0.17 V (ss_cold) and 0.45 V (ss_hot) away from it, and RFIN was still moving. The self-bias loop holds XIN at the trip point, so every change of RFIN must recharge C_IN (27 pF) through R_F (20 kohm), and the charging current C_IN dV(RFIN)/dt offsets XOUT by R_F times that current. At ss_cold RFIN rose at about 0.14 V/us near 1.6 us, which is 3.8 uA and 76 mV across R_F, and XOUT was 108 mV below XIN. XOUT reaches the gate of M1 through C_C and moves RFIN again through M1. The gate is held only by R_G and the VB1 replica diode, so this path rings with a period of a few microseconds and sets both the tail and the overshoot.
+
+An nfet switch MFN (4/0.15 um) now shorts R_F while PRE is high. The inverter is then diode-connected at its trip point, C_IN follows RFIN through the switch, and XOUT is at its final level when PRE ends. An nfet alone is enough because XIN sits near 0.7 V. On the schematic at ss_cold, the ``wake`` testbench gives 0.30 us from both start states, and the largest overshoot falls to 0.15 dB at 1.4 us (``signoff sim signoff/pumice_boost.toml wake --corner ss_cold --schematic``). The overshoot that is left comes from VB1, which PRE leaves about 75 mV below its final level at ss_cold.
+
+A first placement of the switch, as an nfet and pfet pair to the right of the link column, extended the XIN and XOUT trunks across the links and cost 0.022 dB of noise figure at ff_hot_1v62 on the extracted core (0.002 dB on the schematic). The nfet now sits at the right end of the transistor band under R_OUT, and the cost is 0.009 dB at tt and 0.012 dB at ff_hot_1v62 (extracted, ``signoff sim`` of ``noise``). The table compares the extracted core without and with the switch.
+
+.. list-table:: Extracted core without and with the R_F switch
+   :header-rows: 1
+
+   * - Figure
+     - tt without
+     - tt with
+     - ff_hot_1v62 without
+     - ff_hot_1v62 with
+   * - Noise figure (dB)
+     - 3.669
+     - 3.679
+     - 4.744
+     - 4.756
+   * - Lowest gain (dB)
+     - 25.20
+     - 25.15
+     - 20.96
+     - 20.92
+   * - Highest S11 (dB)
+     - -20.34
+     - -20.65
+     - -19.66
+     - -19.50

@@ -131,8 +131,10 @@ def slower_start(figures, progress=None):
     gains = [figures[start]["gain_db"] for start in STARTS]
     spread = max(gains) - min(gains)
     if progress:
+        times = {figures[start]["wake_us"] for start in STARTS}
+        verdict = "both equal" if len(times) == 1 else f"{slowest} is slower"
         progress("wake-up " + ", ".join(f"{start} {figures[start]['wake_us']:.4f} us" for start in STARTS)
-                 + f"; {slowest} is slower, final gains differ by {spread:.3f} dB")
+                 + f"; {verdict}, final gains differ by {spread:.3f} dB")
     if spread > AGREEMENT_DB:
         listed = ", ".join(f"{start} {figures[start]['gain_db']:.3f} dB" for start in STARTS)
         raise MeasurementError(

@@ -119,7 +119,7 @@ make crossings
 | `benches/noise.sp` | noise figure at 403 MHz from `.noise`, with the port resistor taken at 290 K |
 | `pumice/budget_deck.py` | the noise testbench again, then every core device alone at its operating point, for `make budget` |
 | `benches/twotone.sp` | IIP3 from tones at 402 and 404 MHz, at -40 and -35 dBm, by `pumice.twotone` |
-| `benches/wake.sp` | wake-up time and settled gain of a -50 dBm tone after EN rises, by `pumice.wake` |
+| `benches/wake.sp`, run by `pumice/wake_deck.py` | wake-up time and settled gain of a -50 dBm tone after EN rises, from two held power-down states (lna_core discharged, VDDI at VSS or at VDD) run side by side, by `pumice.wake`; the slower wake-up and the lower gain are printed, and nothing if the two gains differ by more than 0.1 dB |
 | `benches/supply.sp` | active power with the reference on, and power-down current with it off |
 | `pumice/loop_deck.py` | gain and phase margins of the gm-boost loop, by `pumice.loop` |
 | `benches/startup.sp` | settling of the supply current after a 10 us supply ramp with EN following it, against a normal EN wake-up at the same corner, by `pumice.startup` |
