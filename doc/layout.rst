@@ -41,6 +41,9 @@ Each transistor row has its own guard ring. Drains are strapped on an M3 bar ove
    * - MPN, MPP
      - single fingers of 2/0.15 and 4/0.15 um
      - VSS, VDD
+   * - MFN
+     - single finger of 4/0.15 um
+     - VSS
    * - R_L, R_F, R_G, R_OUT
      - res_high_po of 1.41, 0.35, 0.35 and 5.73 um, upright
      - VSS
@@ -58,7 +61,7 @@ The core is 255.7 x 323.2 um (82,649 um2). From the bottom, it contains:
 1. MIM block L: C_OUT, C_TOP and C_DEC in seven columns of three or four units, with the plates brought out at the top.
 2. Channel B: nine M4 trunks.
 3. Band 2, facing down: the two rows of M4 and the row of M7.
-4. Band 1, facing up: M3, M2, M1, MPN, MPP and M6.
+4. Band 1, facing up: M3, M2, M1, MPN, MPP and M6, and MFN at its right end, where its XIN wire passes between the wires that come down from R_OUT.
 5. Channel A: sixteen M4 trunks.
 6. MIM block U: C_IN in five columns of three units and C_C in one, with the plates brought out at the bottom. Its seventh column holds M5 and the four resistors.
 
