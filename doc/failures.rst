@@ -117,6 +117,32 @@ The gain reached its final value on a slow tail after PRE ended, and then oversh
 
 An nfet switch MFN (4/0.15 um) now shorts R_F while PRE is high. The inverter is then diode-connected at its trip point, C_IN follows RFIN through the switch, and XOUT is at its final level when PRE ends. An nfet alone is enough because XIN sits near 0.7 V. On the schematic at ss_cold, the ``wake`` testbench gives 0.30 us from both start states, and the largest overshoot falls to 0.15 dB at 1.4 us (``signoff sim signoff/pumice_boost.toml wake --corner ss_cold --schematic``). The overshoot that is left comes from VB1, which PRE leaves about 75 mV below its final level at ss_cold.
 
+The ``wake`` testbench on the extracted core (``signoff sim signoff/pumice_boost.toml wake --corner C``) gives the figures below without and with the switch. Both start states gave the same wake-up time and final gain at every corner. Without the switch the discharged XIN slews up through R_F, and at ss_cold the gain is still 2.7 dB low 1 us after EN rises. With the switch the slow tail is gone, but a smaller step remains when PRE ends, when the gain rises 0.3 to 0.5 dB above its final value at tt and ss_hot and sinks back within about 1 us. It is not the R_F path, and it was not traced further. The overshoot is the largest 10-cycle window gain above the final gain once the gain has first come within 1 dB of it.
+
+.. list-table:: Wake-up on the extracted core from both start states
+   :header-rows: 1
+
+   * - Corner
+     - Wake-up without (us)
+     - Wake-up with (us)
+     - Largest overshoot without (dB)
+     - Largest overshoot with (dB)
+   * - tt
+     - 0.42
+     - 0.30
+     - 0.35 at 1.66 us
+     - 0.30 at 0.45 us
+   * - ss_cold
+     - 1.19
+     - 0.30
+     - 0.86 at 1.96 us
+     - 0.16 at 1.59 us
+   * - ss_hot
+     - 0.37
+     - 0.30
+     - 0.23 at 1.96 us
+     - 0.49 at 0.55 us
+
 A first placement of the switch, as an nfet and pfet pair to the right of the link column, extended the XIN and XOUT trunks across the links and cost 0.022 dB of noise figure at ff_hot_1v62 on the extracted core (0.002 dB on the schematic). The nfet now sits at the right end of the transistor band under R_OUT, and the cost is 0.009 dB at tt and 0.012 dB at ff_hot_1v62 (extracted, ``signoff sim`` of ``noise``). The table compares the extracted core without and with the switch.
 
 .. list-table:: Extracted core without and with the R_F switch

@@ -49,6 +49,8 @@ The table below is from the testbench logs of `make check` on a clean clone of c
 
 The power row applies at tt only.
 
+The wake-up row above was taken from the power-down state that gmin set. Since then the `wake` testbench starts from two held states, and lna_core has a precharge switch across R_F (`doc/failures.rst`). On the extracted core the wake-up is then 0.30 us at tt, ss_cold and ss_hot, with final gains of 25.17, 23.24 and 24.46 dB (`signoff sim signoff/pumice_boost.toml wake --corner C`). The other corners were not run again.
+
 | Mismatch row (30 samples at tt) | Limit | 96 units, one diode unit | 94 units, two diode units (present) |
 |---|---|---|---|
 | Gain, lowest (dB) | at least 15 | 24.41 | 24.51 |
@@ -104,7 +106,7 @@ The tests build everything, run the Python tests, print the noise budget at tt a
 make check
 ```
 
-`make check` is what CI runs, through `.ci/run`. The layout is drawn first by `make layout`. Because the extracted core has one transistor per finger, the `wake` testbench takes about 30 minutes for each corner, and a whole run takes more than an hour on 8 cores.
+`make check` is what CI runs, through `.ci/run`. The layout is drawn first by `make layout`. Because the extracted core has one transistor per finger, the `wake` testbench took about 30 minutes for each corner beside the other testbenches. Its two start states run as two ngspice processes at once, and alone at one corner it took about 9 minutes on two cores.
 
 The recorded runs (supply ramps of 1 us and 100 us, and EN low pulses of 5, 20 and 100 ns after a wake-up, on the extracted core) and the crossings of the corners are not part of CI. The figures of the crossings were made on the schematic before lna_core was drawn; the target now simulates the extracted core and has not been run on it. You make them with the commands below, and their figures are kept in `doc/recorded_runs.rst` and `doc/crossings.rst`:
 
