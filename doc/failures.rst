@@ -152,3 +152,62 @@ MPD alone carried about two thirds of the variance. Five changes were tried befo
 5. The present stacks with 82 units in M4 and 35 in M7: 4.58 dB and -18.45 dBm. The noise figure at ff_hot_1v62 rises by 0.09 dB there, against 0.06 dB with 84 and 34 units (4.55 dB and -18.57 dBm).
 
 MPD is now that stack, and MPBN, MPF and MPB1 are stacks of two units over two from the same gate, which carry half the diode's 20 uA, so only M4 sees the stack's excess. M4 is 84 units (about 10.4 uA each) and M7 is 34. On the extracted core the 30 samples give 2.755 to 2.944 mW with a sigma of 0.050 mW around a mean of 2.834 mW, so the mean plus 3 sigma is 2.98 mW (``signoff sim signoff/pumice_boost.toml supply --corner tt``). The noise figure at ff_hot_1v62 rose from 4.74 to 4.81 dB and IIP3 at ss_hot fell from -18.61 to -18.65 dBm. What remains of the spread is the testbench's reference (0.97 %), MREF against MSNK (0.68 %) and MFD against M7 (2.64 %), and the diode against M4 is down to 0.79 %.
+
+Slow tail and overshoot of the wake-up gain
+-------------------------------------------
+
+The gain reached its final value on a slow tail after PRE ended, and then overshot it. On the schematic, from the power-down state that gmin set, the gain was 0.83 dB below its final value 0.5 us after EN rose at ss_cold and 0.45 dB above it at 1.44 us. At ss_hot it was still 0.65 dB low at 0.8 us and 0.33 dB high at 1.96 us. The inner nodes show the cause. When PRE ended, XIN was within 12 mV of its final level at both corners, but XOUT sat 0.17 V (ss_cold) and 0.45 V (ss_hot) away from it, and RFIN was still moving. The self-bias loop holds XIN at the trip point, so every change of RFIN must recharge C_IN (27 pF) through R_F (20 kohm), and the charging current C_IN dV(RFIN)/dt offsets XOUT by R_F times that current. At ss_cold RFIN rose at about 0.14 V/us near 1.6 us, which is 3.8 uA and 76 mV across R_F, and XOUT was 108 mV below XIN. XOUT reaches the gate of M1 through C_C and moves RFIN again through M1. The gate is held only by R_G and the VB1 replica diode, so this path rings with a period of a few microseconds and sets both the tail and the overshoot.
+
+An nfet switch MFN (4/0.15 um) now shorts R_F while PRE is high. The inverter is then diode-connected at its trip point, C_IN follows RFIN through the switch, and XOUT is at its final level when PRE ends. An nfet alone is enough because XIN sits near 0.7 V. On the schematic at ss_cold, the ``wake`` testbench gives 0.30 us from both start states, and the largest overshoot falls to 0.15 dB at 1.4 us (``signoff sim signoff/pumice_boost.toml wake --corner ss_cold --schematic``). The overshoot that is left comes from VB1, which PRE leaves about 75 mV below its final level at ss_cold.
+
+The ``wake`` testbench on the extracted core (``signoff sim signoff/pumice_boost.toml wake --corner C``) gives the figures below without and with the switch. Both start states gave the same wake-up time and final gain at every corner. Without the switch the discharged XIN slews up through R_F, and at ss_cold the gain is still 2.7 dB low 1 us after EN rises. With the switch the slow tail is gone, but a smaller step remains when PRE ends, when the gain rises 0.3 to 0.5 dB above its final value at tt and ss_hot and sinks back within about 1 us. It is not the R_F path, and it was not traced further. The overshoot is the largest 10-cycle window gain above the final gain once the gain has first come within 1 dB of it.
+
+.. list-table:: Wake-up on the extracted core from both start states
+   :header-rows: 1
+
+   * - Corner
+     - Wake-up without (us)
+     - Wake-up with (us)
+     - Largest overshoot without (dB)
+     - Largest overshoot with (dB)
+   * - tt
+     - 0.42
+     - 0.30
+     - 0.35 at 1.66 us
+     - 0.30 at 0.45 us
+   * - ss_cold
+     - 1.19
+     - 0.30
+     - 0.86 at 1.96 us
+     - 0.16 at 1.59 us
+   * - ss_hot
+     - 0.37
+     - 0.30
+     - 0.23 at 1.96 us
+     - 0.49 at 0.55 us
+
+A first placement of the switch, as an nfet and pfet pair to the right of the link column, extended the XIN and XOUT trunks across the links and cost 0.022 dB of noise figure at ff_hot_1v62 on the extracted core (0.002 dB on the schematic). The nfet now sits at the right end of the transistor band under R_OUT, and the cost is 0.009 dB at tt and 0.012 dB at ff_hot_1v62 (extracted, ``signoff sim`` of ``noise``). The table compares the extracted core without and with the switch.
+
+.. list-table:: Extracted core without and with the R_F switch
+   :header-rows: 1
+
+   * - Figure
+     - tt without
+     - tt with
+     - ff_hot_1v62 without
+     - ff_hot_1v62 with
+   * - Noise figure (dB)
+     - 3.669
+     - 3.679
+     - 4.744
+     - 4.756
+   * - Lowest gain (dB)
+     - 25.20
+     - 25.15
+     - 20.96
+     - 20.92
+   * - Highest S11 (dB)
+     - -20.34
+     - -20.65
+     - -19.66
+     - -19.50

@@ -61,6 +61,18 @@ The power row applies at tt only. Before M4 and M7 were cut, `make check` on a c
 | Common-gate current spread (sigma/mean) | at most 0.05 | 0.048 | 0.038 | 0.023 |
 | Follower current spread (sigma/mean) | at most 0.05 | 0.048 | 0.043 | 0.033 |
 
+The wake-up row above was taken from the power-down state that gmin set. Since then the `wake` testbench starts from two held states, and lna_core has a precharge switch across R_F (`doc/failures.rst`). On the extracted core the wake-up is then 0.30 us at tt, ss_cold and ss_hot, with final gains of 25.17, 23.24 and 24.46 dB (`signoff sim signoff/pumice_boost.toml wake --corner C`). The other corners were not run again.
+
+| Mismatch row (30 samples at tt) | Limit | 96 units, one diode unit | 94 units, two diode units (present) |
+|---|---|---|---|
+| Gain, lowest (dB) | at least 15 | 24.41 | 24.51 |
+| S11, highest (dB) | at most -8 | -16.32 | -17.63 |
+| Noise figure, highest (dB) | at most 5 | 3.77 | 3.77 |
+| Inverter current (mA) | 0.8 to 1.0 | 0.877 to 1.016 | 0.866 to 0.957 |
+| Inverter current spread (sigma/mean) | at most 0.035 | 0.034 | 0.027 |
+| Common-gate current spread (sigma/mean) | at most 0.05 | 0.048 | 0.038 |
+| Follower current spread (sigma/mean) | at most 0.05 | 0.048 | 0.043 |
+
 The first column is from a whole `signoff run -j 2 signoff/pumice_boost.toml` on the extracted core before the VBP diode was doubled, and the other two from `signoff sim signoff/pumice_boost.toml ac --corner tt`, `noise --corner tt` and `supply --corner tt` on the extracted core. The inverter current misses its own row at ss_cold, where the stack runs out of headroom (design review DR14, five attempts in `doc/failures.rst`; M2 and M3 as low-threshold devices would give 0.88 mA there, at 0.17 dB more noise figure at ff_hot_1v62 on the schematic). On the schematic, before lna_core was drawn, the same rows gave 27.09, 26.07, 23.61, 26.99 and 22.48 dB of gain and 3.50, 3.90, 4.36, 4.28 and 4.50 dB of noise figure at the five corners. The extraction costs about 1.5 to 2.5 dB of gain and up to 0.27 dB of noise figure.
 
 ### Design targets
@@ -106,7 +118,7 @@ The tests build everything, run the Python tests, print the noise budget at tt a
 make check
 ```
 
-`make check` is what CI runs, through `.ci/run`. The layout is drawn first by `make layout`. Because the extracted core has one transistor per finger, the `wake` testbench takes about 30 minutes for each corner, and a whole run takes more than an hour on 8 cores.
+`make check` is what CI runs, through `.ci/run`. The layout is drawn first by `make layout`. Because the extracted core has one transistor per finger, the `wake` testbench took about 30 minutes for each corner beside the other testbenches. Its two start states run as two ngspice processes at once, and alone at one corner it took about 9 minutes on two cores.
 
 The recorded runs (supply ramps of 1 us and 100 us, and EN low pulses of 5, 20 and 100 ns after a wake-up, on the extracted core) and the crossings of the corners are not part of CI. The figures of the crossings were made on the schematic before lna_core was drawn; the target now simulates the extracted core and has not been run on it. You make them with the commands below, and their figures are kept in `doc/recorded_runs.rst` and `doc/crossings.rst`:
 
@@ -121,7 +133,7 @@ make crossings
 | `benches/noise.sp` | noise figure at 403 MHz from `.noise`, with the port resistor taken at 290 K |
 | `pumice/budget_deck.py` | the noise testbench again, then every core device alone at its operating point, for `make budget` |
 | `benches/twotone.sp` | IIP3 from tones at 402 and 404 MHz, at -40 and -35 dBm, by `pumice.twotone` |
-| `benches/wake.sp` | wake-up time and settled gain of a -50 dBm tone after EN rises, by `pumice.wake` |
+| `benches/wake.sp`, run by `pumice/wake_deck.py` | wake-up time and settled gain of a -50 dBm tone after EN rises, from two held power-down states (lna_core discharged, VDDI at VSS or at VDD) run side by side, by `pumice.wake`; the slower wake-up and the lower gain are printed, and nothing if the two gains differ by more than 0.1 dB |
 | `benches/supply.sp` | active power with the reference on, and power-down current with it off |
 | `pumice/loop_deck.py` | gain and phase margins of the gm-boost loop, by `pumice.loop` |
 | `benches/startup.sp` | settling of the supply current after a 10 us supply ramp with EN following it, against a normal EN wake-up at the same corner, by `pumice.startup` |
