@@ -12,7 +12,12 @@ RECORDED_JOBS ?= 2
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all netlists layout picture venv typical cells test budget recorded crossings signoff check clean
+MODEL_FIT_DIR ?= build/model_fit
+MODEL_FIT_JOBS ?= 2
+MODEL_GRID := $(shell sed -n 's/^name = "\(fit_[^"]*\)"/\1/p' runs/model_fit.toml | paste -sd, -)
+MODEL_LARGE_CORNERS := tt,ss_cold,ff_hot,ss_hot,ff_hot_1v62
+
+.PHONY: all netlists layout picture venv model model-fit typical cells test budget recorded crossings signoff check clean
 
 all: netlists venv
 
@@ -39,6 +44,34 @@ build/layout/lna_core.mag: layout/lna_core.tcl
 # picture of the layout for the documents
 picture: layout
 	$(PYTHON_EXE) doc/layout_picture.py build/layout/lna_core.gds doc/lna_core_layout.png
+
+# Verilog-A model
+model: build/model/pumice_boost.osdi
+
+build/model/pumice_boost.osdi: model/pumice_boost.va
+	@command -v openvaf > /dev/null || { echo "openvaf is not installed"; exit 1; }
+	@mkdir -p build/model
+	openvaf $< -o $@
+	@test -f $@ || { echo "openvaf wrote no $@"; exit 1; }
+
+# model fit on the extracted core, outside CI: the supply and temperature grid for the small-signal
+# figures and the off current, the five corners for IIP3 and wake-up
+model-fit: netlists layout venv model
+	@rm -rf $(MODEL_FIT_DIR)
+	@status=0; \
+	for bench in model_data supply; do \
+		echo "== $$bench on the grid"; \
+		signoff sim runs/model_fit.toml $$bench --corner $(MODEL_GRID) --samples 0 -j $(MODEL_FIT_JOBS) \
+			--out $(MODEL_FIT_DIR)/$$bench || status=1; \
+	done; \
+	for bench in twotone wake; do \
+		echo "== $$bench at $(MODEL_LARGE_CORNERS)"; \
+		signoff sim runs/model_fit.toml $$bench --corner $(MODEL_LARGE_CORNERS) --samples 0 -j $(MODEL_FIT_JOBS) \
+			--out $(MODEL_FIT_DIR)/$$bench || status=1; \
+	done; \
+	echo "== fit"; \
+	$(PYTHON) -m pumice.model_fit $(MODEL_FIT_DIR) || exit 1; \
+	exit $$status
 
 # Python environment for the measurements
 venv: .venv/stamp
@@ -96,7 +129,7 @@ recorded: netlists layout venv
 	exit $$status
 
 # sign-off of every configuration
-signoff: netlists layout venv
+signoff: netlists layout venv model
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \

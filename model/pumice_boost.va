@@ -1,0 +1,101 @@
+// pumice-boost behavioural model
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module pumice_boost(VDD, VSS, RFIN, RFOUT, EN, IREF);
+    inout VDD, VSS, RFIN, RFOUT, EN, IREF;
+    electrical VDD, VSS, RFIN, RFOUT, EN, IREF;
+    electrical band, wake, flux;
+
+    // fitted coefficients: value at 1.8 V and 27 C, then per volt and per kelvin
+    parameter real gin_0 = 20m, gin_v = 0, gin_t = 0, gin_v2 = 0, gin_t2 = 0;
+    parameter real cin_0 = 1p, cin_v = 0, cin_t = 0, cin_v2 = 0, cin_t2 = 0;
+    parameter real av_0 = 30, av_v = 0, av_t = 0, av_v2 = 0, av_t2 = 0;
+    parameter real fp_0 = 1G, fp_v = 0, fp_t = 0, fp_v2 = 0, fp_t2 = 0;
+    parameter real rout_0 = 200, rout_v = 0, rout_t = 0, rout_v2 = 0, rout_t2 = 0;
+    parameter real cout_0 = 0.2p, cout_v = 0, cout_t = 0, cout_v2 = 0, cout_t2 = 0;
+    parameter real vout_0 = 0.5, vout_v = 0, vout_t = 0, vout_v2 = 0, vout_t2 = 0;
+    parameter real v3_0 = 0.1, v3_v = 0, v3_t = 0, v3_v2 = 0, v3_t2 = 0;
+    parameter real vn_0 = 1n, vn_v = 0, vn_t = 0, vn_v2 = 0, vn_t2 = 0;
+    parameter real in_0 = 1p, in_v = 0, in_t = 0, in_v2 = 0, in_t2 = 0;
+    parameter real tau_0 = 0.1u, tau_v = 0, tau_t = 0, tau_v2 = 0, tau_t2 = 0;
+    parameter real ion_0 = 1.6m, ion_v = 0, ion_t = 0, ion_v2 = 0, ion_t2 = 0;
+    parameter real riref_0 = 70k, riref_v = 0, riref_t = 0, riref_v2 = 0, riref_t2 = 0;
+
+    // The off current is exponential in temperature, so its natural logarithm is fitted.
+    parameter real lnioff_0 = -21, lnioff_v = 0, lnioff_t = 0, lnioff_v2 = 0, lnioff_t2 = 0;
+
+    // enable input, and the frequency at which the input admittance is matched
+    parameter real en_threshold = 0.9, en_width = 0.05;
+    parameter real f_match = 403M;
+
+    real dv, dt;
+    real gin, cin, av, fp, rout, cout, vout, v3, vn, in, tau, ion, ioff, riref;
+    real vin, enable, w;
+    real susceptance, cpar, rseries, lseries;
+
+    analog function real trend;
+        input c0, cv, ct, cv2, ct2, dv, dt;
+        real c0, cv, ct, cv2, ct2, dv, dt;
+        trend = c0 + cv * dv + ct * dt + cv2 * dv * dv + ct2 * dt * dt;
+    endfunction
+
+    analog begin
+        // supply and temperature from nominal
+        dv = V(VDD, VSS) - 1.8;
+        dt = $temperature - 300.15;
+
+        // parameters at this supply and temperature
+        gin = trend(gin_0, gin_v, gin_t, gin_v2, gin_t2, dv, dt);
+        cin = trend(cin_0, cin_v, cin_t, cin_v2, cin_t2, dv, dt);
+        av = trend(av_0, av_v, av_t, av_v2, av_t2, dv, dt);
+        fp = trend(fp_0, fp_v, fp_t, fp_v2, fp_t2, dv, dt);
+        rout = trend(rout_0, rout_v, rout_t, rout_v2, rout_t2, dv, dt);
+        cout = trend(cout_0, cout_v, cout_t, cout_v2, cout_t2, dv, dt);
+        vout = trend(vout_0, vout_v, vout_t, vout_v2, vout_t2, dv, dt);
+        v3 = trend(v3_0, v3_v, v3_t, v3_v2, v3_t2, dv, dt);
+        vn = trend(vn_0, vn_v, vn_t, vn_v2, vn_t2, dv, dt);
+        in = trend(in_0, in_v, in_t, in_v2, in_t2, dv, dt);
+        tau = trend(tau_0, tau_v, tau_t, tau_v2, tau_t2, dv, dt);
+        ion = trend(ion_0, ion_v, ion_t, ion_v2, ion_t2, dv, dt);
+        riref = trend(riref_0, riref_v, riref_t, riref_v2, riref_t2, dv, dt);
+        ioff = exp(trend(lnioff_0, lnioff_v, lnioff_t, lnioff_v2, lnioff_t2, dv, dt));
+
+        // wake-up state, tau dw/dt = e(EN) - w
+        enable = 0.5 * (1 + tanh((V(EN, VSS) - en_threshold) / en_width));
+        I(wake) <+ V(wake) - enable;
+        I(wake) <+ ddt(tau * V(wake));
+        w = V(wake);
+
+        // input admittance gin + j w cin
+        // A negative cin would leave RFIN unstable in a transient, so its susceptance is drawn by a
+        // series inductor instead, with the same admittance at f_match. The branch current is V(flux).
+        susceptance = min(`M_TWO_PI * f_match * cin, 0);
+        cpar = max(cin, 0);
+        rseries = gin / (gin * gin + susceptance * susceptance);
+        lseries = -susceptance / (`M_TWO_PI * f_match * (gin * gin + susceptance * susceptance));
+        I(flux) <+ rseries * V(flux) + ddt(lseries * V(flux)) - V(RFIN, VSS);
+        I(RFIN, VSS) <+ V(flux) + ddt(cpar * V(RFIN, VSS));
+
+        // input noise current
+        I(RFIN, VSS) <+ white_noise(in * in, "input_current");
+
+        // gain with its cubic term, band pole on a 1 ohm node
+        // The cubic folds over above v3/sqrt(3) at RFIN, far beyond the two-tone levels.
+        vin = V(RFIN, VSS);
+        I(band) <+ V(band) - w * av * (vin - vin * vin * vin / (v3 * v3));
+        I(band) <+ ddt(V(band) / (`M_TWO_PI * fp));
+
+        // The input noise voltage is added at the band node, amplified, so that no voltage
+        // contribution carries noise.
+        I(band) <+ white_noise(w * w * av * av * vn * vn, "input_voltage");
+
+        // follower output behind its impedance
+        I(RFOUT, VSS) <+ (V(RFOUT, VSS) - w * vout - V(band)) / rout + ddt(cout * V(RFOUT, VSS));
+
+        // supply current and reference pin
+        I(VDD, VSS) <+ ion * w + ioff;
+        I(IREF, VSS) <+ w * V(IREF, VSS) / riref;
+    end
+endmodule
