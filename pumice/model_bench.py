@@ -1,0 +1,282 @@
+# Model against transistors
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import command_bench
+from .netlist import NetlistError
+
+ROOT = Path(__file__).resolve().parents[1]
+ENVIRONMENT = ROOT / "benches" / "environment.spice"
+OSDI = ROOT / "build" / "model" / "pumice_boost.osdi"
+PARAMETERS = ROOT / "model" / "pumice_boost_parameters.spice"
+MODULE = "pumice_boost"
+
+# sweeps shared by the fit and the comparison
+FREQUENCY = 403e6
+SWEEP = (300e6, 500e6, 201)
+NOISE_OHMS = (50, 200)
+PORT_OHMS = 50
+
+# one card for each process corner, with the passives that go with it
+CARDS = {("tt", "typical"): "tt", ("ss", "high"): "ss", ("ff", "low"): "ff"}
+
+SIDES = ("transistors", "model")
+FIGURES = ("gain_db", "gamma_re", "gamma_im", "nf_db")
+
+# files that a run writes
+OPERATING_POINT = "{side}_op.raw"
+PORT_SWEEP = "{side}_port.raw"
+OUTPUT_SWEEP = "{side}_output.raw"
+NOISE = "{side}_noise_{ohms}.raw"
+
+# log lines that void a run
+FAILURES = re.compile(
+    r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|no such vector|"
+    r"not available or has zero length|unable to open|undefined parameter|is not a valid|"
+    r"singular matrix|transient op|no such device|unknown parameter|could not find", re.I)
+
+
+class ModelBenchError(Exception):
+    pass
+
+
+def card_name(process, passives):
+    """The .model card for a process corner and its resistor and MIM corner."""
+    passives = (passives or "typical").lower()
+    if passives in ("nom", "nominal", "typ"):
+        passives = "typical"
+    key = (process.lower(), passives)
+    if key not in CARDS:
+        raise ModelBenchError(f"the model has no card for process {process} with {passives} passives")
+    return f"{MODULE}_{CARDS[key]}"
+
+
+def environment_lines(side, card=None):
+    """The common environment with a load ammeter at RFOUT and, for the model, the instance in place of xdut."""
+    if not ENVIRONMENT.is_file():
+        raise ModelBenchError(f"{ENVIRONMENT}: missing")
+    lines = []
+    found = {"xdut": 0, "load": 0}
+    for line in ENVIRONMENT.read_text().splitlines():
+        words = line.split()
+        name = words[0].lower() if words else ""
+
+        # make includes absolute, and leave the transistors' top level out of the model deck
+        match = re.match(r"""\s*\.include\s+['"]?([^'"\s]+)""", line, re.I)
+        if match:
+            path = Path(match[1]) if Path(match[1]).is_absolute() else ROOT / match[1]
+            if side == "model" and path.name == "pumice_boost.spice":
+                continue
+            line = f'.include "{path}"'
+
+        # put an ammeter in the IREF pin, and swap the device under test for the model
+        elif name == "xdut":
+            found["xdut"] += 1
+            if len(words) != 8:
+                raise ModelBenchError(f"{ENVIRONMENT}: xdut should have six ports and a subcircuit: {line}")
+            nodes = ["iref_pin" if word.lower() == "iref" else word for word in words[1:7]]
+            line = " ".join(["ndut", *nodes, card] if side == "model" else ["xdut", *nodes, words[7]])
+
+        # move the load onto its own node behind an ammeter
+        elif name and not name.startswith("*") and "rfout" in [word.lower() for word in words[1:]]:
+            found["load"] += 1
+            line = " ".join([words[0], *["rfout_load" if word.lower() == "rfout" else word for word in words[1:]]])
+        lines.append(line)
+    if found != {"xdut": 1, "load": 1}:
+        raise ModelBenchError(f"{ENVIRONMENT}: expected one xdut and one load on rfout, found {found}")
+    return lines
+
+
+def deck_text(side, header, corner, netlist=None, card=None):
+    """One deck: operating point, port and output sweeps, and noise with two port resistances."""
+    start, stop, points = SWEEP
+    lines = [f"* pumice-boost {side} for the model comparison at {corner}", f'.include "{header}"']
+    if side == "model":
+        lines.append(f'.include "{PARAMETERS}"')
+    else:
+        lines.append(f'.include "{netlist}"')
+    lines += [
+        *environment_lines(side, card),
+        "vsupply vdd_source 0 {vdd}",
+        "ven enable_source 0 {vdd}",
+        "vport port_source 0 dc 0 ac 1",
+        "vload rfout rfout_load dc 0",
+        "viref iref iref_pin dc 0",
+        "iout 0 rfout dc 0 ac 0",
+        "",
+        ".control",
+    ]
+    if side == "model":
+        lines.append(f"pre_osdi {OSDI}")
+    lines += [
+        "set num_threads=1",
+        "set filetype=ascii",
+        "",
+        "* operating point",
+        "op",
+        f"write {OPERATING_POINT.format(side=side)} v(rfout) v(rfin) v(iref) i(vsupply) i(viref)",
+        "",
+        "* figures at the band centre",
+        f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+        "let gain_db = db(v(baseband)/v(rfin))",
+        "let gamma = 2*v(port) - 1",
+        "let gamma_re = real(gamma)",
+        "let gamma_im = imag(gamma)",
+        'echo "gain_db = $&gain_db"',
+        'echo "gamma_re = $&gamma_re"',
+        'echo "gamma_im = $&gamma_im"',
+        "",
+        "* port sweep",
+        f"ac lin {points} {start:g} {stop:g}",
+        f"write {PORT_SWEEP.format(side=side)} v(port) v(rfin) v(rfout) v(baseband) i(vload)",
+        "",
+        "* output impedance, current into RFOUT with the port at rest",
+        "alter @vport[acmag] = 0",
+        "alter @iout[acmag] = 1",
+        f"ac lin {points} {start:g} {stop:g}",
+        f"write {OUTPUT_SWEEP.format(side=side)} v(rfout) v(baseband) i(vload)",
+        "alter @iout[acmag] = 0",
+        "alter @vport[acmag] = 1",
+    ]
+    for ohms in NOISE_OHMS:
+        lines += [
+            "",
+            f"* noise with a {ohms} ohm port, port resistor taken at 290 K",
+            f"alter rport {ohms}",
+            f"noise v(baseband) vport lin 1 {FREQUENCY:g} {FREQUENCY:g} 1",
+            f"write {NOISE.format(side=side, ohms=ohms)} all",
+        ]
+        if ohms == PORT_OHMS:
+            lines += [
+                "let transfer = (onoise_spectrum/inoise_spectrum)^2",
+                f"let source_290k = 4*1.380649e-23*290*{PORT_OHMS}*transfer",
+                "let nf_db = 10*log10(1 + (onoise_spectrum^2 - onoise_rport^2)/source_290k)",
+                'echo "nf_db = $&nf_db"',
+            ]
+    lines += [f"alter rport {PORT_OHMS}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def outputs(side):
+    return [OPERATING_POINT.format(side=side), PORT_SWEEP.format(side=side), OUTPUT_SWEEP.format(side=side),
+            *[NOISE.format(side=side, ohms=ohms) for ohms in NOISE_OHMS]]
+
+
+def read_figures(text, name):
+    """The figures that a deck echoed, each exactly once."""
+    figures = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if match and match[1] in FIGURES:
+            if match[1] in figures:
+                raise ModelBenchError(f"{name}: {match[1]} printed twice")
+            try:
+                figures[match[1]] = float(match[2])
+            except ValueError:
+                raise ModelBenchError(f"{name}: {match[1]} is not a number: {match[2]!r}") from None
+    missing = [figure for figure in FIGURES if figure not in figures]
+    if missing:
+        raise ModelBenchError(f"{name}: no {', '.join(missing)}")
+    bad = [figure for figure, value in figures.items() if not math.isfinite(value)]
+    if bad:
+        raise ModelBenchError(f"{name}: {', '.join(bad)} is not finite")
+    return figures
+
+
+def run_decks(folder, decks, progress):
+    """Run every deck at once, one ngspice each. Returns the failure lines and each side's log."""
+    folder = Path(folder)
+    running = {}
+    for side, text in decks.items():
+        for output in outputs(side):
+            (folder / output).unlink(missing_ok=True)
+        (folder / f"{side}.sp").write_text(text)
+        log = open(folder / f"{side}.log", "w")
+        running[side] = (subprocess.Popen(["ngspice", "-b", f"{side}.sp"], cwd=folder, stdout=log,
+                                          stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL), log)
+    progress(f"running {', '.join(decks)} in {folder}")
+
+    # collect every process before judging any
+    failures, logs = [], {}
+    for side, (process, log) in running.items():
+        process.wait()
+        log.close()
+        text = (folder / f"{side}.log").read_text(errors="replace")
+        logs[side] = text
+        failures += [f"{side}: {line.strip()}" for line in text.splitlines() if FAILURES.search(line)]
+        if process.returncode != 0:
+            failures.append(f"{side}: ngspice exited with {process.returncode}")
+        missing = [output for output in outputs(side) if not (folder / output).is_file()]
+        if missing:
+            failures.append(f"{side}: ngspice wrote no {', '.join(missing)}")
+    return failures, logs
+
+
+def errors(transistors, model):
+    """Differences at the band centre: gain in dB, reflection as a complex distance, noise figure in dB."""
+    gamma = {side: complex(figures["gamma_re"], figures["gamma_im"])
+             for side, figures in (("transistors", transistors), ("model", model))}
+    return {
+        "gain_error_db": abs(model["gain_db"] - transistors["gain_db"]),
+        "s11_error": abs(gamma["model"] - gamma["transistors"]),
+        "nf_error_db": abs(model["nf_db"] - transistors["nf_db"]),
+        "gain_transistors_db": transistors["gain_db"],
+        "gain_model_db": model["gain_db"],
+        "s11_transistors_db": 20 * math.log10(abs(gamma["transistors"])),
+        "s11_model_db": 20 * math.log10(abs(gamma["model"])),
+        "nf_transistors_db": transistors["nf_db"],
+        "nf_model_db": model["nf_db"],
+    }
+
+
+def corner_card():
+    process = os.environ.get("SIGNOFF_PROCESS")
+    if not process:
+        raise ModelBenchError("SIGNOFF_PROCESS is not set")
+    return card_name(process, os.environ.get("SIGNOFF_RES"))
+
+
+def compare(folder, header, netlist, corner, progress):
+    """Simulate both sides and print the differences. Returns the failure lines."""
+    for path, what in ((OSDI, "the compiled model (make model)"), (PARAMETERS, "the parameter file")):
+        if not path.is_file():
+            raise ModelBenchError(f"{path}: missing, {what}")
+    card = corner_card()
+    progress(f"model card {card}")
+    decks = {"transistors": deck_text("transistors", header, corner, netlist=Path(netlist).resolve()),
+             "model": deck_text("model", header, corner, card=card)}
+    failures, logs = run_decks(folder, decks, progress)
+    if failures:
+        return failures
+    figures = {side: read_figures(logs[side], f"{side}.log") for side in SIDES}
+    for name, value in errors(figures["transistors"], figures["model"]).items():
+        print(f"{name} = {value:.4f}")
+    return []
+
+
+def collect(folder, header, netlist, corner, progress):
+    """Simulate the transistors alone and keep their files for the fit."""
+    decks = {"transistors": deck_text("transistors", header, corner, netlist=Path(netlist).resolve())}
+    failures, logs = run_decks(folder, decks, progress)
+    if failures:
+        return failures
+    figures = read_figures(logs["transistors"], "transistors.log")
+    print(f"gain_db = {figures['gain_db']:.4f}")
+    print(f"nf_db = {figures['nf_db']:.4f}")
+    return []
+
+
+def main(argv=None):
+    return command_bench.main(
+        "model_bench", "Compare the model with the transistors at one corner.", compare,
+        (ModelBenchError, NetlistError, OSError), lambda folder: Path(folder) / "transistors.log",
+        lambda folder: f"compared both sides in {folder}", argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
