@@ -1,0 +1,375 @@
+# Model fit and model tests
+
+import math
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from pumice import model_bench, model_fit
+from pumice.model_fit import Corner, Environment, FitError
+
+FREQUENCY = np.linspace(300e6, 500e6, 201)
+KNOWN = {"gin": 0.024, "cin": -1.1e-12, "av": 46.0, "fp": 222e6, "rout": 130.0, "cout": 0.38e-12,
+         "vout": 0.73, "ion": 1.62e-3, "riref": 70.7e3, "vn": 0.46e-9, "in": 3e-12}
+ENVIRONMENT = Environment(50.0, 100e-12, 0.2e-12, {"xcmix", "xswitch1", "xswitch2", "rbaseband"})
+LOAD_OHMS = 1000.0
+LOAD_FARADS = 2e-12
+
+
+def load(omega):
+    impedance = LOAD_OHMS + 1 / (1j * omega * LOAD_FARADS)
+    return impedance, LOAD_OHMS / impedance
+
+
+def synthetic_runs(values, env=ENVIRONMENT, frequency=FREQUENCY):
+    """Port and output sweeps, operating point and noise runs of an amplifier with known quantities."""
+    omega = 2 * math.pi * frequency
+    admittance = values["gin"] + 1j * omega * values["cin"]
+    node = 1 / (admittance + 1j * omega * env.pad_farads)
+    current = 1 / (env.port_ohms + 1 / (1j * omega * env.block_farads) + node)
+    rfin = current * node
+    open_gain = values["av"] / (1 + 1j * frequency / values["fp"])
+    impedance = 1 / (1 / values["rout"] + 1j * omega * values["cout"])
+    load_impedance, transfer = load(omega)
+    rfout = open_gain * rfin * load_impedance / (impedance + load_impedance)
+    port = {"frequency": frequency + 0j, "v(port)": 1 - env.port_ohms * current, "v(rfin)": rfin,
+            "v(rfout)": rfout, "v(baseband)": rfout * transfer, "i(vload)": rfout / load_impedance}
+    parallel = 1 / (1 / impedance + 1 / load_impedance)
+    output = {"frequency": frequency + 0j, "v(rfout)": parallel, "v(baseband)": parallel * transfer,
+              "i(vload)": parallel / load_impedance}
+    pin = 0.7 / values["riref"]
+    operating = {"v(rfout)": np.array([values["vout"]]), "v(rfin)": np.array([0.0]), "v(iref)": np.array([0.7]),
+                 "i(vsupply)": np.array([-(values["ion"] + pin)]), "i(viref)": np.array([pin])}
+
+    # noise at the band centre, the device's own part split into two sub-parts
+    centre = int(np.argmin(abs(frequency - model_bench.FREQUENCY)))
+    gain = port["v(baseband)"][centre] / rfin[centre]
+    noises = {}
+    for ohms in model_bench.NOISE_OHMS:
+        external = 1 / (admittance[centre] + env.external_admittance(omega[centre], ohms))
+        own = abs(gain) ** 2 * (values["vn"] ** 2 + abs(external) ** 2 * values["in"] ** 2)
+        source, load_power = 3e-17 * 50 / ohms, 1.2e-18
+        total = source + load_power + own
+        noises[ohms] = {
+            "frequency": np.array([model_bench.FREQUENCY]),
+            "inoise_spectrum": np.array([math.sqrt(total) / 5.0]),
+            "onoise_spectrum": np.array([math.sqrt(total)]),
+            "onoise_rport": np.array([math.sqrt(source)]),
+            "onoise_rport_thermal": np.array([math.sqrt(source)]),
+            "onoise_rbaseband": np.array([math.sqrt(load_power)]),
+            "onoise.m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8": np.array([math.sqrt(own)]),
+            "onoise.m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8.id": np.array([math.sqrt(0.9 * own)]),
+            "onoise.m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8.rg": np.array([math.sqrt(0.1 * own)]),
+        }
+    return port, output, operating, noises
+
+
+def test_small_signal_recovers_known_quantities():
+    print("fitting a synthetic amplifier of known quantities")
+    values, data = model_fit.small_signal(*synthetic_runs(KNOWN), ENVIRONMENT)
+    for name, known in KNOWN.items():
+        assert values[name] == pytest.approx(known, rel=1e-6), name
+
+
+def test_small_signal_figures_agree_with_themselves():
+    values, data = model_fit.small_signal(*synthetic_runs(KNOWN), ENVIRONMENT)
+    gain_m, gamma_m, nf_m = model_fit.model_figures(values, data, ENVIRONMENT)
+    gain_t, gamma_t, nf_t = model_fit.transistor_figures(data, ENVIRONMENT)
+    print(f"gain {gain_t:.3f} dB, S11 {20 * math.log10(abs(gamma_t)):.2f} dB, NF {nf_t:.3f} dB")
+    assert gain_m == pytest.approx(gain_t, abs=1e-6)
+    assert abs(gamma_m - gamma_t) < 1e-6
+    assert nf_m == pytest.approx(nf_t, abs=1e-3)
+
+
+def test_a_doubled_gain_shows_as_6_db():
+    values, data = model_fit.small_signal(*synthetic_runs(KNOWN), ENVIRONMENT)
+    doubled = dict(values, av=2 * values["av"])
+    gain_m, _, _ = model_fit.model_figures(doubled, data, ENVIRONMENT)
+    gain_t, _, _ = model_fit.transistor_figures(data, ENVIRONMENT)
+    assert gain_m - gain_t == pytest.approx(20 * math.log10(2), abs=1e-6)
+
+
+def test_an_inverting_gain_fails():
+    port, output, operating, noises = synthetic_runs(dict(KNOWN, av=-KNOWN["av"]))
+    with pytest.raises(FitError, match="non-inverting"):
+        model_fit.small_signal(port, output, operating, noises, ENVIRONMENT)
+
+
+def test_noise_that_does_not_add_up_fails():
+    port, output, operating, noises = synthetic_runs(KNOWN)
+    noises[50]["onoise_rbaseband"] = noises[50]["onoise_rbaseband"] * 3
+    with pytest.raises(FitError, match="add up"):
+        model_fit.small_signal(port, output, operating, noises, ENVIRONMENT)
+
+
+def test_noise_split_keeps_the_port_figure_when_correlated():
+    print("splitting a noise that falls with the source resistance")
+    voltage, current = model_fit.split_noise((400.0, 1e-18), (900.0, 0.5e-18))
+    assert (voltage, current) == (pytest.approx(1e-9), 0.0)
+    voltage, current = model_fit.split_noise((400.0, 1e-18 + 400 * 4e-24), (900.0, 1e-18 + 900 * 4e-24))
+    assert voltage == pytest.approx(1e-9) and current == pytest.approx(2e-12)
+    voltage, current = model_fit.split_noise((400.0, 1e-18), (900.0, 4e-18))
+    assert voltage == 0.0 and current == pytest.approx(math.sqrt(1e-18 / 400))
+
+
+def grid():
+    return [(vdd - 1.8, temp - 27.0) for vdd in (1.62, 1.8, 1.98) for temp in (-20, 27, 85)]
+
+
+def test_trend_stays_linear_on_linear_data():
+    print("fitting a linear trend on the 3 x 3 grid")
+    dv, dt = zip(*grid())
+    values = [2.0 + 0.5 * v - 0.01 * t for v, t in grid()]
+    coefficients = model_fit.fit_trend(dv, dt, values)
+    assert coefficients == pytest.approx({"0": 2.0, "v": 0.5, "t": -0.01, "v2": 0.0, "t2": 0.0}, abs=1e-9)
+
+
+def test_trend_turns_quadratic_where_a_line_misses():
+    dv, dt = zip(*grid())
+    values = [2.0 + 0.5 * v - 0.01 * t + 3.0 * v * v + 1e-4 * t * t for v, t in grid()]
+    coefficients = model_fit.fit_trend(dv, dt, values)
+    assert coefficients == pytest.approx({"0": 2.0, "v": 0.5, "t": -0.01, "v2": 3.0, "t2": 1e-4}, rel=1e-6)
+
+
+def test_trend_on_two_points_uses_the_axis_they_span():
+    coefficients = model_fit.fit_trend([-0.18, -0.18], [-47.0, 58.0], [1.0, 2.05])
+    assert coefficients["v"] == 0.0
+    assert coefficients["t"] == pytest.approx(1.05 / 105)
+    assert coefficients["0"] + coefficients["t"] * -47.0 == pytest.approx(1.0)
+
+
+def test_trend_of_nothing_fails():
+    with pytest.raises(FitError):
+        model_fit.fit_trend([], [], [])
+    with pytest.raises(FitError):
+        model_fit.fit_trend([0.0], [0.0], [float("nan")])
+
+
+def point(process, vdd, temp, scale=1.0):
+    corner = Corner(f"{process}_{vdd}_{temp}", process, vdd, temp, model_fit.PROCESSES[process])
+    values = {name: scale * value for name, value in KNOWN.items()}
+    return model_fit.Point(corner, values, {})
+
+
+def test_fit_without_a_process_fails():
+    points = [point("tt", 1.8, 27), point("ss", 1.8, 27)]
+    large = {name: [(p.corner, 1.0) for p in points] for name in ("v3", "tau", "lnioff")}
+    with pytest.raises(FitError, match="process ff"):
+        model_fit.fit(points, large)
+
+
+def test_fit_without_a_wake_point_fails():
+    points = [point(process, 1.8, 27) for process in model_fit.PROCESSES]
+    large = {"v3": [(p.corner, 0.03) for p in points], "lnioff": [(p.corner, -21.0) for p in points],
+             "tau": [(points[0].corner, 1.4e-7)]}
+    with pytest.raises(FitError, match="tau"):
+        model_fit.fit(points, large)
+
+
+def two_tone_iip3(v3, amplitude):
+    """IIP3 amplitude of v - v^3/v3^2 from an FFT of a two-tone drive."""
+    count = 4096
+    time = np.arange(count) / count
+    drive = amplitude * (np.cos(2 * np.pi * 101 * time) + np.cos(2 * np.pi * 103 * time))
+    spectrum = 2 * np.abs(np.fft.rfft(drive - drive ** 3 / v3 ** 2)) / count
+    fundamental, product = spectrum[101], spectrum[99]
+    return amplitude * math.sqrt(fundamental / product)
+
+
+def test_cubic_voltage_matches_a_two_tone_of_the_cubic():
+    print("checking the cubic's intercept against a two-tone FFT")
+    v3 = 0.05
+    assert two_tone_iip3(v3, 1e-3) == pytest.approx(v3 * math.sqrt(4 / 3), rel=1e-3)
+    iip3 = -18.0
+    transfer = 0.52
+    found = model_fit.iip3_to_v3(iip3, transfer, 50.0)
+    emf = math.sqrt(8 * 50.0 * 1e-3 * 10 ** (iip3 / 10))
+    assert found == pytest.approx(emf * transfer * math.sqrt(3 / 4))
+    assert model_fit.v3_to_iip3(found, transfer, 50.0) == pytest.approx(iip3)
+
+
+def test_settling_constant_is_that_of_1_db():
+    assert 1 - math.exp(-model_fit.SETTLE_TIME_CONSTANTS) == pytest.approx(10 ** (-1 / 20))
+
+
+def test_missing_and_garbled_runs_fail(tmp_path):
+    print("reading an empty and a garbled run folder")
+    corner = Corner("tt", "tt", 1.8, 27.0)
+    with pytest.raises(FitError, match="missing"):
+        model_fit.read_point(tmp_path, corner, ENVIRONMENT)
+    for name in model_bench.outputs("transistors"):
+        (tmp_path / name).write_text("Title: x\nNo. Variables: 2\nNo. Points: 1\nFlags: real\nVariables:\n")
+    with pytest.raises(FitError):
+        model_fit.read_point(tmp_path, corner, ENVIRONMENT)
+    with pytest.raises(FitError, match="no model_data runs"):
+        model_fit.run_folders(tmp_path, "model_data")
+
+
+def test_printed_figures_must_be_numbers(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("wake_us = 0.3226\n")
+    assert model_fit.printed_figure(log, "wake_us") == 0.3226
+    for text in ("", "wake_us = nan\n", "wake_us = soon\n"):
+        log.write_text(text)
+        with pytest.raises(FitError):
+            model_fit.printed_figure(log, "wake_us")
+    with pytest.raises(FitError, match="missing"):
+        model_fit.printed_figure(tmp_path / "none.log", "wake_us")
+
+
+def test_a_corner_run_twice_fails(tmp_path):
+    for out in ("first", "second"):
+        (tmp_path / out / "spec" / "wake" / "tt").mkdir(parents=True)
+    with pytest.raises(FitError, match="twice"):
+        model_fit.run_folders(tmp_path, "wake")
+
+
+def test_environment_load_is_found_by_its_nets():
+    env = model_fit.environment()
+    print(f"load behind the ammeter: {sorted(env.load)}")
+    assert env.load == {"xcmix", "xswitch1", "xswitch2", "rbaseband"}
+    assert (env.port_ohms, env.block_farads, env.pad_farads) == (50.0, 100e-12, 0.2e-12)
+
+
+def test_cards_follow_process_and_passives():
+    assert model_bench.card_name("tt", None) == "pumice_boost_tt"
+    assert model_bench.card_name("ss", "high") == "pumice_boost_ss"
+    assert model_bench.card_name("ff", "low") == "pumice_boost_ff"
+    for process, passives in (("ss", "low"), ("ff", "high"), ("sf", None), ("nokit", "high")):
+        with pytest.raises(model_bench.ModelBenchError):
+            model_bench.card_name(process, passives)
+
+
+def test_model_deck_puts_the_instance_in_place_of_xdut():
+    lines = model_bench.environment_lines("model", "pumice_boost_tt")
+    assert not any(line.lower().startswith("xdut") for line in lines)
+    assert "ndut vdd 0 rfin rfout en iref_pin pumice_boost_tt" in lines
+    assert not any("pumice_boost.spice" in line for line in lines)
+    transistors = model_bench.environment_lines("transistors")
+    assert "xdut vdd 0 rfin rfout en iref_pin pumice_boost" in transistors
+    assert any(line.startswith("xcmix mix rfout_load ") for line in transistors)
+
+
+def test_errors_are_distances_in_both_orders():
+    low = {"gain_db": 24.0, "gamma_re": -0.1, "gamma_im": 0.02, "nf_db": 3.6}
+    high = {"gain_db": 25.5, "gamma_re": -0.13, "gamma_im": -0.02, "nf_db": 3.9}
+    forward, backward = model_bench.errors(low, high), model_bench.errors(high, low)
+    for name in ("gain_error_db", "s11_error", "nf_error_db"):
+        assert forward[name] == pytest.approx(backward[name])
+    assert forward["gain_error_db"] == pytest.approx(1.5)
+    assert forward["s11_error"] == pytest.approx(0.05)
+    assert forward["nf_error_db"] == pytest.approx(0.3)
+
+
+def test_missing_or_garbled_figures_fail():
+    with pytest.raises(model_bench.ModelBenchError, match="nf_db"):
+        model_bench.read_figures("gain_db = 25\ngamma_re = -0.1\ngamma_im = 0\n", "log")
+    with pytest.raises(model_bench.ModelBenchError, match="not a number"):
+        model_bench.read_figures("gain_db = x\ngamma_re = -0.1\ngamma_im = 0\nnf_db = 3\n", "log")
+    with pytest.raises(model_bench.ModelBenchError, match="twice"):
+        model_bench.read_figures("gain_db = 1\ngain_db = 2\ngamma_re = 0\ngamma_im = 0\nnf_db = 3\n", "log")
+
+
+# model in ngspice, with noiseless resistors and no PDK
+PARAMETERS = {"gin_0": 0.024, "cin_0": -1.1e-12, "av_0": 46.0, "fp_0": 222e6, "rout_0": 130.0, "cout_0": 0.0,
+              "vout_0": 0.73, "v3_0": 0.05, "vn_0": 0.46e-9, "in_0": 3e-12, "tau_0": 0.15e-6, "ion_0": 1.6e-3,
+              "riref_0": 70e3, "lnioff_0": math.log(2e-9)}
+SOURCE_OHMS = 50.0
+
+
+def run_model(tmp_path, body, control, **changes):
+    if not shutil.which("openvaf") or not shutil.which("ngspice"):
+        pytest.fail("openvaf and ngspice are needed to simulate the model")
+    osdi = tmp_path / "pumice_boost.osdi"
+    subprocess.run(["openvaf", str(model_bench.ROOT / "model" / "pumice_boost.va"), "-o", str(osdi)],
+                   check=True, capture_output=True)
+    parameters = " ".join(f"{name}={value:.9g}" for name, value in {**PARAMETERS, **changes}.items())
+    deck = "\n".join([
+        "* model check", f".model card pumice_boost {parameters}", "vdd vdd 0 1.8", *body,
+        ".control", f"pre_osdi {osdi}", "set num_threads=1", *control, ".endc", ".end", ""])
+    (tmp_path / "check.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    figures = {}
+    for line in done.stdout.splitlines():
+        fields = line.split("=")
+        if len(fields) == 2 and fields[0].strip().startswith("check_"):
+            figures[fields[0].strip()] = float(fields[1])
+    return figures
+
+
+AC_BENCH = ["ven en 0 1.8", "vsource source 0 dc 0 ac 1", f"rsource source rfin {SOURCE_OHMS:g} noisy=0",
+            "rload rfout 0 1k noisy=0", "riref iref 0 1meg noisy=0", "ndut vdd 0 rfin rfout en iref card"]
+
+
+ADMITTANCE = ["let admittance = (1 - v(rfin))/50/v(rfin)", "let check_g = real(admittance)",
+              "let check_b = imag(admittance)", "print check_g check_b"]
+
+
+def hand_figures(frequency=model_bench.FREQUENCY, **changes):
+    p = {**PARAMETERS, **changes}
+    omega = 2 * math.pi * frequency
+    admittance = p["gin_0"] + 1j * omega * p["cin_0"]
+    node = 1 / (admittance + 1 / SOURCE_OHMS)
+    gain = p["av_0"] / (1 + 1j * frequency / p["fp_0"]) * 1000 / (1000 + p["rout_0"])
+    return admittance, gain, abs(gain) * p["vn_0"], abs(gain * node) * p["in_0"]
+
+
+def test_model_gain_and_admittance_in_ac(tmp_path):
+    print("simulating the model's gain and input admittance at 403 MHz")
+    figures = run_model(tmp_path, AC_BENCH, [
+        "ac lin 1 403e6 403e6",
+        "let gain = v(rfout)/v(rfin)",
+        "let check_gain_re = real(gain)",
+        "let check_gain_im = imag(gain)",
+        "print check_gain_re check_gain_im",
+        *ADMITTANCE])
+    admittance, gain, _, _ = hand_figures()
+    assert complex(figures["check_gain_re"], figures["check_gain_im"]) == pytest.approx(gain, rel=1e-4)
+    assert complex(figures["check_g"], figures["check_b"]) == pytest.approx(admittance, rel=1e-4)
+
+    # a positive input capacitance takes the plain parallel form
+    figures = run_model(tmp_path, AC_BENCH, [
+        "ac lin 1 403e6 403e6", *ADMITTANCE], cin_0=0.5e-12)
+    admittance, _, _, _ = hand_figures(cin_0=0.5e-12)
+    assert complex(figures["check_g"], figures["check_b"]) == pytest.approx(admittance, rel=1e-4)
+
+
+def test_model_noise_against_hand_figures(tmp_path):
+    print("simulating the model's input noise voltage and current at 403 MHz")
+    figures = run_model(tmp_path, AC_BENCH, [
+        "noise v(rfout) vsource lin 1 403e6 403e6 1",
+        "let check_voltage = onoise_ndut_input_voltage",
+        "let check_current = onoise_ndut_input_current",
+        "let check_total = onoise_spectrum",
+        "print check_voltage check_current check_total"])
+    _, _, voltage, current = hand_figures()
+    print(f"voltage term {figures['check_voltage']:.4g} against {voltage:.4g} V/rtHz, "
+          f"current term {figures['check_current']:.4g} against {current:.4g} V/rtHz")
+    assert figures["check_voltage"] == pytest.approx(voltage, rel=1e-3)
+    assert figures["check_current"] == pytest.approx(current, rel=1e-3)
+    assert figures["check_total"] == pytest.approx(math.hypot(voltage, current), rel=1e-3)
+
+
+def test_model_wakes_in_one_time_constant_and_bends_as_a_cubic(tmp_path):
+    print("simulating the model's wake-up and its cubic at DC")
+    body = ["ven en 0 pwl(0 0 1n 1.8)", "vin rfin 0 dc 0.02", "riref iref 0 1meg noisy=0",
+            "ndut vdd 0 rfin rfout en iref card"]
+    figures = run_model(tmp_path, body, [
+        "op", "let check_dc = v(rfout)", "print check_dc",
+        "tran 1n 0.6u uic",
+        "meas tran check_current find i(vdd) at=150.5n",
+        "meas tran check_final find i(vdd) at=450.5n"])
+    p = PARAMETERS
+    gain = p["av_0"] * (0.02 - 0.02 ** 3 / p["v3_0"] ** 2)
+    assert figures["check_dc"] == pytest.approx(0.0, abs=1e-6)
+    off = math.exp(p["lnioff_0"])
+    assert -figures["check_current"] == pytest.approx(p["ion_0"] * (1 - math.exp(-1)) + off, rel=0.01)
+    assert -figures["check_final"] == pytest.approx(p["ion_0"] * (1 - math.exp(-3)) + off, rel=0.01)
+
+    # at DC with EN high the output is the level plus the bent input
+    body[0] = "ven en 0 1.8"
+    figures = run_model(tmp_path, body, ["op", "let check_dc = v(rfout)", "print check_dc"])
+    assert figures["check_dc"] == pytest.approx(p["vout_0"] + gain, rel=1e-6)
