@@ -8,23 +8,37 @@ module pumice_boost(VDD, VSS, RFIN, RFOUT, EN, IREF);
     electrical VDD, VSS, RFIN, RFOUT, EN, IREF;
     electrical band, wake, flux;
 
-    // fitted coefficients: value at 1.8 V and 27 C, then per volt and per kelvin
+    // fitted coefficients: value at 1.8 V and 27 C, then per volt and per kelvin, up to a biquadratic
     parameter real gin_0 = 20m, gin_v = 0, gin_t = 0, gin_v2 = 0, gin_t2 = 0;
+    parameter real gin_vt = 0, gin_v2t = 0, gin_vt2 = 0, gin_v2t2 = 0;
     parameter real cin_0 = 1p, cin_v = 0, cin_t = 0, cin_v2 = 0, cin_t2 = 0;
+    parameter real cin_vt = 0, cin_v2t = 0, cin_vt2 = 0, cin_v2t2 = 0;
     parameter real av_0 = 30, av_v = 0, av_t = 0, av_v2 = 0, av_t2 = 0;
+    parameter real av_vt = 0, av_v2t = 0, av_vt2 = 0, av_v2t2 = 0;
     parameter real fp_0 = 1G, fp_v = 0, fp_t = 0, fp_v2 = 0, fp_t2 = 0;
+    parameter real fp_vt = 0, fp_v2t = 0, fp_vt2 = 0, fp_v2t2 = 0;
     parameter real rout_0 = 200, rout_v = 0, rout_t = 0, rout_v2 = 0, rout_t2 = 0;
+    parameter real rout_vt = 0, rout_v2t = 0, rout_vt2 = 0, rout_v2t2 = 0;
     parameter real cout_0 = 0.2p, cout_v = 0, cout_t = 0, cout_v2 = 0, cout_t2 = 0;
+    parameter real cout_vt = 0, cout_v2t = 0, cout_vt2 = 0, cout_v2t2 = 0;
     parameter real vout_0 = 0.5, vout_v = 0, vout_t = 0, vout_v2 = 0, vout_t2 = 0;
+    parameter real vout_vt = 0, vout_v2t = 0, vout_vt2 = 0, vout_v2t2 = 0;
     parameter real v3_0 = 0.1, v3_v = 0, v3_t = 0, v3_v2 = 0, v3_t2 = 0;
+    parameter real v3_vt = 0, v3_v2t = 0, v3_vt2 = 0, v3_v2t2 = 0;
     parameter real vn_0 = 1n, vn_v = 0, vn_t = 0, vn_v2 = 0, vn_t2 = 0;
+    parameter real vn_vt = 0, vn_v2t = 0, vn_vt2 = 0, vn_v2t2 = 0;
     parameter real in_0 = 1p, in_v = 0, in_t = 0, in_v2 = 0, in_t2 = 0;
+    parameter real in_vt = 0, in_v2t = 0, in_vt2 = 0, in_v2t2 = 0;
     parameter real tau_0 = 0.1u, tau_v = 0, tau_t = 0, tau_v2 = 0, tau_t2 = 0;
+    parameter real tau_vt = 0, tau_v2t = 0, tau_vt2 = 0, tau_v2t2 = 0;
     parameter real ion_0 = 1.6m, ion_v = 0, ion_t = 0, ion_v2 = 0, ion_t2 = 0;
+    parameter real ion_vt = 0, ion_v2t = 0, ion_vt2 = 0, ion_v2t2 = 0;
     parameter real riref_0 = 70k, riref_v = 0, riref_t = 0, riref_v2 = 0, riref_t2 = 0;
+    parameter real riref_vt = 0, riref_v2t = 0, riref_vt2 = 0, riref_v2t2 = 0;
 
     // The off current is exponential in temperature, so its natural logarithm is fitted.
     parameter real lnioff_0 = -21, lnioff_v = 0, lnioff_t = 0, lnioff_v2 = 0, lnioff_t2 = 0;
+    parameter real lnioff_vt = 0, lnioff_v2t = 0, lnioff_vt2 = 0, lnioff_v2t2 = 0;
 
     // enable input, and the frequency at which the input admittance is matched
     parameter real en_threshold = 0.9, en_width = 0.05;
@@ -36,31 +50,48 @@ module pumice_boost(VDD, VSS, RFIN, RFOUT, EN, IREF);
     real susceptance, cpar, rseries, lseries;
 
     analog function real trend;
-        input c0, cv, ct, cv2, ct2, dv, dt;
-        real c0, cv, ct, cv2, ct2, dv, dt;
-        trend = c0 + cv * dv + ct * dt + cv2 * dv * dv + ct2 * dt * dt;
+        input c0, cv, ct, cv2, ct2, cvt, cv2t, cvt2, cv2t2, dv, dt;
+        real c0, cv, ct, cv2, ct2, cvt, cv2t, cvt2, cv2t2, dv, dt;
+        trend = c0 + cv * dv + ct * dt + cv2 * dv * dv + ct2 * dt * dt
+            + dv * dt * (cvt + cv2t * dv + cvt2 * dt + cv2t2 * dv * dt);
     endfunction
 
     analog begin
         // supply and temperature from nominal
-        dv = V(VDD, VSS) - 1.8;
-        dt = $temperature - 300.15;
+        // Both are held to the fitted range, 1.62 to 1.98 V and -20 to 85 C, so that a supply ramp
+        // never takes a trend outside the points it was fitted on.
+        dv = min(max(V(VDD, VSS) - 1.8, -0.18), 0.18);
+        dt = min(max($temperature - 300.15, -47), 58);
 
         // parameters at this supply and temperature
-        gin = trend(gin_0, gin_v, gin_t, gin_v2, gin_t2, dv, dt);
-        cin = trend(cin_0, cin_v, cin_t, cin_v2, cin_t2, dv, dt);
-        av = trend(av_0, av_v, av_t, av_v2, av_t2, dv, dt);
-        fp = trend(fp_0, fp_v, fp_t, fp_v2, fp_t2, dv, dt);
-        rout = trend(rout_0, rout_v, rout_t, rout_v2, rout_t2, dv, dt);
-        cout = trend(cout_0, cout_v, cout_t, cout_v2, cout_t2, dv, dt);
-        vout = trend(vout_0, vout_v, vout_t, vout_v2, vout_t2, dv, dt);
-        v3 = trend(v3_0, v3_v, v3_t, v3_v2, v3_t2, dv, dt);
-        vn = trend(vn_0, vn_v, vn_t, vn_v2, vn_t2, dv, dt);
-        in = trend(in_0, in_v, in_t, in_v2, in_t2, dv, dt);
-        tau = trend(tau_0, tau_v, tau_t, tau_v2, tau_t2, dv, dt);
-        ion = trend(ion_0, ion_v, ion_t, ion_v2, ion_t2, dv, dt);
-        riref = trend(riref_0, riref_v, riref_t, riref_v2, riref_t2, dv, dt);
-        ioff = exp(trend(lnioff_0, lnioff_v, lnioff_t, lnioff_v2, lnioff_t2, dv, dt));
+        gin = trend(gin_0, gin_v, gin_t, gin_v2, gin_t2,
+            gin_vt, gin_v2t, gin_vt2, gin_v2t2, dv, dt);
+        cin = trend(cin_0, cin_v, cin_t, cin_v2, cin_t2,
+            cin_vt, cin_v2t, cin_vt2, cin_v2t2, dv, dt);
+        av = trend(av_0, av_v, av_t, av_v2, av_t2,
+            av_vt, av_v2t, av_vt2, av_v2t2, dv, dt);
+        fp = trend(fp_0, fp_v, fp_t, fp_v2, fp_t2,
+            fp_vt, fp_v2t, fp_vt2, fp_v2t2, dv, dt);
+        rout = trend(rout_0, rout_v, rout_t, rout_v2, rout_t2,
+            rout_vt, rout_v2t, rout_vt2, rout_v2t2, dv, dt);
+        cout = trend(cout_0, cout_v, cout_t, cout_v2, cout_t2,
+            cout_vt, cout_v2t, cout_vt2, cout_v2t2, dv, dt);
+        vout = trend(vout_0, vout_v, vout_t, vout_v2, vout_t2,
+            vout_vt, vout_v2t, vout_vt2, vout_v2t2, dv, dt);
+        v3 = trend(v3_0, v3_v, v3_t, v3_v2, v3_t2,
+            v3_vt, v3_v2t, v3_vt2, v3_v2t2, dv, dt);
+        vn = trend(vn_0, vn_v, vn_t, vn_v2, vn_t2,
+            vn_vt, vn_v2t, vn_vt2, vn_v2t2, dv, dt);
+        in = trend(in_0, in_v, in_t, in_v2, in_t2,
+            in_vt, in_v2t, in_vt2, in_v2t2, dv, dt);
+        tau = trend(tau_0, tau_v, tau_t, tau_v2, tau_t2,
+            tau_vt, tau_v2t, tau_vt2, tau_v2t2, dv, dt);
+        ion = trend(ion_0, ion_v, ion_t, ion_v2, ion_t2,
+            ion_vt, ion_v2t, ion_vt2, ion_v2t2, dv, dt);
+        riref = trend(riref_0, riref_v, riref_t, riref_v2, riref_t2,
+            riref_vt, riref_v2t, riref_vt2, riref_v2t2, dv, dt);
+        ioff = exp(trend(lnioff_0, lnioff_v, lnioff_t, lnioff_v2, lnioff_t2,
+            lnioff_vt, lnioff_v2t, lnioff_vt2, lnioff_v2t2, dv, dt));
 
         // wake-up state, tau dw/dt = e(EN) - w
         enable = 0.5 * (1 + tanh((V(EN, VSS) - en_threshold) / en_width));

@@ -25,9 +25,9 @@ NOISE_KELVIN = 290.0
 
 # quantities in the order of the module's parameters
 QUANTITIES = ("gin", "cin", "av", "fp", "rout", "cout", "vout", "v3", "vn", "in", "tau", "ion", "riref", "lnioff")
-COEFFICIENTS = ("0", "v", "t", "v2", "t2")
+COEFFICIENTS = ("0", "v", "t", "v2", "t2", "vt", "v2t", "vt2", "v2t2")
 
-# A linear trend whose worst point is off by more than this share of the value gets quadratic terms.
+# A trend whose worst point is off by more than this share of the value gets the next terms.
 QUADRATIC_ABOVE = 0.01
 
 # lnioff is a logarithm, so its tolerance is absolute (5 percent of the current)
@@ -120,6 +120,20 @@ def printed_figure(path, name):
     if not math.isfinite(value):
         raise FitError(f"{path}: {name} is {value}")
     return value
+
+
+def bench_figure(folder, name):
+    """A figure that a testbench printed, from its deck's log or its measurement's log."""
+    logs = [Path(folder) / log for log in ("post.log", "run.log") if (Path(folder) / log).is_file()]
+    if not logs:
+        raise FitError(f"{folder}: no run.log or post.log")
+    for log in logs:
+        try:
+            return printed_figure(log, name)
+        except FitError:
+            if log == logs[-1]:
+                raise
+    raise FitError(f"{folder}: no {name}")
 
 
 def element_value(lines, name):
@@ -314,28 +328,33 @@ def offsets(corner):
     return corner.vdd - NOMINAL_VDD, corner.temp - NOMINAL_TEMP
 
 
-def columns(dv, dt, quadratic):
-    """Design matrix of a trend over the axes on which the points differ."""
+def columns(dv, dt, level):
+    """Design matrix of a trend over the axes on which the points differ.
+
+    Level 0 is linear, 1 adds the squares, 2 the product and 3 the rest of the biquadratic, which on a
+    3 x 3 grid passes through every point.
+    """
     dv, dt = np.asarray(dv, float), np.asarray(dt, float)
+    distinct = {"v": len(np.unique(np.round(dv, 6))), "t": len(np.unique(np.round(dt, 6)))}
+    powers = {"v": (1, 0), "t": (0, 1), "v2": (2, 0), "t2": (0, 2), "vt": (1, 1), "v2t": (2, 1), "vt2": (1, 2),
+              "v2t2": (2, 2)}
+    levels = {"v": 0, "t": 0, "v2": 1, "t2": 1, "vt": 2, "v2t": 3, "vt2": 3, "v2t2": 3}
     names, matrix = ["0"], [np.ones_like(dv)]
-    for axis, values in (("v", dv), ("t", dt)):
-        distinct = len(np.unique(np.round(values, 6)))
-        if distinct > 1:
-            names.append(axis)
-            matrix.append(values)
-        if quadratic and distinct > 2:
-            names.append(f"{axis}2")
-            matrix.append(values ** 2)
+    for name, (power_v, power_t) in powers.items():
+        if levels[name] > level or distinct["v"] <= power_v or distinct["t"] <= power_t:
+            continue
+        names.append(name)
+        matrix.append(dv ** power_v * dt ** power_t)
     return names, np.column_stack(matrix)
 
 
 def fit_trend(dv, dt, values, absolute=None):
-    """Coefficients 0, v, t, v2, t2 of one quantity, quadratic only where a line misses."""
+    """Coefficients of one quantity, raised from linear only as far as the points need."""
     values = np.asarray(values, float)
     if not len(values) or not np.all(np.isfinite(values)):
         raise FitError("a trend needs finite values")
-    for quadratic in (False, True):
-        names, matrix = columns(dv, dt, quadratic)
+    for level in range(4):
+        names, matrix = columns(dv, dt, level)
         solution, *_ = np.linalg.lstsq(matrix, values, rcond=None)
         error = np.abs(matrix @ solution - values)
         limit = absolute if absolute is not None else QUADRATIC_ABOVE * np.abs(values)
@@ -348,7 +367,8 @@ def fit_trend(dv, dt, values, absolute=None):
 
 def evaluate(coefficients, dv, dt):
     c = coefficients
-    return c["0"] + c["v"] * dv + c["t"] * dt + c["v2"] * dv ** 2 + c["t2"] * dt ** 2
+    return (c["0"] + c["v"] * dv + c["t"] * dt + c["v2"] * dv ** 2 + c["t2"] * dt ** 2 + c["vt"] * dv * dt
+            + c["v2t"] * dv ** 2 * dt + c["vt2"] * dv * dt ** 2 + c["v2t2"] * dv ** 2 * dt ** 2)
 
 
 def iip3_to_v3(iip3_dbm, input_transfer, port_ohms):
@@ -432,8 +452,8 @@ def card_text(cards, command):
         lines += ["", f"* {process} with {PROCESSES[process]} resistors and MIM",
                   f".model {model_bench.card_name(process, PROCESSES[process])} {model_bench.MODULE}"]
         for quantity in QUANTITIES:
-            terms = " ".join(f"{quantity}_{name}={card[quantity][name]:.6g}" for name in COEFFICIENTS)
-            lines.append(f"+ {terms}")
+            terms = [f"{quantity}_{name}={card[quantity][name]:.7g}" for name in COEFFICIENTS]
+            lines += [f"+ {' '.join(terms[:5])}", f"+ {' '.join(terms[5:])}"]
     return "\n".join(lines) + "\n"
 
 
@@ -448,7 +468,7 @@ def large_signal(folder, corners, points, env, progress):
             if name not in corners:
                 raise FitError(f"{path}: corner {name} is not in the configuration")
             corner = corners[name]
-            value = printed_figure(path / "run.log", figure)
+            value = bench_figure(path, figure)
             if quantity == "v3":
                 point = by_key.get(corner.key)
                 if point is None:

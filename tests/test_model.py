@@ -123,14 +123,28 @@ def test_trend_stays_linear_on_linear_data():
     dv, dt = zip(*grid())
     values = [2.0 + 0.5 * v - 0.01 * t for v, t in grid()]
     coefficients = model_fit.fit_trend(dv, dt, values)
-    assert coefficients == pytest.approx({"0": 2.0, "v": 0.5, "t": -0.01, "v2": 0.0, "t2": 0.0}, abs=1e-9)
+    expected = dict.fromkeys(model_fit.COEFFICIENTS, 0.0)
+    expected.update({"0": 2.0, "v": 0.5, "t": -0.01})
+    assert coefficients == pytest.approx(expected, abs=1e-9)
 
 
 def test_trend_turns_quadratic_where_a_line_misses():
     dv, dt = zip(*grid())
     values = [2.0 + 0.5 * v - 0.01 * t + 3.0 * v * v + 1e-4 * t * t for v, t in grid()]
     coefficients = model_fit.fit_trend(dv, dt, values)
-    assert coefficients == pytest.approx({"0": 2.0, "v": 0.5, "t": -0.01, "v2": 3.0, "t2": 1e-4}, rel=1e-6)
+    expected = dict.fromkeys(model_fit.COEFFICIENTS, 0.0)
+    expected.update({"0": 2.0, "v": 0.5, "t": -0.01, "v2": 3.0, "t2": 1e-4})
+    assert coefficients == pytest.approx(expected, rel=1e-6, abs=1e-12)
+
+
+def test_trend_takes_the_whole_biquadratic_for_a_corner_that_falls_away():
+    print("fitting a trend that drops at the low supply and the cold end alone")
+    dv, dt = zip(*grid())
+    values = [1.0 - (0.3 if v < -0.1 and t < -40 else 0.0) for v, t in grid()]
+    coefficients = model_fit.fit_trend(dv, dt, values)
+    assert coefficients["v2t2"] != 0.0
+    for (v, t), value in zip(grid(), values):
+        assert model_fit.evaluate(coefficients, v, t) == pytest.approx(value, abs=1e-9)
 
 
 def test_trend_on_two_points_uses_the_axis_they_span():
@@ -373,3 +387,12 @@ def test_model_wakes_in_one_time_constant_and_bends_as_a_cubic(tmp_path):
     body[0] = "ven en 0 1.8"
     figures = run_model(tmp_path, body, ["op", "let check_dc = v(rfout)", "print check_dc"])
     assert figures["check_dc"] == pytest.approx(p["vout_0"] + gain, rel=1e-6)
+
+
+def test_bench_figure_reads_the_measurement_log_first(tmp_path):
+    (tmp_path / "run.log").write_text("tran done\n")
+    (tmp_path / "post.log").write_text("wake_us = 0.47\n")
+    assert model_fit.bench_figure(tmp_path, "wake_us") == 0.47
+    (tmp_path / "post.log").write_text("wake: error: the run has not settled\n")
+    with pytest.raises(FitError, match="no wake_us"):
+        model_fit.bench_figure(tmp_path, "wake_us")
