@@ -109,3 +109,18 @@ Follower term of the budget on the extracted core
 -------------------------------------------------
 
 On the extracted core the follower, mixer and load term grew to 10.2 % of F - 1 at ff_hot, so it became a main term, and the budget read 0.131 against 0.191 from ``.noise`` (0.68). The budget had referred R_BB's noise to RFOUT through the mixer's gain alone, as if the follower were an ideal source, and had left out the two mixer switches. The follower's output impedance Z_F (about 126 ohm at ff_hot) sits in series with the loop, and v(RFOUT) is only gm6 Z_F of the follower's source, which raises R_BB's share by a factor of 2.3; the switches add 0.014. The budget now finds Z_F from the loaded follower gain and the loop's impedance, and takes the switches' 4kT/gds from the operating point. The term reads 0.92 of ``.noise`` at tt and 0.93 at ff_hot (``signoff sim signoff/pumice_boost.toml budget`` at tt and ff_hot, read by ``python -m pumice.budget``).
+
+Negative input capacitance of the model
+---------------------------------------
+
+The first model drew its input as G_in in parallel with C_in. The extracted core's admittance at 403 MHz has a negative susceptance at 25 of the 27 grid points (C_in of -2.8 to +0.3 pF), because the boost lags. With the 0.2 pF pad and the 100 pF DC block, a negative capacitor at RFIN gives the node a pole in the right half-plane, so every transient with the model would diverge even though the ac analysis was right. A negative C_in is now drawn as a resistor and inductor in series from RFIN to VSS with the same admittance at 403 MHz, which is passive.
+
+Model trends across the inverter's starved corner
+-------------------------------------------------
+
+The first fit gave each quantity a line in supply and temperature, with squares added where the line missed by more than 1 %. At ss, 1.62 V and -20 C the inverter current falls away (DR14), and the gain A_v drops from about 78 to 61 at that corner alone. The trends then missed the gain by up to 1.7 dB and the reflection coefficient by 0.11 on the grid, with 0.63 dB and 0.041 still left after a product term was added. The fit now goes on to the full biquadratic where a quantity needs it, which passes through the nine points of each process. Between the grid lines near that corner the model bench still reads 0.40 dB of gain error at ss, 1.7 V and 0 C.
+
+Correlated input noise
+----------------------
+
+The fit splits the input noise into v_n and i_n from ``.noise`` with 50 and 200 ohm ports. The extracted core's noise referred to RFIN is lower with the 200 ohm port at every grid point, which an uncorrelated pair can only give with a negative current noise, because the channel noise of M1 reaches both RFIN and the drain. The fit keeps the noise figure with the 50 ohm port exact by v_n alone, and i_n is zero in every card.

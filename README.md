@@ -113,6 +113,8 @@ make recorded
 make crossings
 ```
 
+The model's fit is not part of CI either. `make model-fit` reruns it on the present design and rewrites `model/pumice_boost_parameters.spice`, which you then commit. `make signoff` and `make check` compile the model first, and `.ci/run` stops if `openvaf` is missing.
+
 | Testbench | Figures |
 |---|---|
 | `benches/ac.sp` | lowest gain and highest S11 over 401 to 406 MHz, branch currents |
@@ -227,6 +229,12 @@ The `startup` testbench ramps VDD and EN together over 10 us and measures how lo
 
 lna_core is drawn by `layout/lna_core.tcl` with the kit's device generators. It is 255.7 x 323.2 um, about twice the 0.04 mm2 of the plan, because the 43 MIM units of 30 x 30 um take 44,900 um2 and the transistors are placed beside them, not under them. `signoff run signoff/lna_core.toml` passes DRC, LVS and extraction, and catches the layout fault (C_C's plates swapped). `doc/layout.rst` gives the floorplan and the checks, and `doc/lna_core_layout.png` shows the core.
 
+## Model
+
+`model/pumice_boost.va` is a Verilog-A model of the whole IP, compiled by `make model` with OpenVAF into `build/model/pumice_boost.osdi`. It has an input admittance, a gain with one pole and a cubic term behind the follower's output impedance, white input noise, a first-order wake-up from EN and the supply current. Its parameters are in `model/pumice_boost_parameters.spice`, one `.model` card for each process corner (`pumice_boost_tt`, `pumice_boost_ss` with high passives, `pumice_boost_ff` with low), and follow the supply and the temperature, which the module reads itself. In a plain ngspice deck you load it with `pre_osdi build/model/pumice_boost.osdi` inside `.control`, include the cards and place `ndut VDD VSS RFIN RFOUT EN IREF pumice_boost_tt`. In signoff, `[spice] osdi` loads it.
+
+`make model-fit` fits the cards from runs of the extracted core, outside CI, and the `model` testbench compares the model with the extracted core at every corner without refitting. The largest gain error at the five corners is 0.08 dB (ff_hot_1v62), against 1 dB. `doc/model.rst` gives the equations, the parameters, the fit and the comparison.
+
 ## Status
 
-Open items are listed in `signoff/pending`, which CI prints. The inverter current at ss_cold (DR14), the two design targets above, the model, its fault and the datasheet are still open. The findings of the design review and their coverage are in `doc/design_review.rst`, and the design failures met so far are in `doc/failures.rst`.
+Open items are listed in `signoff/pending`, which CI prints. The inverter current at ss_cold (DR14), the two design targets above and the datasheet are still open. The findings of the design review and their coverage are in `doc/design_review.rst`, and the design failures met so far are in `doc/failures.rst`.
