@@ -28,7 +28,7 @@ QUANTITIES = ("gin", "cin", "av", "fp", "rout", "cout", "vout", "v3", "vn", "in"
 COEFFICIENTS = ("0", "v", "t", "v2", "t2", "vt", "v2t", "vt2", "v2t2")
 
 # A trend whose worst point is off by more than this share of the value gets the next terms.
-QUADRATIC_ABOVE = 0.01
+TREND_TOLERANCE = 0.01
 
 # lnioff is a logarithm, so its tolerance is absolute (5 percent of the current)
 ABSOLUTE = {"lnioff": 0.05}
@@ -200,7 +200,7 @@ def element_of(vector):
 
 
 def noise_split(noise, load):
-    """Output noise power of the source, the load and the rest, from element totals."""
+    """Output noise power of the port resistor, the load and the rest, from the element totals."""
     names = [name for name in noise if name.startswith("onoise") and name != "onoise_spectrum"]
     present = set(names)
     totals = [name for name in names
@@ -210,15 +210,14 @@ def noise_split(noise, load):
         element = element_of(name)
         part = "source" if element == "rport" else "load" if element in load else "rest"
         power[part] += float(np.real(noise[name][0])) ** 2
-    if "onoise_spectrum" not in noise or "inoise_spectrum" not in noise:
-        raise FitError("noise file without onoise_spectrum and inoise_spectrum")
+    if "onoise_spectrum" not in noise:
+        raise FitError("noise file without onoise_spectrum")
     total = float(np.real(noise["onoise_spectrum"][0])) ** 2
     if not math.isclose(sum(power.values()), total, rel_tol=0.01):
         raise FitError(f"noise contributions add up to {sum(power.values()):.4g} V^2/Hz, not {total:.4g}")
     if power["source"] <= 0:
         raise FitError("noise file without the port resistor's noise")
-    gain = float(np.real(noise["onoise_spectrum"][0] / noise["inoise_spectrum"][0])) ** 2
-    return power, gain
+    return power
 
 
 def vector(data, name, what):
@@ -293,7 +292,7 @@ def small_signal(port, output, operating, noises, env, frequency=model_bench.FRE
     gain = baseband[centre] / rfin[centre]
     referred, noise_power = {}, {}
     for ohms, noise in noises.items():
-        power, _ = noise_split(noise, env.load)
+        power = noise_split(noise, env.load)
         node = 1 / (admittance[centre] + env.external_admittance(omega[centre], ohms))
         referred[ohms] = (abs(node) ** 2, power["rest"] / abs(gain) ** 2)
         noise_power[ohms] = power
@@ -357,7 +356,7 @@ def fit_trend(dv, dt, values, absolute=None):
         names, matrix = columns(dv, dt, level)
         solution, *_ = np.linalg.lstsq(matrix, values, rcond=None)
         error = np.abs(matrix @ solution - values)
-        limit = absolute if absolute is not None else QUADRATIC_ABOVE * np.abs(values)
+        limit = absolute if absolute is not None else TREND_TOLERANCE * np.abs(values)
         if np.all(error <= limit):
             break
     coefficients = dict.fromkeys(COEFFICIENTS, 0.0)
