@@ -59,7 +59,7 @@ build/model/pumice_boost.osdi: model/pumice_boost.va
 model-fit: netlists layout venv model
 	@rm -rf $(MODEL_FIT_DIR)
 	@status=0; \
-	for bench in model_data supply; do \
+	for bench in model_data model_supply; do \
 		echo "== $$bench on the grid"; \
 		signoff sim runs/model_fit.toml $$bench --corner $(MODEL_GRID) --samples 0 -j $(MODEL_FIT_JOBS) \
 			--out $(MODEL_FIT_DIR)/$$bench || status=1; \

@@ -89,7 +89,7 @@ The module reads V(VDD, VSS) and ``$temperature`` itself. Each quantity X has ni
    * - I_off
      - ``lnioff``
      - ln A
-     - ``supply.ipd_na``
+     - ``model_supply.ipd_na``
 
 ``en_threshold`` (0.9 V), ``en_width`` (50 mV) and ``f_match`` (403 MHz) are fixed.
 
@@ -138,12 +138,12 @@ The fit is run outside CI on the extracted core by one command:
 It runs ``signoff sim runs/model_fit.toml`` for four testbenches, ``MODEL_FIT_JOBS`` simulations at a time (two unless set), and keeps the runs under ``build/model_fit``:
 
 * ``model_data`` (``pumice.model_data``) on the grid of 27 corners in ``runs/model_fit.toml``, which is tt with typical passives, ss with high and ff with low, each at 1.62, 1.8 and 1.98 V and at -20, 27 and 85 C. It writes the operating point, the port and output sweeps and the two noise runs of the transistors.
-* ``supply`` on the same grid, for the off current.
+* ``model_supply`` on the same grid, for the off current. It is the ``supply`` testbench under another name, so that the power row is not judged at the grid's corners.
 * ``twotone`` and ``wake`` at the five corners of the specification, because the extracted wake-up transient takes 8 to 10 minutes a corner. tau and V_3 are therefore linear in the one axis along which the two ss corners or the two ff corners differ, and constant for tt.
 
 ``pumice.model_fit`` then reads every run, fits the trends and writes the parameter file. It prints the residuals, model minus transistors, at every point and refuses a missing, garbled or incomplete run. The small-signal residuals are computed from the fitted quantities in the measured environment, and the ``model`` testbench checks them in simulation. The IIP3 and wake-up residuals are zero by construction at these five corners, since each trend passes through its one or two points.
 
-On the design as committed, the runs took 1.5 minutes for ``model_data``, 6.6 minutes for ``supply`` and 11 minutes for ``twotone``, one simulation at a time, and 8 to 10 minutes a corner for ``wake``. The worst residuals over the grid were 0.048 dB of gain (ff, 1.62 V, -20 C), 0.0018 in the reflection coefficient and 0.022 dB of noise figure.
+On the design as committed, the runs took 1.5 minutes for ``model_data``, 6.6 minutes for the supply testbench and 11 minutes for ``twotone``, one simulation at a time, and 8 to 10 minutes a corner for ``wake``. The whole of ``make model-fit`` took 36 minutes with two simulations at a time, and it wrote the committed file again unchanged. The worst residuals over the grid were 0.048 dB of gain (ff, 1.62 V, -20 C), 0.0018 in the reflection coefficient and 0.022 dB of noise figure.
 
 Comparison with the transistors
 -------------------------------
@@ -220,6 +220,8 @@ The figures below are from ``signoff sim signoff/pumice_boost.toml model`` at th
      - 0.118
      - 0.001
      - 0.012
+
+The model also runs in the project's own transient testbenches. With the ``twotone`` and ``wake`` decks of tt and the ``pumice_boost_tt`` card in place of the core, ``pumice.twotone`` gives an IIP3 of -18.03 dBm against -17.94 dBm from the extracted core, and ``pumice.wake`` gives a wake-up of 0.323 us against 0.323 us and a settled gain of 25.15 dB against 25.22 dB. Each transient took a few seconds.
 
 The point at ss, 1.7 V and 0 C lies next to ss_cold, where the inverter current falls away (design review DR14), and the biquadratic between the grid lines follows that fall only roughly there.
 

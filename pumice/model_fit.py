@@ -461,7 +461,7 @@ def large_signal(folder, corners, points, env, progress):
     by_key = {point.corner.key: point for point in points}
     large = {"v3": [], "tau": [], "lnioff": []}
     measured = {"iip3": [], "wake": []}
-    sources = (("twotone", "iip3_dbm", "v3"), ("wake", "wake_us", "tau"), ("supply", "ipd_na", "lnioff"))
+    sources = (("twotone", "iip3_dbm", "v3"), ("wake", "wake_us", "tau"), ("model_supply", "ipd_na", "lnioff"))
     for bench, figure, quantity in sources:
         for name, path in run_folders(folder, bench).items():
             if name not in corners:
@@ -514,7 +514,7 @@ def report(cards, points, measured, env):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="model_fit", description="Fit the model's parameters to transistor runs.")
-    parser.add_argument("folder", help="folder holding the model_data, supply, twotone and wake runs")
+    parser.add_argument("folder", help="folder holding the model_data, model_supply, twotone and wake runs")
     parser.add_argument("--config", default=str(CONFIG), help="configuration that names the corners")
     parser.add_argument("--output", default=str(model_bench.PARAMETERS), help="parameter file to write")
     arguments = parser.parse_args(argv)
