@@ -147,12 +147,12 @@ def plot_wake(runs, path):
     figure, axis = plt.subplots(figsize=SIZE)
     for index, corner in enumerate(CORNERS):
         folder = corner_folder(runs, "wake", corner)
-        for state, style in wake.START_STATES.items():
-            record = read_wrdata(folder / wake.file_name(state), ("in", "out"))
+        for start, style in zip(wake.STARTS, ("-", ":")):
+            record = read_wrdata(folder / start / wake.FILE, ("in", "out"))
             ends, gains = wake.window_gains(record)
             final = wake.settled_gain(record, ends, gains)
             axis.plot((ends - wake.ENABLE_TIME) * 1e6, gains - final, color=f"C{index}", linestyle=style,
-                      linewidth=0.9, label=f"{corner}, {state}")
+                      linewidth=0.9, label=f"{corner}, {start}")
     axis.axhspan(-1, 1, color="0.85", zorder=0)
     axis.set(xlabel="Time after EN rises (us)", ylabel="Gain minus its final value (dB)", ylim=(-10, 3))
     axis.legend(fontsize=6, ncol=2)
