@@ -123,10 +123,10 @@ def printed_figure(path, name):
 
 
 def bench_figure(folder, name):
-    """A figure that a testbench printed, from its deck's log or its measurement's log."""
-    logs = [Path(folder) / log for log in ("post.log", "run.log") if (Path(folder) / log).is_file()]
+    """A figure that a testbench printed, from its measurement's, its deck's or its command's log."""
+    logs = [Path(folder) / log for log in ("post.log", "run.log", "command.log") if (Path(folder) / log).is_file()]
     if not logs:
-        raise FitError(f"{folder}: no run.log or post.log")
+        raise FitError(f"{folder}: no run.log, post.log or command.log")
     for log in logs:
         try:
             return printed_figure(log, name)

@@ -396,3 +396,11 @@ def test_bench_figure_reads_the_measurement_log_first(tmp_path):
     (tmp_path / "post.log").write_text("wake: error: the run has not settled\n")
     with pytest.raises(FitError, match="no wake_us"):
         model_fit.bench_figure(tmp_path, "wake_us")
+
+
+def test_bench_figure_reads_a_command_log(tmp_path):
+    (tmp_path / "command.log").write_text("wake: started\nwake_us = 0.2978\ngain_db = 25.03\n")
+    assert model_fit.bench_figure(tmp_path, "wake_us") == 0.2978
+    (tmp_path / "command.log").write_text("wake: error: the final gains differ\n")
+    with pytest.raises(FitError, match="no wake_us"):
+        model_fit.bench_figure(tmp_path, "wake_us")
