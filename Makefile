@@ -9,6 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON := .venv/bin/python
 RECORDED_CORNERS := tt,ss_cold,ff_hot,ss_hot,ff_hot_1v62
 RECORDED_JOBS ?= 2
+RECORDED_HOLD_JOBS ?= 1
 comma := ,
 space := $(subst ,, )
 
@@ -85,16 +86,23 @@ crossings: netlists layout venv
 	done; \
 	exit $$status
 
-# recorded runs outside CI on the extracted core: supply ramps and EN low pulses,
-# RECORDED_JOBS simulations at a time (make recorded RECORDED_JOBS=5 on 8 cores)
+# recorded runs outside CI on the extracted core: supply ramps, EN low pulses and intervals,
+# RECORDED_JOBS simulations at a time and RECORDED_HOLD_JOBS more for the intervals
+# (make recorded RECORDED_JOBS=5 RECORDED_HOLD_JOBS=3 on 8 cores)
 recorded: netlists layout venv
-	@status=0; \
+	@mkdir -p build/recorded
+	@echo "== wake_hold with 10 us and 1 ms EN low intervals, beside the others"; \
+	signoff sim runs/recorded.toml wake_hold --corner $(RECORDED_CORNERS) --at hold_us=10,1000 -j $(RECORDED_HOLD_JOBS) \
+		--out build/recorded/wake_hold > build/recorded/wake_hold.log 2>&1 & hold=$$!; \
+	status=0; \
 	echo "== startup with 1 us and 100 us ramps"; \
 	signoff sim runs/recorded.toml startup --corner $(RECORDED_CORNERS) --at ramp_us=1,100 -j $(RECORDED_JOBS) \
 		--out build/recorded/startup || status=1; \
 	echo "== wake_pulse with 5, 20 and 100 ns EN low pulses"; \
 	signoff sim runs/recorded.toml wake_pulse --corner $(RECORDED_CORNERS) --at pulse_ns=5,20,100 -j $(RECORDED_JOBS) \
 		--out build/recorded/wake_pulse || status=1; \
+	wait $$hold || status=1; \
+	cat build/recorded/wake_hold.log; \
 	exit $$status
 
 # two-port S-parameters with noise at the five corners, outside CI
