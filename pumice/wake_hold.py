@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from .wake import BAND_DB, ENABLE_TIME, GUARD_SPAN, settled_gain, window_gains
-from .wake_pulse import HOLD_MV, PRE_MIN_NS, RUN_AFTER, bias_response, enable_pulse
+from .wake_pulse import HOLD_MV, PRE_MIN_NS, RUN_AFTER, bias_response, enable_pulse, overshoot
 from .waveform import MeasurementError, Waveform, command_line, read_wrdata
 
 HOLD_FILE = "wake_hold_bias"
@@ -81,8 +81,10 @@ def measure_held(folder, progress=None):
             f"{wave.name}: the gain last leaves {final_gain:.2f} +/- {BAND_DB:g} dB in the window "
             f"ending at {crossing * 1e6:.4f} us, within the last {GUARD_SPAN * 1e6:g} us of the run")
     recovery = max(crossing - rise, 0.0)
+    peak = overshoot(ends, gains, final_gain, rise)
     if progress:
-        progress(f"gain back within {BAND_DB:g} dB of {final_gain:.3f} dB {recovery * 1e6:.4f} us after EN rises")
+        progress(f"gain back within {BAND_DB:g} dB of {final_gain:.3f} dB {recovery * 1e6:.4f} us after EN rises, "
+                 f"at most {peak:.3f} dB above it")
 
     # require PRE to follow the interval unless every bias line held
     pre_ns, moves = bias_response(bias, start, stop, progress)
@@ -94,7 +96,7 @@ def measure_held(folder, progress=None):
             f"{HOLD_MV:g} mV, so the lines were clamped with no precharge to follow")
 
     return {"recovery_us": recovery * 1e6, "gain_db": final_gain, "hold_us": (stop - start) * 1e6,
-            "pre_ns": pre_ns, "bias_move_mv": moved, "carry_mv": carry}
+            "overshoot_db": peak, "pre_ns": pre_ns, "bias_move_mv": moved, "carry_mv": carry}
 
 
 def main(argv=None):

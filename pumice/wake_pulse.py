@@ -67,6 +67,14 @@ def bias_response(bias, start, stop, progress=None):
     return pre_ns, moves
 
 
+def overshoot(ends, gains, final_gain, after):
+    """Largest gain in dB above the final gain among the windows that begin after the given time."""
+    later = gains[ends - WINDOW >= after]
+    if not len(later):
+        raise MeasurementError(f"no whole window after {after * 1e6:.4f} us")
+    return float(np.max(later) - final_gain)
+
+
 def measure_pulse(folder, progress=None):
     """Gain recovery in us after EN returns high, with PRE and the bias lines."""
     folder = Path(folder)
@@ -107,9 +115,11 @@ def measure_pulse(folder, progress=None):
     # require PRE to follow the pulse unless every bias line held
     pre_ns, moves = bias_response(bias, start, stop, progress)
     recovery = max(crossing - stop, 0.0)
+    peak = overshoot(ends, gains, final_gain, stop)
     moved = max(moves.values())
     if progress:
-        progress(f"gain back within {BAND_DB:g} dB {recovery * 1e6:.4f} us after EN returns high")
+        progress(f"gain back within {BAND_DB:g} dB {recovery * 1e6:.4f} us after EN returns high, "
+                 f"at most {peak:.3f} dB above the final gain")
     if pre_ns < PRE_MIN_NS and moved > HOLD_MV:
         raise MeasurementError(
             f"{bias.name}: PRE is high for {pre_ns:.1f} ns after the pulse, less than "
@@ -117,7 +127,7 @@ def measure_pulse(folder, progress=None):
             f"{HOLD_MV:g} mV, so the lines were clamped with no precharge to follow")
 
     return {"recovery_us": recovery * 1e6, "gain_db": final_gain, "gain_before_db": prior_gain,
-            "pre_ns": pre_ns, "bias_move_mv": moved}
+            "overshoot_db": peak, "pre_ns": pre_ns, "bias_move_mv": moved}
 
 
 def main(argv=None):

@@ -81,6 +81,18 @@ def test_known_recovery(tmp_path, delay):
     assert abs(figures["pre_ns"] - 300.0) <= 1.0
     assert abs(figures["bias_move_mv"] - LINE * 1e3) <= 1.0
     assert figures["carry_mv"] <= 1e-6
+    assert abs(figures["overshoot_db"]) <= 0.01
+
+
+def test_known_overshoot(tmp_path):
+    def envelope(t):
+        return np.where((t >= ENABLE + 0.3e-6) & (t < ENABLE + 0.5e-6), 1.3 * GAIN, gain_back_at(0.2e-6)(t))
+    write_held(tmp_path, envelope)
+    figures = measure_held(tmp_path, progress=print)
+    print(f"1.3 times the gain for 200 ns: overshoot {figures['overshoot_db']:.3f} dB, "
+          f"recovery {figures['recovery_us']:.4f} us")
+    assert abs(figures["overshoot_db"] - 20 * np.log10(1.3)) <= 0.02
+    assert abs(figures["recovery_us"] - 0.5) <= WINDOW_US
 
 
 def test_small_carry_step_passes(tmp_path):

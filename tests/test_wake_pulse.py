@@ -61,6 +61,22 @@ def test_known_recovery(tmp_path, delay):
     assert abs(figures["gain_before_db"] - 20.0) <= 0.05
     assert abs(figures["pre_ns"] - 300.0) <= 1.0
     assert abs(figures["bias_move_mv"] - LINE * 1e3) <= 1.0
+    assert abs(figures["overshoot_db"]) <= 0.01
+
+
+def test_known_overshoot(tmp_path):
+    bump_start = PULSE_STOP + 0.1e-6
+    bump_stop = bump_start + 0.15e-6
+
+    def envelope(t):
+        gain = gain_back_at(0.1e-6)(t)
+        return np.where((t >= bump_start) & (t < bump_stop), 1.2 * GAIN, gain)
+    write_pulse(tmp_path, envelope, clamped=True)
+    figures = measure_pulse(tmp_path, progress=print)
+    print(f"1.2 times the gain for 150 ns: overshoot {figures['overshoot_db']:.3f} dB, "
+          f"recovery {figures['recovery_us']:.4f} us")
+    assert abs(figures["overshoot_db"] - 20 * np.log10(1.2)) <= 0.02
+    assert abs(figures["recovery_us"] - (bump_stop - PULSE_STOP) * 1e6) <= WINDOW_US
 
 
 def test_held_bias_without_pre_passes(tmp_path):
