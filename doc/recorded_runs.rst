@@ -101,17 +101,19 @@ The ``wake_pulse`` testbench drives a -50 dBm tone at 403 MHz, raises EN at 0.1 
      - 0.26
      - 283 to 284
 
-PRE fires after every pulse, at every corner. The 5 ns pulse clamps the lines part of the way, and they move by 0.48 to 0.53 V; the 20 and 100 ns pulses move them by 1.02 to 1.23 V. The final gain is 25.22 dB at tt, 23.32 dB at ss_cold, 22.07 dB at ff_hot, 24.53 dB at ss_hot and 20.97 dB at ff_hot_1v62, the gain of ``ac`` at each corner within 0.04 dB. Just before the pulse, 2 us after EN rose, the gain was still 0.05 to 0.41 dB above that final value, so the wake-up leaves a slow tail well inside the 1 dB of the ``wake`` row. The slowest recovery is 0.60 us, after the 100 ns pulse at ss_cold.
+On the earlier design PRE fires after every pulse, at every corner. The 5 ns pulse clamps the lines part of the way, and they move by 0.48 to 0.53 V; the 20 and 100 ns pulses move them by 1.02 to 1.23 V. The final gain is 25.22 dB at tt, 23.32 dB at ss_cold, 22.07 dB at ff_hot, 24.53 dB at ss_hot and 20.97 dB at ff_hot_1v62, the gain of ``ac`` at each corner within 0.04 dB. Just before the pulse, 2 us after EN rose, the gain was still 0.05 to 0.41 dB above that final value, so the wake-up leaves a slow tail well inside the 1 dB of the ``wake`` row. The slowest recovery is 0.60 us, after the 100 ns pulse at ss_cold.
 
-The 5 ns pulse recovers more slowly than the 20 ns pulse at ff_hot and ss_hot. Read window by window (``pumice.wake.window_gains`` on the runs' records), the gain after the 5 ns pulse is within 1 dB of its final value 0.15 us (ff_hot) and 0.18 us (ss_hot) after EN returns high. When PRE ends, 0.3 to 0.4 us after the pulse, the gain steps up and then sinks slowly. After the 20 ns pulse the step peaks 0.93 and 0.96 dB above the final gain; after the 5 ns pulse, which moved the lines only part of the way, it peaks 1.07 and 1.05 dB above it for three windows (75 ns), and the recovery time is taken at the end of those windows. Why the step ends higher after a shorter pulse was not examined further. The recovery stays below a quarter of the 2 us of the ``wake`` row. On the schematic the 5 ns pulse recovered in 0.10 us at ff_hot and 0.15 us at ss_hot.
+On the earlier design the 5 ns pulse recovers more slowly than the 20 ns pulse at ff_hot and ss_hot. Read window by window (``pumice.wake.window_gains`` on the runs' records), the gain after the 5 ns pulse is within 1 dB of its final value 0.15 us (ff_hot) and 0.18 us (ss_hot) after EN returns high. When PRE ends, 0.3 to 0.4 us after the pulse, the gain steps up and then sinks slowly. After the 20 ns pulse the step peaks 0.93 and 0.96 dB above the final gain; after the 5 ns pulse, which moved the lines only part of the way, it peaks 1.07 and 1.05 dB above it for three windows (75 ns), and the recovery time is taken at the end of those windows. Why the step ends higher after a shorter pulse was not examined further. The recovery stays below a quarter of the 2 us of the ``wake`` row. On the schematic the 5 ns pulse recovered in 0.10 us at ff_hot and 0.15 us at ss_hot.
 
-``pumice.wake_pulse`` now also prints ``overshoot_db``, the largest window gain above the final gain among the windows that begin after EN returns high. The 5 ns pulse was run again on the present design at tt and ss_cold:
+``pumice.wake_pulse`` now also prints ``overshoot_db``, the largest window gain above the final gain among the windows that begin after EN returns high. The 5 ns pulse was run again on the present design at tt, ss_cold, ss_hot and ff_hot:
 
 .. code-block:: sh
 
    signoff sim runs/recorded.toml wake_pulse --corner tt,ss_cold --at pulse_ns=5 -j 1 --out /work/runs/recorded/pulse5
+   signoff sim runs/recorded.toml wake_pulse --corner ss_hot --at pulse_ns=5 --out /work/runs/recorded/pulse5_ss_hot
+   signoff sim runs/recorded.toml wake_pulse --corner ff_hot --at pulse_ns=5 --out /work/runs/recorded/pulse5_ff_hot
 
-.. list-table:: 5 ns EN low pulse, extracted core of the present design (run folder ``/work/runs/recorded/pulse5``)
+.. list-table:: 5 ns EN low pulse, extracted core of the present design
    :header-rows: 1
 
    * - Corner
@@ -121,6 +123,7 @@ The 5 ns pulse recovers more slowly than the 20 ns pulse at ff_hot and ss_hot. R
      - Gain before the pulse (dB)
      - PRE high (ns)
      - Largest line move (mV)
+     - Run folder
    * - tt
      - 0.30
      - 0.05
@@ -128,6 +131,7 @@ The 5 ns pulse recovers more slowly than the 20 ns pulse at ff_hot and ss_hot. R
      - 25.04
      - 294
      - 479
+     - ``/work/runs/recorded/pulse5``
    * - ss_cold
      - 0.23
      - 0.39
@@ -135,8 +139,25 @@ The 5 ns pulse recovers more slowly than the 20 ns pulse at ff_hot and ss_hot. R
      - 23.27
      - 287
      - 475
+     - ``/work/runs/recorded/pulse5``
+   * - ss_hot
+     - 0.38
+     - 0.22
+     - 24.27
+     - 24.27
+     - 375
+     - 564
+     - ``/work/runs/recorded/pulse5_ss_hot``
+   * - ff_hot
+     - 0.30
+     - 0.67
+     - 21.85
+     - 21.82
+     - 305
+     - 445
+     - ``/work/runs/recorded/pulse5_ff_hot``
 
-The overshoot that followed the 5 ns pulse on the earlier design is gone at both corners: the largest window lies 0.05 dB above the final gain at tt and 0.39 dB at ss_cold, for one window as PRE ends. Read window by window, the gain at tt stays 1.2 to 2.4 dB below its final value while PRE holds MFN closed across R_F, and comes within 1 dB of it only when PRE ends, so the recovery after the pulse is now set by PRE and takes 0.30 us, against 0.15 us on the earlier design. At ss_cold the gain is back within 1 dB 0.23 us after EN returns high, before PRE ends. The 5 ns pulse at ff_hot and ss_hot, where the earlier design showed 1.07 and 1.05 dB, was not run on the present design.
+The overshoot after the 5 ns pulse has shrunk. At ss_hot, where the earlier design stayed 1.05 dB above its final gain for 75 ns, the largest window now lies 0.22 dB above it. At ff_hot, where it was 1.07 dB, the gain now peaks 0.67 dB above its final value as PRE ends, stays above 0.5 dB for three windows (75 ns) and then sinks slowly. At tt and ss_cold the largest window lies 0.05 and 0.39 dB above the final gain. Read window by window, the gain at tt, ss_hot and ff_hot stays 0.4 to 2.9 dB below its final value while PRE holds MFN closed across R_F, and stays within 1 dB of it only once PRE ends. The recovery after the pulse is therefore set by PRE: 0.30 us at tt and ff_hot against 0.15 and 0.38 us on the earlier design, and 0.38 us at ss_hot against 0.45 us. At ss_cold the gain is back within 1 dB 0.23 us after EN returns high, before PRE ends, and its largest window comes as PRE ends.
 
 The windows are 24.8 ns long, so a recovery time is good to about one window.
 
@@ -150,7 +171,15 @@ An EN low interval of 10 us or 1 ms cannot run at the 40 ps step of the pulse ru
 
 ``pumice.wake_hold`` joins the two bias records on one time axis and measures the recovery with the window gains, the 1 dB band, the drift check and the PRE rule of ``pumice.wake_pulse``. It fails if any recorded line (EN, PRE, VBN, VBP, VB1, XIN, TOP and VDDI) moves by more than 5 mV in the first 2 ns of the recovery run from its value at the end of the interval (``carry_mv``). The tone moves XIN by about 2 mV there. ``hold_us`` is the EN low time between the 50 % points of the two runs.
 
-The 10 us interval uses the same pair of transients as the 1 ms interval. A direct 10 us transient at 40 ps would cover 18 us, three times a wake-length run, while the pair costs one wake-length run and a few seconds for the interval. On this machine, shared with other simulations, the 10 us interval took about 6 s, the 1 ms interval about 3 minutes (50,000 time points) and each recovery run 8.5 to 9 minutes.
+@@CHECK@@
+
+The 10 us interval uses the same pair of transients as the 1 ms interval. A direct 10 us transient at 40 ps would cover 18 us, three times a wake-length run, while the pair costs one wake-length run and a few seconds for the interval. On this machine, shared with other simulations, the 10 us interval took about 6 s, the 1 ms interval about 3 minutes (50,000 time points) and each recovery run 8.5 to 9 minutes. The runs below were made with:
+
+.. code-block:: sh
+
+   signoff sim runs/recorded.toml wake_hold --corner tt --at hold_us=10 --out /work/runs/recorded/hold10_try
+   signoff sim runs/recorded.toml wake_hold --corner tt --at hold_us=1000 --out /work/runs/recorded/hold_tt_1ms
+   signoff sim runs/recorded.toml wake_hold --corner ss_cold --at hold_us=10,1000 -j 1 --out /work/runs/recorded/hold_ss_cold
 
 .. list-table:: Recovery after an EN low interval, extracted core of the present design
    :header-rows: 1
