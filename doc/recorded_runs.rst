@@ -171,7 +171,14 @@ An EN low interval of 10 us or 1 ms cannot run at the 40 ps step of the pulse ru
 
 ``pumice.wake_hold`` joins the two bias records on one time axis and measures the recovery with the window gains, the 1 dB band, the drift check and the PRE rule of ``pumice.wake_pulse``. It fails if any recorded line (EN, PRE, VBN, VBP, VB1, XIN, TOP and VDDI) moves by more than 5 mV in the first 2 ns of the recovery run from its value at the end of the interval (``carry_mv``). The tone moves XIN by about 2 mV there. ``hold_us`` is the EN low time between the 50 % points of the two runs.
 
-@@CHECK@@
+The pair of transients was checked against one direct transient at tt with a 500 ns interval, which is short enough to run at 40 ps throughout:
+
+.. code-block:: sh
+
+   signoff sim runs/recorded.toml wake_hold --corner tt --at hold_us=0.5 --out /work/runs/recorded/hold_tt_500ns
+   signoff sim runs/recorded.toml wake_pulse --corner tt --at pulse_ns=500 --out /work/runs/recorded/pulse500_tt
+
+Both give a recovery of 0.30 us (0.297 and 0.304 us, on window grids that lie 6 ns apart), an overshoot of 0.05 dB, a final gain of 25.03 dB and 294.7 ns of PRE. Just before EN rises, VBN, VBP and VB1 agree within 0.1 mV, and from the end of PRE on the window gains of the two runs agree within 0.005 dB.
 
 The 10 us interval uses the same pair of transients as the 1 ms interval. A direct 10 us transient at 40 ps would cover 18 us, three times a wake-length run, while the pair costs one wake-length run and a few seconds for the interval. On this machine, shared with other simulations, the 10 us interval took about 6 s, the 1 ms interval about 3 minutes (50,000 time points) and each recovery run 8.5 to 9 minutes. The runs below were made with:
 
