@@ -169,7 +169,7 @@ An EN low interval of 10 us or 1 ms cannot run at the 40 ps step of the pulse ru
 1. ``benches/wake_hold.sp`` raises EN at 0.1 us, pulls it low at 2.1 us and stops 0.1 us before the end of the interval (``hold_us``). The tone is off and the maximum step is 20 ns. Its last act is ``wrnodev``, which writes every node voltage as an ``.ic`` line to ``wake_hold.ic``.
 2. ``benches/wake_return.sp`` includes that file, starts with EN low and the tone on, raises EN at 0.1 us and runs for 6 us after it at 40 ps, like the ``wake`` testbench. Without ``uic`` the ``.ic`` nodes are held through the operating point and released at time 0, so the run starts from the state at the end of the interval.
 
-``pumice.wake_hold`` joins the two bias records on one time axis and measures the recovery with the window gains, the 1 dB band, the drift check and the PRE rule of ``pumice.wake_pulse``. It fails if any recorded line (EN, PRE, VBN, VBP, VB1, XIN, TOP and VDDI) moves by more than 5 mV in the first 2 ns of the recovery run from its value at the end of the interval (``carry_mv``). The tone moves XIN by about 2 mV there. ``hold_us`` is the EN low time between the 50 % points of the two runs.
+``pumice.wake_hold`` joins the two bias records on one time axis and measures the recovery with the window gains, the 1 dB band, the drift check and the PRE rule of ``pumice.wake_pulse``. It fails if any recorded line (EN, PRE, VBN, VBP, VB1, XIN, TOP and VDDI) moves by more than 5 mV in the first 2 ns of the recovery run from its value at the end of the interval (``carry_mv``). The tone moves XIN by about 2 mV there. ``hold_us`` is the EN low time between the 50 % points of the two runs. It must be longer than 0.101 us, because the interval run stops 0.1 us before the end of the interval and EN takes 1 ns to fall.
 
 The pair of transients was checked against one direct transient at tt with a 500 ns interval, which is short enough to run at 40 ps throughout:
 
@@ -180,7 +180,7 @@ The pair of transients was checked against one direct transient at tt with a 500
 
 Both give a recovery of 0.30 us (0.297 and 0.304 us, on window grids that lie 6 ns apart), an overshoot of 0.05 dB, a final gain of 25.03 dB and 294.7 ns of PRE. Just before EN rises, VBN, VBP and VB1 agree within 0.1 mV, and from the end of PRE on the window gains of the two runs agree within 0.005 dB.
 
-The 10 us interval uses the same pair of transients as the 1 ms interval. A direct 10 us transient at 40 ps would cover 18 us, three times a wake-length run, while the pair costs one wake-length run and a few seconds for the interval. On this machine, shared with other simulations, the 10 us interval took about 6 s, the 1 ms interval about 3 minutes (50,000 time points) and each recovery run 8.5 to 9 minutes. The runs below were made with:
+The 10 us interval uses the same pair of transients as the 1 ms interval. A direct 10 us transient at 40 ps would cover 18 us, three times a wake-length run, while the pair costs one wake-length run and a few seconds for the interval. On a machine shared with other simulations, the 10 us interval took about 6 s, the 1 ms interval about 3 minutes (50,000 time points) and each recovery run 8.5 to 9 minutes. The runs below were made with:
 
 .. code-block:: sh
 
@@ -198,7 +198,7 @@ The 10 us interval uses the same pair of transients as the 1 ms interval. A dire
      - Final gain (dB)
      - PRE high (ns)
      - Largest line move (mV)
-     - carry_mv
+     - Carry step (mV)
      - Run folder
    * - tt
      - 10 us
