@@ -83,14 +83,14 @@ venv: .venv/stamp
 	touch $@
 
 # every bench once at the typical corner
-typical: netlists layout venv
+typical: netlists layout venv model
 	@for bench in $(BENCHES); do \
 		echo "== $$bench at tt"; \
 		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	done
 
 # block testbenches at the typical corner
-cells: netlists layout
+cells: netlists layout model
 	@for bench in $(CELL_BENCHES); do \
 		echo "== $$bench at tt"; \
 		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
@@ -101,7 +101,7 @@ test: venv
 	$(PYTHON) -m pytest
 
 # noise budget beside .noise at tt and ff_hot, on the extracted core
-budget: netlists layout venv
+budget: netlists layout venv model
 	@for corner in tt ff_hot; do \
 		signoff sim $(CONFIG) budget --corner $$corner --samples 0 > /dev/null || exit 1; \
 		$(PYTHON) -m pumice.budget build/signoff/pumice_boost.sim.budget/spec/budget/$$corner || exit 1; \
@@ -110,7 +110,7 @@ budget: netlists layout venv
 # every bench once at each crossing of the corners, outside CI, CROSSING_JOBS simulations at a time
 CROSSING_JOBS ?= 2
 
-crossings: netlists layout venv
+crossings: netlists layout venv model
 	@status=0; \
 	for bench in $(BENCHES); do \
 		echo "== $$bench at the crossings"; \
@@ -122,7 +122,7 @@ crossings: netlists layout venv
 # recorded runs outside CI on the extracted core: supply ramps, EN low pulses and intervals,
 # RECORDED_JOBS simulations at a time and RECORDED_HOLD_JOBS more for the intervals
 # (make recorded RECORDED_JOBS=5 RECORDED_HOLD_JOBS=3 on 8 cores)
-recorded: netlists layout venv
+recorded: netlists layout venv model
 	@mkdir -p build/recorded
 	@echo "== wake_hold with 10 us and 1 ms EN low intervals, beside the others"; \
 	signoff sim runs/recorded.toml wake_hold --corner $(RECORDED_CORNERS) --at hold_us=10,1000 -j $(RECORDED_HOLD_JOBS) \
@@ -139,7 +139,7 @@ recorded: netlists layout venv
 	exit $$status
 
 # two-port S-parameters with noise at the five corners, outside CI
-touchstone: netlists layout venv
+touchstone: netlists layout venv model
 	signoff sim runs/datasheet.toml sparameters --corner $(RECORDED_CORNERS) --samples 0 -j 2 \
 		--out build/touchstone/run
 	@mkdir -p build/touchstone
