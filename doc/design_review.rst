@@ -150,3 +150,43 @@ The figures in the last column are schematic figures from ``signoff sim signoff/
      - Every MIM is built from 30 x 30 um units (43 in all), the same in the schematic and the layout, and the core's wire loads left its schematic when it was drawn.
      - LVS of lna_core in ``signoff/lna_core.toml``
      - LVS matched, DRC at zero and SIGNOFF PASS in ``signoff run signoff/lna_core.toml``, with 43 units of 30 x 30 um
+
+Review of the drawn core
+------------------------
+
+The drawn core was run again on a clean clone and at more crossings, with its supply testbench in 30 mismatch samples, and its netlists, extraction and wake-up waveforms were read. Every binding row held, but the power row failed under mismatch, the planned model testbench could not fail, and the wake-up figure rested on a start state that ngspice's gmin set. The findings DR21 to DR24 continue the numbering. Every figure in the last column is from the extracted lna_core unless the column says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 14 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Figure
+   * - DR21
+     - With 94 units in M4 and 36 in M7, ``supply`` at tt in 30 mismatch samples gave 2.775 to 3.106 mW around 2.928 mW with a sigma of 0.083 mW, and 7 samples exceeded the 3 mW row. The VBP diode MPD (two units) is common to every branch and carried about two thirds of the variance.
+     - blocks power
+     - MPD is a stack of eight M4 units, four over four, and the mirror outputs MPBN, MPF and MPB1 are stacks of two over two. M4 is 84 units and M7 is 34. The layout follows the unit counts. A project row ``power_mismatch`` holds every sample to 3 mW. Five attempts are in ``doc/failures.rst``.
+     - ``power_mismatch`` and ``power`` at tt, ``noise`` at ff_hot_1v62 and ``twotone`` at ss_hot
+     - 2.755 to 2.944 mW in the 30 samples, mean 2.834 mW, sigma 0.050 mW, mean plus 3 sigma 2.98 mW (``signoff sim signoff/pumice_boost.toml supply --corner tt``). The noise figure at ff_hot_1v62 went from 4.74 to 4.82 dB and IIP3 at ss_hot from -18.61 to -18.65 dBm, with the R_F switch of DR23 in place (``model`` and ``twotone`` testbenches of ``make model-fit``).
+   * - DR22
+     - A model testbench that fits the model's parameters at the corner and then compares would agree with any circuit, faulty or not, so ``model_gain`` could never fail.
+     - hides a fault
+     - The parameters are fitted once by ``make model-fit`` as functions of the process corner, the supply and the temperature, and committed with their generator. The ``model`` testbench only simulates the extracted transistors and the model side by side. The fault ``load_two_squares`` draws R_L with two squares and leaves the parameters alone.
+     - ``model_gain``, ``model_s11`` and ``model_nf`` at every corner, and the fault, which must fail ``model_gain``
+     - A gain error of 0.03 to 0.08 dB at the five corners with the committed cards, and 1.03 to 1.41 dB with R_L of two squares (``signoff sim signoff/pumice_boost.toml model`` on the clean core and on a patched copy)
+   * - DR23
+     - The wake testbench started from the operating point with EN low, which gmin sets at the cold end. From discharged nodes the gain reached its final value on a slow tail (1.19 us at ss_cold) and overshot it by 0.86 dB. Every change of RFIN after PRE recharged C_IN through R_F, which offset XOUT and reached M1's gate through C_C.
+     - degrades wake
+     - ``wake`` runs from two held states (every floating net of lna_core discharged, VDDI at VSS and at VDD) side by side and takes the slower. An nfet MFN (4/0.15 um) shorts R_F while PRE is high, so XOUT is at its final level when PRE ends. The recorded runs add EN-low intervals of 10 us and 1 ms.
+     - ``wake`` at every corner from both states, and ``make recorded``
+     - 0.27 to 0.37 us at the five corners from both states, which agree (``wake`` in ``make model-fit``), against 1.19 us at ss_cold from the discharged state before the switch. After a 5 ns EN pulse the gain rises at most 0.05, 0.39, 0.22 and 0.67 dB above its final value at tt, ss_cold, ss_hot and ff_hot, against 1.05 dB before. After EN intervals of 10 us and 1 ms the gain is back within 1 dB in 0.30 us at tt and ss_cold (``doc/recorded_runs.rst``). The step of 0.67 dB at ff_hot when PRE ends is not traced.
+   * - DR24
+     - The gate-resistance term took the poly sheet alone and left out the poly contacts at each finger end, so every printed noise figure of the budget was 0.02 to 0.04 dB optimistic.
+     - degrades nf
+     - Each finger end adds half the resistance of one licon on poly and one mcon, in series with the distributed gate. The figures are the typical values of the extraction section of the PDK's Magic technology file (152 ohm per licon on poly and 9.3 ohm per mcon).
+     - ``make budget`` at tt and ff_hot
+     - 0.037 dB at tt and 0.038 dB at ff_hot, against 0.021 and 0.022 dB without the contacts, with R_g of 5.1, 2.1, 1.6 and 6.3 ohm for M1, M2, M3 and M6 (``signoff sim signoff/pumice_boost.toml budget`` read by ``python -m pumice.budget``)

@@ -143,7 +143,7 @@ It runs ``signoff sim runs/model_fit.toml`` for four testbenches, ``MODEL_FIT_JO
 
 ``pumice.model_fit`` then reads every run, fits the trends and writes the parameter file. It prints the residuals, model minus transistors, at every point and refuses a missing, garbled or incomplete run. The small-signal residuals are computed from the fitted quantities in the measured environment, and the ``model`` testbench checks them in simulation. The IIP3 and wake-up residuals are zero by construction at these five corners, since each trend passes through its one or two points.
 
-On the design as committed, the runs took 1.5 minutes for ``model_data``, 6.6 minutes for the supply testbench and 11 minutes for ``twotone``, one simulation at a time, and 8 to 10 minutes a corner for ``wake``. The whole of ``make model-fit`` took 36 minutes with two simulations at a time, and it wrote the committed file again unchanged. The worst residuals over the grid were 0.048 dB of gain (ff, 1.62 V, -20 C), 0.0018 in the reflection coefficient and 0.022 dB of noise figure.
+The committed cards come from ``make model-fit MODEL_FIT_JOBS=3`` on the present design (84 units in M4, 34 in M7, the R_F precharge switch), run beside other work. The testbenches took 44 minutes. The fit step then stopped, because it looked for the wake-up figure in a deck's log while ``wake`` had become a command testbench, and after that was mended it was run again alone on the same runs (``python -m pumice.model_fit build/model_fit``). On an earlier design the testbenches took 1.5 minutes for ``model_data``, 6.6 minutes for the supply testbench and 11 minutes for ``twotone``, one simulation at a time, and 8 to 10 minutes a corner for ``wake``. The worst residuals over the grid are 0.049 dB of gain (ff, 1.62 V, -20 C), 0.0019 in the reflection coefficient (ff, 1.62 V, 27 C) and 0.021 dB of noise figure (ff, 1.98 V, -20 C).
 
 Comparison with the transistors
 -------------------------------
@@ -170,7 +170,7 @@ The ``model`` testbench (``pumice.model_bench``) writes two decks from ``benches
      - ``model_nf``
      - 0.3 dB
 
-The figures below are from ``signoff sim signoff/pumice_boost.toml model`` at the five corners and from ``signoff sim runs/model_fit.toml model`` at three points between the grid lines, on the extracted core with the committed cards.
+The figures at the five corners are from ``signoff sim signoff/pumice_boost.toml model`` on the present design with the committed cards. The three points between the grid lines are from ``signoff sim runs/model_fit.toml model`` on an earlier design (94 units in M4, 36 in M7, no R_F switch) with the cards fitted to it, and were not run again.
 
 .. list-table::
    :header-rows: 1
@@ -181,30 +181,30 @@ The figures below are from ``signoff sim signoff/pumice_boost.toml model`` at th
      - S11 error
      - NF error (dB)
    * - tt
-     - 25.23
-     - 0.066
+     - 25.04
+     - 0.063
      - 0.0004
      - 0.001
    * - ss_cold
-     - 23.32
-     - 0.054
+     - 23.16
+     - 0.052
      - 0.0004
      - 0.001
    * - ff_hot
-     - 22.07
-     - 0.066
-     - 0.0015
-     - 0.033
+     - 21.86
+     - 0.063
+     - 0.0016
+     - 0.013
    * - ss_hot
-     - 24.54
-     - 0.030
+     - 24.28
+     - 0.031
      - 0.0003
      - 0.001
    * - ff_hot_1v62
-     - 20.98
-     - 0.080
+     - 20.79
+     - 0.081
      - 0.0003
-     - 0.016
+     - 0.014
    * - ss, 1.7 V, 0 C, high
      - 26.36
      - 0.396
@@ -221,7 +221,7 @@ The figures below are from ``signoff sim signoff/pumice_boost.toml model`` at th
      - 0.001
      - 0.012
 
-The model also runs in the project's own transient testbenches. With the ``twotone`` and ``wake`` decks of tt and the ``pumice_boost_tt`` card in place of the core, ``pumice.twotone`` gives an IIP3 of -18.03 dBm against -17.94 dBm from the extracted core, and ``pumice.wake`` gives a wake-up of 0.323 us against 0.323 us and a settled gain of 25.15 dB against 25.22 dB. Each transient took a few seconds.
+The model also runs in the project's own transient testbenches. On the earlier design, with the ``twotone`` and ``wake`` decks of tt and the ``pumice_boost_tt`` card in place of the core, ``pumice.twotone`` gives an IIP3 of -18.03 dBm against -17.94 dBm from the extracted core, and ``pumice.wake`` gives a wake-up of 0.323 us against 0.323 us and a settled gain of 25.15 dB against 25.22 dB. Each transient took a few seconds.
 
 The point at ss, 1.7 V and 0 C lies next to ss_cold, where the inverter current falls away (design review DR14), and the biquadratic between the grid lines follows that fall only roughly there.
 

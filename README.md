@@ -31,49 +31,41 @@ The leaf cells are xschem schematics in `xschem/`. lna_core is also drawn, by `l
 
 Every row is simulated on the extraction of lna_core with the schematics of the other three cells. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and MIM high), ff_hot (ff, 1.98 V, 85 C, resistors and MIM low), ss_hot (ss, 1.62 V, 85 C, resistors and MIM high) and ff_hot_1v62 (ff, 1.62 V, 85 C, resistors and MIM low). The mismatch rows take 30 fixed-seed samples at tt.
 
-The table below is from single-corner runs of the present design (84 units in M4, 34 in M7, a VBP diode of eight units) on the extracted core, one `signoff sim signoff/pumice_boost.toml BENCH --corner C --samples 0` for each bench and corner. The wake testbench took about 9 minutes a corner.
+The table below is from the present design (84 units in M4, 34 in M7, a stacked VBP diode, the precharge switch across R_F) on the extracted core. Each row comes from one `signoff sim signoff/pumice_boost.toml BENCH` at the five corners, except IIP3 (the `twotone` runs of `make model-fit`) and the wake-up rows (the `wake` runs of `make datasheet`), on the same circuit. `doc/datasheet.rst` gives the same figures as a datasheet.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot | ff_hot_1v62 |
 |---|---|---|---|---|---|---|
-| Gain over 401 to 406 MHz (dB) | at least 15 | 25.06 | 23.19 | 21.87 | 24.31 | 20.81 |
-| S11 over 401 to 406 MHz (dB) | at most -8 | -20.87 | -21.16 | -24.09 | -27.08 | -19.36 |
-| Noise figure at 403 MHz (dB) | at most 5 | 3.71 | 4.21 | 4.65 | 4.62 | 4.81 |
-| IIP3 (dBm) | at least -20 | -18.01 | -17.68 | -16.63 | -18.65 | -16.59 |
-| Wake-up from EN (us) | at most 2 | 0.42 | 0.45 | 0.30 | 0.87 | 0.84 |
+| Gain over 401 to 406 MHz (dB) | at least 15 | 25.01 | 23.12 | 21.83 | 24.24 | 20.77 |
+| S11 over 401 to 406 MHz (dB) | at most -8 | -21.20 | -20.81 | -23.85 | -27.48 | -19.20 |
+| Noise figure at 403 MHz (dB) | at most 5 | 3.72 | 4.22 | 4.67 | 4.63 | 4.82 |
+| IIP3 (dBm) | at least -20 | -18.02 | -17.67 | -16.63 | -18.64 | -16.59 |
+| Wake-up from EN (us) | at most 2 | 0.30 | 0.30 | 0.30 | 0.37 | 0.27 |
+| Gain after wake-up (dB) | at least 15 | 25.03 | 23.15 | 21.85 | 24.27 | 20.79 |
 | Power-down current (nA) | at most 200 | 0.48 | 0.25 | 1.63 | 1.01 | 1.34 |
 | Active power (mW) | at most 3, at tt | 2.85 | 1.69 | 3.25 | 2.48 | 2.55 |
 | Loop gain margin (dB) | at least 10 | 55.2 | 56.6 | 31.8 | 31.3 | 32.1 |
-| Loop phase margin (deg) | at least 45 | 62.8 | 61.4 | 67.6 | 61.3 | 69.0 |
+| Loop phase margin (deg) | at least 45 | 62.9 | 61.5 | 67.7 | 61.3 | 69.0 |
 | Start-up after a 10 us ramp (us) | at most 2 | 0 | 1.11 | 0 | 0.03 | 0 |
 | Inverter current (mA) | 0.8 to 1.0, own row | 0.880 | 0.374 | 0.918 | 0.845 | 0.878 |
+| Model gain error (dB) | at most 1 | 0.063 | 0.052 | 0.063 | 0.031 | 0.081 |
+| Model reflection error | at most 0.03 | 0.0004 | 0.0004 | 0.0016 | 0.0003 | 0.0003 |
+| Model noise-figure error (dB) | at most 0.3 | 0.001 | 0.001 | 0.013 | 0.001 | 0.014 |
 
-The power row applies at tt only. Before M4 and M7 were cut, `make check` on a clean clone of commit b3ffea7 gave 4.74 dB of noise figure at ff_hot_1v62 and -18.61 dBm of IIP3 at ss_hot, so the cut costs 0.07 and 0.04 dB of those margins. The same run gave wake-up times of 0.32, 0.40, 0.30, 0.47 and 0.79 us. The rise at ss_hot, from 0.47 to 0.87 us, lies on the slow tail that design review DR23 describes there, where a small change of the start state moves the figure by several hundred nanoseconds.
+The power row applies at tt only. The wake-up time is the slower of two power-down start states, and both gave the same figure at every corner. Before M4 and M7 were cut and the R_F switch was added, `make check` on a clean clone of commit b3ffea7 gave 4.74 dB of noise figure at ff_hot_1v62 and -18.61 dBm of IIP3 at ss_hot, so the present design gives up 0.08 and 0.03 dB of those margins, and it gave wake-up times of 0.32 to 0.79 us from the start state that gmin set.
 
-| Mismatch row (30 samples at tt) | Limit | 96 units, one diode unit | 94 units, two diode units | 84 units, stacked diode (present) |
-|---|---|---|---|---|
-| Gain, lowest (dB) | at least 15 | 24.41 | 24.51 | 24.65 |
-| S11, highest (dB) | at most -8 | -16.32 | -17.63 | -19.75 |
-| Noise figure, highest (dB) | at most 5 | 3.77 | 3.77 | 3.79 |
-| Active power, highest (mW) | at most 3 | not run | 3.106 | 2.944 |
-| Active power, mean plus 3 sigma (mW) | at most 3, design target | not run | not run | 2.98 |
-| Inverter current (mA) | 0.8 to 1.0 | 0.877 to 1.016 | 0.866 to 0.957 | 0.846 to 0.902 |
-| Inverter current spread (sigma/mean) | at most 0.035 | 0.034 | 0.027 | 0.017 |
-| Common-gate current spread (sigma/mean) | at most 0.05 | 0.048 | 0.038 | 0.023 |
-| Follower current spread (sigma/mean) | at most 0.05 | 0.048 | 0.043 | 0.033 |
-
-The wake-up row above was taken from the power-down state that gmin set. Since then the `wake` testbench starts from two held states, and lna_core has a precharge switch across R_F (`doc/failures.rst`). On the extracted core the wake-up is then 0.30 us at tt, ss_cold and ss_hot, with final gains of 25.17, 23.24 and 24.46 dB (`signoff sim signoff/pumice_boost.toml wake --corner C`). The other corners were not run again.
-
-| Mismatch row (30 samples at tt) | Limit | 96 units, one diode unit | 94 units, two diode units (present) |
+| Mismatch row (30 samples at tt) | Limit | 94 units, two diode units | Present design |
 |---|---|---|---|
-| Gain, lowest (dB) | at least 15 | 24.41 | 24.51 |
-| S11, highest (dB) | at most -8 | -16.32 | -17.63 |
-| Noise figure, highest (dB) | at most 5 | 3.77 | 3.77 |
-| Inverter current (mA) | 0.8 to 1.0 | 0.877 to 1.016 | 0.866 to 0.957 |
-| Inverter current spread (sigma/mean) | at most 0.035 | 0.034 | 0.027 |
-| Common-gate current spread (sigma/mean) | at most 0.05 | 0.048 | 0.038 |
-| Follower current spread (sigma/mean) | at most 0.05 | 0.048 | 0.043 |
+| Gain, lowest (dB) | at least 15 | 24.51 | 24.61 |
+| S11, highest (dB) | at most -8 | -17.63 | -20.16 |
+| Noise figure, highest (dB) | at most 5 | 3.77 | 3.79 |
+| Active power, highest (mW) | at most 3 | 3.106 | 2.953 |
+| Active power, mean plus 3 sigma (mW) | at most 3, design target | 3.18 (nominal plus 3 sigma) | 2.968 |
+| Inverter current (mA) | 0.8 to 1.0 | 0.866 to 0.957 | 0.849 to 0.906 |
+| Inverter current spread (sigma/mean) | at most 0.035 | 0.027 | 0.015 |
+| Common-gate current spread (sigma/mean) | at most 0.05 | 0.038 | 0.018 |
+| Follower current spread (sigma/mean) | at most 0.05 | 0.043 | 0.031 |
 
-The first column is from a whole `signoff run -j 2 signoff/pumice_boost.toml` on the extracted core before the VBP diode was doubled, and the other two from `signoff sim signoff/pumice_boost.toml ac --corner tt`, `noise --corner tt` and `supply --corner tt` on the extracted core. The inverter current misses its own row at ss_cold, where the stack runs out of headroom (design review DR14, five attempts in `doc/failures.rst`; M2 and M3 as low-threshold devices would give 0.88 mA there, at 0.17 dB more noise figure at ff_hot_1v62 on the schematic). On the schematic, before lna_core was drawn, the same rows gave 27.09, 26.07, 23.61, 26.99 and 22.48 dB of gain and 3.50, 3.90, 4.36, 4.28 and 4.50 dB of noise figure at the five corners. The extraction costs about 1.5 to 2.5 dB of gain and up to 0.27 dB of noise figure.
+The first column is from the extracted core before design review DR21, and the second from `signoff sim signoff/pumice_boost.toml ac` and `noise` and the `supply` run of `make datasheet`. The same `ac` and `noise` runs drew 30 samples at each of the other four corners too, and the worst noise figure of those is 4.92 dB at ff_hot_1v62. The inverter current misses its own row at ss_cold, where the stack runs out of headroom (design review DR14, five attempts in `doc/failures.rst`; M2 and M3 as low-threshold devices would give 0.88 mA there, at 0.17 dB more noise figure at ff_hot_1v62 on the schematic). On the schematic, before lna_core was drawn, the same rows gave 27.09, 26.07, 23.61, 26.99 and 22.48 dB of gain and 3.50, 3.90, 4.36, 4.28 and 4.50 dB of noise figure at the five corners. The extraction costs about 1.5 to 2.5 dB of gain and up to 0.3 dB of noise figure.
 
 ### Design targets
 
@@ -85,7 +77,7 @@ Before the core was drawn, the schematic was held to tighter targets than the ro
 | IIP3 at least -18.5 dBm | -18.57 dBm | ss_hot |
 | S11 at most -10 dB | -12.98 dB | crossing ff_cold |
 | Inverter current 0.8 to 1.0 mA | 0.39 mA | ss_cold (DR14) |
-| Gate-resistance term at most 0.05 dB | 0.022 dB | ff_hot, extracted |
+| Gate-resistance term at most 0.05 dB | 0.038 dB | ff_hot, extracted, with the contacts (DR24) |
 
 The three follower currents tried against the noise figure and IIP3, and the five attempts on the active power under mismatch, are in `doc/failures.rst`. The 3 mW row leaves no room for more current.
 
@@ -104,7 +96,7 @@ The IREF range is from `iref_v` of the `ac` testbench on the schematic, fed by t
 
 ## Running
 
-You need the sky130A PDK under `$PDK_ROOT`, ngspice, xschem, Magic, Python 3 and the sign-off command `signoff`, which is installed on the design machines and is not part of this project. `signoff` builds nothing. It simulates the testbenches of `signoff/pumice_boost.toml` at every corner and holds each figure to the specification, checks the layout of lna_core in `signoff/lna_core.toml` (DRC, LVS and extraction), and its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
+You need the sky130A PDK under `$PDK_ROOT`, ngspice, xschem, Magic, OpenVAF, Python 3 (with numpy, scipy, scikit-rf, matplotlib and pytest from `requirements.txt`, which the Makefile installs into `.venv`) and the sign-off command `signoff`, which is installed on the design machines and is not part of this project. `signoff` builds nothing. It simulates the testbenches of `signoff/pumice_boost.toml` at every corner and holds each figure to the specification, checks the layout of lna_core in `signoff/lna_core.toml` (DRC, LVS and extraction), and its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
 
 The main job builds the netlists and runs every testbench once at the typical corner:
 
@@ -118,16 +110,19 @@ The tests build everything, run the Python tests, print the noise budget at tt a
 make check
 ```
 
-`make check` is what CI runs, through `.ci/run`. The layout is drawn first by `make layout`. Because the extracted core has one transistor per finger, the `wake` testbench took about 30 minutes for each corner beside the other testbenches. Its two start states run as two ngspice processes at once, and alone at one corner it took about 9 minutes on two cores.
+`make check` is what CI runs, through `.ci/run`. The layout is drawn first by `make layout`, and the model is compiled by `make model`. The extracted core has one transistor per finger, so the `wake` testbench is the longest. Its two start states run as two ngspice processes at once, and one corner takes about 9 minutes on two cores. On a clean clone `make check` took 19 min 40 s on 8 cores before the `wake` testbench ran its two start states and the `model` testbench was added.
 
-The recorded runs (supply ramps of 1 us and 100 us, and EN low pulses of 5, 20 and 100 ns after a wake-up, on the extracted core) and the crossings of the corners are not part of CI. The figures of the crossings were made on the schematic before lna_core was drawn; the target now simulates the extracted core and has not been run on it. You make them with the commands below, and their figures are kept in `doc/recorded_runs.rst` and `doc/crossings.rst`:
+The recorded runs (supply ramps of 1 us and 100 us, EN low pulses of 5, 20 and 100 ns after a wake-up, and EN low intervals of 10 us and 1 ms), the crossings of the corners, the model's fit and the datasheet's runs are not part of CI. You make them with the commands below. Their figures are kept in `doc/recorded_runs.rst`, `doc/crossings.rst`, `doc/model.rst` and `doc/datasheet.rst`:
 
 ```
 make recorded
 make crossings
+make model-fit
+make touchstone
+make datasheet
 ```
 
-The model's fit is not part of CI either. `make model-fit` reruns it on the present design and rewrites `model/pumice_boost_parameters.spice`, which you then commit. `make signoff` and `make check` compile the model first, and `.ci/run` stops if `openvaf` is missing.
+`make model-fit` reruns the fit on the present design and rewrites `model/pumice_boost_parameters.spice`, which you then commit. `make touchstone` writes one Touchstone file per corner under `build/touchstone`, and `make datasheet` runs the datasheet's testbenches under `build/datasheet` and draws its plots into `doc/`. `make signoff` and `make check` compile the model first, and `.ci/run` stops if `openvaf` is missing.
 
 | Testbench | Figures |
 |---|---|
@@ -140,6 +135,10 @@ The model's fit is not part of CI either. `make model-fit` reruns it on the pres
 | `pumice/loop_deck.py` | gain and phase margins of the gm-boost loop, by `pumice.loop` |
 | `benches/startup.sp` | settling of the supply current after a 10 us supply ramp with EN following it, against a normal EN wake-up at the same corner, by `pumice.startup` |
 | `benches/wake_pulse.sp` | recovery of the gain after an EN low pulse, with PRE and the bias lines, by `pumice.wake_pulse` (recorded runs only) |
+| `benches/wake_hold.sp` and `benches/wake_return.sp`, run by `pumice/wake_hold_deck.py` | an EN low interval as its own coarse transient with the tone off, then the recovery from its node voltages, by `pumice.wake_hold` (recorded runs only) |
+| `pumice/model_bench.py` | the extracted core and the model side by side at 403 MHz, ac and noise only: gain, reflection and noise-figure errors |
+| `pumice/sparameter_deck.py` | two-port S-parameters with noise parameters from ngspice's `sp`, written as Touchstone through scikit-rf (`make touchstone` only) |
+| `benches/datasheet/` | gain, S11 and noise figure from 300 to 500 MHz, and two-tone levels of -45, -30 and -25 dBm, for the datasheet's plots (`make datasheet` only) |
 | `benches/cells/` | block testbenches of lna_bias, lna_ctrl and lna_power, run by `make cells` |
 
 Every testbench drives RFIN from a 50 ohm port through a 100 pF DC block with 0.2 pF of pad, feeds VDD through 1 ohm and EN through 500 ohm with 1 ns edges, and pushes the 10 uA reference from VDD with 10 Mohm and 1 pF across it. RFOUT drives a 2 pF cap_mim_m3_1 into two nfet_01v8 switches (10/0.15 um, gates at VDD) and a 1 kohm baseband load. Gain is taken from RFIN to that load. These are in `benches/environment.spice`.
@@ -152,12 +151,12 @@ The active power is 2.85 mW at tt and 1.8 V on the extracted core, against the 3
 |---|---|---|---|
 | Inverter M2, M3 from M4 | 0.88 | 1.58 | the boost Gm of about 28 mS, the largest noise term, 0.9 of F - 1 at ff_hot |
 | Common-gate M1 and sink M5 | 0.30 | 0.54 | the 50 ohm match with the boost, and the gain |
-| Follower M6 and sink M7 | 0.34 | 0.61 | IIP3 with the mixer's load, -18.65 dBm at ss_hot |
+| Follower M6 and sink M7 | 0.34 | 0.61 | IIP3 with the mixer's load, -18.64 dBm at ss_hot |
 | Bias, reference and control | 0.06 | 0.11 | the four bias lines and their precharge |
 
-Every branch mirrors the 10 uA reference, so the branches move together under mismatch. In 30 mismatch samples at tt the active power lies between 2.755 and 2.944 mW, with a mean of 2.834 mW and a sigma of 0.050 mW, so the mean plus three sigma is 2.98 mW. The row `power_mismatch` holds every sample to the 3 mW limit. The spread is kept down by the VBP diode, which is a stack of eight M4 units (four in parallel over four) at 20 uA, and by the pfet mirror outputs MPBN, MPF and MPB1, which are stacks of two units over two from the same gate. The stack needs the V_SG of a single unit at about 10.4 uA, so each of the 84 units of M4 carries that current, while the stacked outputs carry half the diode's 20 uA. The remaining spread comes from the testbench's reference (0.97 %), from MREF against MSNK (0.68 %) and from the follower's diode MFD against M7 (2.64 %).
+Every branch mirrors the 10 uA reference, so the branches move together under mismatch. In 30 mismatch samples at tt the active power lies between 2.748 and 2.953 mW, with a mean of 2.839 mW and a sigma of 0.043 mW, so the mean plus three sigma is 2.97 mW (the `supply` run of `make datasheet`, present design). Before the R_F switch was added the same samples gave a sigma of 0.050 mW and 2.98 mW. The row `power_mismatch` holds every sample to the 3 mW limit. The spread is kept down by the VBP diode, which is a stack of eight M4 units (four in parallel over four) at 20 uA, and by the pfet mirror outputs MPBN, MPF and MPB1, which are stacks of two units over two from the same gate. The stack needs the V_SG of a single unit at about 10.4 uA, so each of the 84 units of M4 carries that current, while the stacked outputs carry half the diode's 20 uA. The remaining spread comes from the testbench's reference (0.97 %), from MREF against MSNK (0.68 %) and from the follower's diode MFD against M7 (2.64 %), read from 30 samples of `ac` before the R_F switch was added.
 
-Each part is held by a row at its worst corner. The inverter at 0.55 mA gave 6.3 dB of noise figure at ff_hot, and the follower at 0.23 mA gave -19.1 dBm at tt (`doc/failures.rst`). The noise figure at ff_hot_1v62 and IIP3 at ss_hot are within 0.19 and 1.35 dB of their rows on the extracted core. Cutting the follower further costs IIP3 at ss_hot quickly (30 units of M7 gave -19.07 dBm on the schematic), and cutting the inverter costs noise figure at ff_hot_1v62, so no more current was taken out for the aim.
+Each part is held by a row at its worst corner. The inverter at 0.55 mA gave 6.3 dB of noise figure at ff_hot, and the follower at 0.23 mA gave -19.1 dBm at tt (`doc/failures.rst`). The noise figure at ff_hot_1v62 and IIP3 at ss_hot are within 0.18 and 1.36 dB of their rows on the extracted core. Cutting the follower further costs IIP3 at ss_hot quickly (30 units of M7 gave -19.07 dBm on the schematic), and cutting the inverter costs noise figure at ff_hot_1v62, so no more current was taken out for the aim.
 
 ## Logic
 
@@ -185,35 +184,36 @@ The devices are found by connectivity in lna_core, so the extracted netlist, wit
 
 Each noise is carried to the output through a small-signal model of the input. M1 is a boosted common-gate device whose channel current is -(gm1 (1 + A) + gmb1) v(RFIN) + gds1 (v(D1) - v(RFIN)), where A is the boost taken from the ac analysis, and the remaining admittances at RFIN and D1 are found from the signal there. The two nodal equations then give the output for a current at RFIN (the sink, R_F), at D1 (R_L) and across M1. A noise current at XOUT reaches the gate of M1 through the inverter's output impedance |v(XOUT)/v(XIN)|/(gm2 + gm3) and the C_C divider. Any missing table, unreadable row or missing device stops the budget with an error.
 
-The gate resistance is in no model (rgatemod = 0), so the budget adds it from the drawn geometry. A finger of width W/nf and length L is R_sq W/(nf L) end to end, and a distributed gate fed from both ends acts as a twelfth of that (a third of each half in parallel). The nf fingers are in parallel, so R_g = R_sq (W/nf)/(12 L nf), with R_sq = 48 ohm/sq. Its noise 4kTR_g is carried like a gate voltage of M1, M2, M3 and M6.
+The gate resistance is in no model (rgatemod = 0), so the budget adds it from the drawn geometry. A finger of width W/nf and length L is R_sq W/(nf L) end to end, and a distributed gate fed from both ends acts as a twelfth of that (a third of each half in parallel). Each finger end is fed through one poly contact (licon) and one via to metal 1 (mcon), so each end adds R_c = 152 + 9.3 ohm, and the two ends in parallel add R_c/2 in series. The nf fingers are in parallel, so R_g = (R_sq (W/nf)/(12 L) + R_c/2)/nf, with R_sq = 48.2 ohm/sq. The sheet and contact figures are the typical values of the extraction section of the PDK's Magic technology file (sky130A.tech); its high-end figures are 252 and 23 ohm for the two contacts. Its noise 4kTR_g is carried like a gate voltage of M1, M2, M3 and M6.
 
 The follower's output is taken as a source gm6 Z_F v(D1) behind Z_F, driving the loop Z_L of the mixer's MIM, the two switches and the 1 kohm baseband load. Z_L is R_BB divided by the ac gain from RFOUT to BB, and the loaded follower gain gm6 (Z_F || Z_L) gives Z_F. The channel noise of M6 and M7 is a gate voltage i/gm6. The switches, held on at zero drain-source voltage, are a series noise of 4kT/gds with gds from the operating point, and R_BB's own noise reaches BB through (Z_F + Z_L - R_BB)/R_BB; both are referred to the gate through gm6 Z_F.
 
-`make budget` fails when a main term (at least 10% of F - 1 in `.noise`) lies more than 25% from its `.noise` contribution, when the budget's total is more than 0.3 dB from `.noise`, or when the gate-resistance term exceeds 0.05 dB. A miss that is known can be listed in `signoff/pending` under a key such as `budget_m1_ff_hot` (the term in lower case and the corner), and `make budget` then prints it as a listed miss without failing. A listed key under which nothing misses fails. None is listed now. The figures below are from the extracted core: `signoff sim signoff/pumice_boost.toml budget` at tt and at ff_hot, each folder then read by `python -m pumice.budget`, which is what `make budget` runs.
+`make budget` fails when a main term (at least 10% of F - 1 in `.noise`) lies more than 25% from its `.noise` contribution, when the budget's total is more than 0.3 dB from `.noise`, or when the gate-resistance term exceeds 0.05 dB. A miss that is known can be listed in `signoff/pending` under a key such as `budget_m1_ff_hot` (the term in lower case and the corner), and `make budget` then prints it as a listed miss without failing. A listed key under which nothing misses fails. None is listed now. The figures below are from the extracted core of the present design: `signoff sim signoff/pumice_boost.toml budget` at the five corners (build/final on commit a553058's circuit), with the tt and ff_hot folders then read by `python -m pumice.budget`, which is what `make budget` runs.
 
 | Term (F - 1) | tt budget | tt `.noise` | ff_hot budget | ff_hot `.noise` |
 |---|---|---|---|---|
-| M1 | 0.163 | 0.187 | 0.308 | 0.329 |
-| inverter M2, M3 | 0.678 | 0.761 | 0.856 | 0.949 |
-| R_OUT | 0.037 | 0.041 | 0.057 | 0.063 |
-| load R_L | 0.101 | 0.095 | 0.181 | 0.168 |
-| sink M5 | 0.142 | 0.136 | 0.154 | 0.146 |
-| R_F and R_G | 0.005 | 0.008 | 0.007 | 0.011 |
-| follower, mixer, load | 0.081 | 0.088 | 0.178 | 0.191 |
-| bias lines | 0.007 | 0.011 | 0.009 | 0.018 |
-| gate resistance | 0.011 | | 0.015 | |
-| NF (dB) | 3.45 | 3.67 | 4.39 | 4.59 |
+| M1 | 0.169 | 0.193 | 0.320 | 0.342 |
+| inverter M2, M3 | 0.688 | 0.775 | 0.874 | 0.971 |
+| R_OUT | 0.038 | 0.043 | 0.061 | 0.067 |
+| load R_L | 0.102 | 0.096 | 0.184 | 0.170 |
+| sink M5 | 0.143 | 0.137 | 0.154 | 0.146 |
+| R_F and R_G | 0.005 | 0.008 | 0.007 | 0.012 |
+| follower, mixer, load | 0.086 | 0.093 | 0.189 | 0.204 |
+| bias lines | 0.006 | 0.011 | 0.008 | 0.017 |
+| gate resistance | 0.020 | | 0.026 | |
+| NF (dB), without R_g | 3.49 | 3.72 | 4.47 | 4.67 |
+| NF (dB), with R_g | 3.53 | | 4.51 | |
 
-Every main term lies within 13% of `.noise` at both corners, and the totals are 0.22 and 0.20 dB low. The gate resistance is 2.9, 1.2, 0.9 and 3.6 ohm for M1, M2, M3 and M6 and adds 0.021 dB at tt and 0.022 dB at ff_hot. The R_F and bias terms are below the main share and read about half of `.noise`, because they leave out the correlated parts of R_F's noise and the bias lines beyond M4. At ff_hot the follower term splits into 0.069 for M6, 0.059 for M7, 0.014 for the switches and 0.036 for R_BB, against 0.070, 0.073, 0.014 and 0.034 in `.noise`.
+Every main term lies within 12% of `.noise` at both corners, and the totals without R_g are 0.23 and 0.20 dB low. The gate resistance is 5.1, 2.1, 1.6 and 6.3 ohm for M1, M2, M3 and M6, most of it the contacts, and adds 0.037 dB at tt and 0.038 dB at ff_hot (0.030 to 0.038 dB at the five corners). Without the contacts it was 2.9, 1.2, 0.9 and 3.6 ohm and 0.021 and 0.022 dB (design review DR24). The R_F and bias terms are below the main share and read about half of `.noise`, because they leave out the correlated parts of R_F's noise and the bias lines beyond M4.
 
 | Device | gamma at tt | gamma at ff_hot |
 |---|---|---|
 | M1 | 1.28 | 1.20 |
-| M2 | 1.39 | 1.36 |
-| M3 | 1.03 | 1.16 |
-| M4 unit | 0.96 | 0.99 |
+| M2 | 1.38 | 1.36 |
+| M3 | 1.03 | 1.15 |
+| M4 unit | 0.97 | 0.99 |
 | M5 unit | 2.12 | 2.18 |
-| M6 | 1.54 | 1.64 |
+| M6 | 1.53 | 1.62 |
 | M7 unit | 2.12 | 2.21 |
 
 The factors include the kit's flicker noise at 403 MHz, which is about a tenth of an nfet's channel noise. The poly resistors make 1.00 of 4kT/R at tt and 0.97 at ff_hot.
@@ -249,8 +249,8 @@ lna_core is drawn by `layout/lna_core.tcl` with the kit's device generators. It 
 
 `model/pumice_boost.va` is a Verilog-A model of the whole IP, compiled by `make model` with OpenVAF into `build/model/pumice_boost.osdi`. It has an input admittance, a gain with one pole and a cubic term behind the follower's output impedance, white input noise, a first-order wake-up from EN and the supply current. Its parameters are in `model/pumice_boost_parameters.spice`, one `.model` card for each process corner (`pumice_boost_tt`, `pumice_boost_ss` with high passives, `pumice_boost_ff` with low), and follow the supply and the temperature, which the module reads itself. In a plain ngspice deck you load it with `pre_osdi build/model/pumice_boost.osdi` inside `.control`, include the cards and place `ndut VDD VSS RFIN RFOUT EN IREF pumice_boost_tt`. In signoff, `[spice] osdi` loads it.
 
-`make model-fit` fits the cards from runs of the extracted core, outside CI, and the `model` testbench compares the model with the extracted core at every corner without refitting. The largest gain error at the five corners is 0.08 dB (ff_hot_1v62), against 1 dB. `doc/model.rst` gives the equations, the parameters, the fit and the comparison.
+`make model-fit` fits the cards from runs of the extracted core, outside CI, and the `model` testbench compares the model with the extracted core at every corner without refitting. The largest gain error at the five corners is 0.081 dB (ff_hot_1v62), against 1 dB. `doc/model.rst` gives the equations, the parameters, the fit and the comparison.
 
 ## Status
 
-Open items are listed in `signoff/pending`, which CI prints. The inverter current at ss_cold (DR14), the two design targets above and the datasheet are still open. The findings of the design review and their coverage are in `doc/design_review.rst`, and the design failures met so far are in `doc/failures.rst`.
+Open items are listed in `signoff/pending`, which CI prints. The inverter current at ss_cold (DR14) is out of reach and is printed as unmet with its best figure, and the two design targets above are still open. The datasheet is `doc/datasheet.rst`. The findings of the design review and their coverage are in `doc/design_review.rst`, and the design failures met so far are in `doc/failures.rst`.
