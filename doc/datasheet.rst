@@ -397,6 +397,6 @@ The model contains an input admittance, a gain with one pole and a cubic term be
 Out of reach
 ------------
 
-The inverter current misses the project's own row of 0.8 to 1.0 mA at ss_cold (0.374 mA), where M2 and M3 need about 1.57 V at their trip point at 1.62 V and -20 C, so the current source M4 leaves saturation. Five recorded attempts (wider devices, forward body bias, both, and low-threshold devices) either missed the row or broke the noise target at the hot end, the best being 0.88 mA with M2 and M3 as low-threshold devices at 4.66 dB of noise figure at ff_hot_1v62 on the schematic. The gain, match and noise rows hold at ss_cold. The row is printed as unmet and stays in ``signoff/pending``.
+The inverter current misses the project's own row of 0.8 to 1.0 mA at ss_cold (0.374 mA), where M2 and M3 need about 1.57 V at their trip point at 1.62 V and -20 C, so the current source M4 leaves saturation. Five recorded attempts (wider devices, forward body bias, both, and low-threshold devices) either missed the row or broke the noise target at the hot end, the best being 0.88 mA with M2 and M3 as low-threshold devices at 4.66 dB of noise figure at ff_hot_1v62 on the schematic. The gain, match and noise rows hold at ss_cold. The row lists the five records in ``doc/attempts/`` as out of reach, is printed as unmet and stays in ``signoff/pending``.
 
 The schematic design targets of at most 4.5 dB of noise figure and at least -18.5 dBm of IIP3 are missed by 0.07 dB since M4 and M7 were cut for the active power under mismatch, and stay listed in ``signoff/pending``. The rows of the specification (5 dB and -20 dBm) hold at every corner and crossing.

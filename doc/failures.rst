@@ -27,7 +27,7 @@ None of them holds the inverter current at ss_cold without giving up the noise m
 4. M2 as an nfet_01v8_lvt of the same size: 0.58 mA at ss_cold, and 4.50 dB at ff_hot_1v62.
 5. M2 and M3 both low-threshold, M3 as a pfet_01v8_lvt of 480 um at its shortest length of 0.35 um: 0.88 mA at ss_cold and 0.93 to 0.97 mA at tt and ff_hot, but 4.66 dB at ff_hot_1v62, because the longer pfet gives less gm for more gate capacitance. M3 at 240 and 320 um gave 4.73 and 4.69 dB. The gain at ss_cold rises to 29.8 dB, S11 there to -11.1 dB, and the IM3 products at ss_cold grow by 3.4 dB/dB between -40 and -35 dBm, so the two-tone testbench gives no IIP3 there. IIP3 at ss_hot is -18.46 dBm.
 
-So the design keeps M2 and M3 as nfet_01v8 and pfet_01v8 of 360 and 480 um with M3's well on TOP. The best figure is 0.395 mA at ss_cold on the schematic (0.381 mA extracted), and the row ``inverter_current`` stays open in ``signoff/pending``. The low-threshold pair is the only change found that meets the row, and it costs 0.17 dB of noise figure at the hot end, where the extracted core already gives 4.74 dB against the 5 dB row.
+So the design keeps M2 and M3 as nfet_01v8 and pfet_01v8 of 360 and 480 um with M3's well on TOP. The best figure is 0.395 mA at ss_cold on the schematic (0.381 mA extracted), and the row ``inverter_current`` stays open in ``signoff/pending``. Each of the five attempts has its own record in ``doc/attempts/``, which the row lists as ``out_of_reach``. The low-threshold pair is the only change found that meets the row, and it costs 0.17 dB of noise figure at the hot end, where the extracted core already gives 4.74 dB against the 5 dB row.
 
 Inverter current following the resistor corner
 ----------------------------------------------
