@@ -108,6 +108,17 @@ def included(path):
     return lines
 
 
+def set_parameter(lines, name, value, source):
+    """The deck's lines with its one .param line of name set to value."""
+    pattern = re.compile(rf"\s*\.param\s+{name}\s*=\s*\S+\s*$", re.I)
+    found = [index for index, line in enumerate(lines) if pattern.match(line)]
+    if len(found) != 1:
+        raise NetlistError(f"{source}: {len(found)} lines set .param {name}, where exactly one is expected")
+    lines = list(lines)
+    lines[found[0]] = f".param {name}={value}"
+    return lines
+
+
 def bench_parts():
     """Circuit lines and control lines of the noise testbench."""
     lines = included(NOISE_BENCH)

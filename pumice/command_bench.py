@@ -45,14 +45,32 @@ def main(prog, description, simulate, errors, log, done, argv=None):
     return 0
 
 
+def run_decks(runs, failures):
+    """Run ngspice on several decks at once, one process each, and wait for all of them.
+
+    runs maps a name to (folder, deck, log). Returns the log lines that match failures and every bad
+    exit, each after its run's name when there is more than one run.
+    """
+    started = {}
+    for name, (folder, deck, log) in runs.items():
+        stream = open(Path(folder) / log, "w")
+        started[name] = (subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=stream,
+                                          stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL), stream)
+
+    # collect every process before judging any
+    found = []
+    for name, (process, stream) in started.items():
+        status = process.wait()
+        stream.close()
+        folder, _, log = runs[name]
+        prefix = f"{name}: " if len(runs) > 1 else ""
+        text = (Path(folder) / log).read_text(errors="replace")
+        found += [prefix + line.strip() for line in text.splitlines() if failures.search(line)]
+        if status != 0:
+            found.append(f"{prefix}ngspice exited with {status}")
+    return found
+
+
 def run_deck(folder, deck, log, failures):
     """Run ngspice on a deck in folder and return the log lines that match failures, and a bad exit."""
-    folder = Path(folder)
-    with open(folder / log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL)
-    text = (folder / log).read_text(errors="replace")
-    found = [line.strip() for line in text.splitlines() if failures.search(line)]
-    if done.returncode != 0:
-        found.append(f"ngspice exited with {done.returncode}")
-    return found
+    return run_decks({deck: (folder, deck, log)}, failures)

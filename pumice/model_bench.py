@@ -3,15 +3,14 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from . import command_bench
+from . import command_bench, loop_deck
 from .netlist import NetlistError
 
 ROOT = Path(__file__).resolve().parents[1]
-ENVIRONMENT = ROOT / "benches" / "environment.spice"
+ENVIRONMENT = loop_deck.ENVIRONMENT
 OSDI = ROOT / "build" / "model" / "pumice_boost.osdi"
 PARAMETERS = ROOT / "model" / "pumice_boost_parameters.spice"
 MODULE = "pumice_boost"
@@ -58,21 +57,17 @@ def card_name(process, passives):
 
 def environment_lines(side, card=None):
     """The common environment with a load ammeter at RFOUT and, for the model, the instance in place of xdut."""
-    if not ENVIRONMENT.is_file():
-        raise ModelBenchError(f"{ENVIRONMENT}: missing")
     lines = []
     found = {"xdut": 0, "load": 0}
-    for line in ENVIRONMENT.read_text().splitlines():
+    for line in loop_deck.environment_lines():
         words = line.split()
         name = words[0].lower() if words else ""
 
-        # make includes absolute, and leave the transistors' top level out of the model deck
+        # leave the transistors' top level out of the model deck
         match = re.match(r"""\s*\.include\s+['"]?([^'"\s]+)""", line, re.I)
         if match:
-            path = Path(match[1]) if Path(match[1]).is_absolute() else ROOT / match[1]
-            if side == "model" and path.name == "pumice_boost.spice":
+            if side == "model" and Path(match[1]).name == "pumice_boost.spice":
                 continue
-            line = f'.include "{path}"'
 
         # put an ammeter in the IREF pin, and swap the device under test for the model
         elif name == "xdut":
@@ -191,26 +186,17 @@ def read_figures(text, name):
 def run_decks(folder, decks, progress):
     """Run every deck at once, one ngspice each. Returns the failure lines and each side's log."""
     folder = Path(folder)
-    running = {}
     for side, text in decks.items():
         for output in outputs(side):
             (folder / output).unlink(missing_ok=True)
         (folder / f"{side}.sp").write_text(text)
-        log = open(folder / f"{side}.log", "w")
-        running[side] = (subprocess.Popen(["ngspice", "-b", f"{side}.sp"], cwd=folder, stdout=log,
-                                          stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL), log)
     progress(f"running {', '.join(decks)} in {folder}")
+    failures = command_bench.run_decks({side: (folder, f"{side}.sp", f"{side}.log") for side in decks}, FAILURES)
 
-    # collect every process before judging any
-    failures, logs = [], {}
-    for side, (process, log) in running.items():
-        process.wait()
-        log.close()
-        text = (folder / f"{side}.log").read_text(errors="replace")
-        logs[side] = text
-        failures += [f"{side}: {line.strip()}" for line in text.splitlines() if FAILURES.search(line)]
-        if process.returncode != 0:
-            failures.append(f"{side}: ngspice exited with {process.returncode}")
+    # read the logs and check the outputs of every side
+    logs = {}
+    for side in decks:
+        logs[side] = (folder / f"{side}.log").read_text(errors="replace")
         missing = [output for output in outputs(side) if not (folder / output).is_file()]
         if missing:
             failures.append(f"{side}: ngspice wrote no {', '.join(missing)}")

@@ -6,11 +6,11 @@ import sys
 from pathlib import Path
 
 from . import command_bench, touchstone
-from .loop_deck import ROOT, environment_lines, schematic
+from .loop_deck import environment_lines
 from .netlist import NetlistError
+from .wake_deck import cells_text
 from .waveform import MeasurementError
 
-OTHER_CELLS = ("lna_bias", "lna_ctrl", "lna_power")
 DECK = "sparameters.sp"
 LOG = "sparameters.log"
 CELLS = "sparameters_cells.spice"
@@ -82,7 +82,7 @@ def comments(corner):
 def simulate(folder, header, netlist, corner, progress=print):
     """Write the deck, run ngspice and write the Touchstone file. Returns the log's failure lines."""
     folder = Path(folder)
-    (folder / CELLS).write_text("\n".join([Path(netlist).read_text(), *map(schematic, OTHER_CELLS)]))
+    (folder / CELLS).write_text(cells_text(Path(netlist).read_text()))
     (folder / DECK).write_text(deck_text(header, corner))
     (folder / RESULTS).unlink(missing_ok=True)
 

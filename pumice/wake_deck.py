@@ -1,12 +1,10 @@
 # Wake-up testbench from two start states
 
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 from . import command_bench
-from .budget_deck import FAILURES, included
+from .budget_deck import FAILURES, included, set_parameter
 from .loop_deck import OTHER_CELLS, ROOT, schematic
 from .netlist import NetlistError
 from .wake import FILE, STARTS
@@ -21,20 +19,9 @@ PARAMETER = "vddi_start"
 START_LEVELS = {"vddi_low": "0", "vddi_high": "{vdd}"}
 
 
-def bench_lines():
-    """The wake testbench with its includes expanded and the index of its start-state line."""
-    lines = included(BENCH)
-    pattern = re.compile(rf"\s*\.param\s+{PARAMETER}\s*=\s*\S+\s*$", re.I)
-    found = [index for index, line in enumerate(lines) if pattern.match(line)]
-    if len(found) != 1:
-        raise NetlistError(f"{BENCH}: {len(found)} lines set .param {PARAMETER}, where exactly one is expected")
-    return lines, found[0]
-
-
 def deck_text(header, start, corner):
     """The testbench at one start state, on the chosen netlist of lna_core."""
-    lines, index = bench_lines()
-    lines[index] = f".param {PARAMETER}={START_LEVELS[start]}"
+    lines = set_parameter(included(BENCH), PARAMETER, START_LEVELS[start], BENCH)
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
     return "\n".join([
         f"* pumice-boost wake-up from {start} at {corner}",
@@ -56,32 +43,16 @@ def simulate(folder, header, netlist, corner, progress=print):
     (folder / CELLS).write_text(cells_text(Path(netlist).read_text()))
 
     # write the decks and clear old records
-    runs = {}
     for start in STARTS:
         run_folder = folder / start
         run_folder.mkdir(exist_ok=True)
         (run_folder / FILE).unlink(missing_ok=True)
         (run_folder / DECK).write_text(deck_text(header, start, corner))
 
-    # start both, then wait for both
-    for start in STARTS:
-        run_folder = folder / start
-        log = open(run_folder / LOG, "w")
-        runs[start] = (subprocess.Popen(["ngspice", "-b", DECK], cwd=run_folder, stdout=log,
-                                        stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL), log)
-        progress(f"started {start} in {run_folder}")
-    failures = []
-    for start, (process, log) in runs.items():
-        status = process.wait()
-        log.close()
-        run_folder = folder / start
-        text = (run_folder / LOG).read_text(errors="replace")
-        failures += [f"{start}: {line.strip()}" for line in text.splitlines() if FAILURES.search(line)]
-        if status != 0:
-            failures.append(f"{start}: ngspice exited with {status}")
-        if not (run_folder / FILE).is_file():
-            failures.append(f"{start}: ngspice wrote no {FILE}")
-        progress(f"{start} ended with status {status}")
+    # run both at once
+    progress(f"running {' and '.join(STARTS)} side by side in {folder}")
+    failures = command_bench.run_decks({start: (folder / start, DECK, LOG) for start in STARTS}, FAILURES)
+    failures += [f"{start}: ngspice wrote no {FILE}" for start in STARTS if not (folder / start / FILE).is_file()]
     return failures
 
 

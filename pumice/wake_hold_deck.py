@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from . import command_bench
-from .budget_deck import FAILURES, included
+from .budget_deck import FAILURES, included, set_parameter
 from .loop_deck import ROOT
 from .netlist import NetlistError
 from .wake_deck import cells_text
@@ -32,11 +32,7 @@ def deck_text(bench, header, corner, hold_us=None, state=None):
     """One of the two testbenches on the chosen netlist, with its interval and start state."""
     lines = included(bench)
     if hold_us is not None:
-        pattern = re.compile(rf"\s*\.param\s+{PARAMETER}\s*=\s*\S+\s*$", re.I)
-        found = [index for index, line in enumerate(lines) if pattern.match(line)]
-        if len(found) != 1:
-            raise NetlistError(f"{bench}: {len(found)} lines set .param {PARAMETER}, where exactly one is expected")
-        lines[found[0]] = f".param {PARAMETER}={hold_us}"
+        lines = set_parameter(lines, PARAMETER, hold_us, bench)
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
     start = [f'.include "{state}"'] if state else []
     return "\n".join([
