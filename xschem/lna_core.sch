@@ -14,8 +14,12 @@ C {devices/ipin.sym} -400 -420 0 0 {name=p7 lab=VBN}
 C {devices/ipin.sym} -400 -390 0 0 {name=p8 lab=VBP}
 C {devices/ipin.sym} -400 -360 0 0 {name=p9 lab=VB1}
 C {devices/ipin.sym} -400 -330 0 0 {name=p10 lab=PRE}
-C {devices/ipin.sym} -400 -300 0 0 {name=p11 lab=PREB}
-C {devices/ipin.sym} -400 -270 0 0 {name=p12 lab=VBF}
+C {devices/ipin.sym} -400 -300 0 0 {name=p11 lab=PRC}
+C {devices/ipin.sym} -400 -270 0 0 {name=p12 lab=PRCB}
+C {devices/ipin.sym} -400 -240 0 0 {name=p13 lab=VBF}
+C {devices/ipin.sym} -400 -210 0 0 {name=p14 lab=VBNS}
+C {devices/ipin.sym} -400 -180 0 0 {name=p15 lab=VBPS}
+C {devices/ipin.sym} -400 -150 0 0 {name=p16 lab=VBFS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=148 L=0.15 nf=37 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=D1}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l2 lab=RFIN}
@@ -27,12 +31,12 @@ C {devices/lab_pin.sym} 400 -30 0 1 {name=l5 lab=VDDI}
 C {devices/lab_pin.sym} 400 30 0 1 {name=l6 lab=D1}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l7 lab=VSS}
 T {3 squares, 0.45 V drop, gain traded for IIP3} 440 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=M5[30:0] W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=M5[24:0] W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l8 lab=RFIN}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l9 lab=VSSI}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l10 lab=VBN}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l11 lab=VSS}
-T {31 sink units, 0.31 mA} 760 -20 0 0 0.2 0.2 {}
+T {25 sink units on VBN, on in both modes} 760 -20 0 0 0.2 0.2 {}
 T {L=2 keeps gm5 low for noise} 760 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=CIN model=cap_mim_m3_1 W=30 L=30 MF=15 spiceprefix=X}
 C {devices/lab_pin.sym} 0 270 0 1 {name=l12 lab=XIN}
@@ -70,12 +74,12 @@ C {devices/lab_pin.sym} 1920 330 0 1 {name=l62 lab=XOUT}
 C {devices/lab_pin.sym} 1880 300 0 0 {name=l63 lab=PRE}
 C {devices/lab_pin.sym} 1920 300 0 1 {name=l64 lab=VSS}
 T {precharge switch across RF, nfet alone since XIN sits near 0.7 V, 4 um} 1960 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M4[83:0] W=8 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M4[39:0] W=8 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l32 lab=VDD}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l33 lab=TOP}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l34 lab=VBP}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l35 lab=VDD}
-T {84 source units, 0.88 mA, L 0.75 for output resistance} 60 580 0 0 0.2 0.2 {}
+T {40 source units on VBP, on in both modes, L 0.75 for output resistance} 60 580 0 0 0.2 0.2 {}
 T {source on VDD keeps the header drop out of the stack} 60 610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 600 0 0 {name=CTOP model=cap_mim_m3_1 W=30 L=30 MF=11 spiceprefix=X}
 C {devices/lab_pin.sym} 400 570 0 1 {name=l36 lab=TOP}
@@ -93,28 +97,47 @@ T {20 k gate bias} 1040 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 600 0 0 {name=MPN W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 570 0 1 {name=l43 lab=G1}
 C {devices/lab_pin.sym} 1320 630 0 1 {name=l44 lab=VB1}
-C {devices/lab_pin.sym} 1280 600 0 0 {name=l45 lab=PRE}
+C {devices/lab_pin.sym} 1280 600 0 0 {name=l45 lab=PRC}
 C {devices/lab_pin.sym} 1320 600 0 1 {name=l46 lab=VSS}
-T {precharge switch across RG} 1360 580 0 0 0.2 0.2 {}
+T {shorts RG at EN and LP edges} 1360 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 600 0 0 {name=MPP W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 570 0 1 {name=l47 lab=VB1}
 C {devices/lab_pin.sym} 1620 630 0 1 {name=l48 lab=G1}
-C {devices/lab_pin.sym} 1580 600 0 0 {name=l49 lab=PREB}
+C {devices/lab_pin.sym} 1580 600 0 0 {name=l49 lab=PRCB}
 C {devices/lab_pin.sym} 1620 600 0 1 {name=l50 lab=VDD}
-T {precharge switch across RG} 1660 580 0 0 0.2 0.2 {}
+T {shorts RG at EN and LP edges} 1660 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 900 0 0 {name=M6 W=120 L=0.15 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 870 0 1 {name=l51 lab=VDDI}
 C {devices/lab_pin.sym} 20 930 0 1 {name=l52 lab=RFOUT}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l53 lab=D1}
 C {devices/lab_pin.sym} 20 900 0 1 {name=l54 lab=VSS}
 T {low-threshold follower lifts RFOUT for the sink at 1.62 V} 60 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=M7[33:0] W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=M7[14:0] W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 870 0 1 {name=l55 lab=RFOUT}
 C {devices/lab_pin.sym} 420 930 0 1 {name=l56 lab=VSSI}
 C {devices/lab_pin.sym} 380 900 0 0 {name=l57 lab=VBF}
 C {devices/lab_pin.sym} 420 900 0 1 {name=l58 lab=VSS}
-T {34 low-overdrive units on VBF, 0.34 mA, saturated at 0.2 V} 460 880 0 0 0.2 0.2 {}
+T {15 low-overdrive units on VBF, on in both modes, saturated at 0.2 V} 460 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 900 0 0 {name=CDEC model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
 C {devices/lab_pin.sym} 700 870 0 1 {name=l59 lab=VDDI}
 C {devices/lab_pin.sym} 700 930 0 1 {name=l60 lab=VSS}
 T {11 pF VDDI decoupling in 6 units} 740 880 0 0 0.2 0.2 {}
+T {Low-power switched units} -400 1110 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=M4S[43:0] W=8 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1170 0 1 {name=l65 lab=VDD}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l66 lab=VBPS}
+C {devices/lab_pin.sym} 20 1230 0 1 {name=l67 lab=TOP}
+C {devices/lab_pin.sym} 20 1200 0 1 {name=l68 lab=VDD}
+T {44 source units on VBPS, off in low power} 60 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1200 0 0 {name=M5S[5:0] W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 1170 0 1 {name=l69 lab=RFIN}
+C {devices/lab_pin.sym} 680 1200 0 0 {name=l70 lab=VBNS}
+C {devices/lab_pin.sym} 720 1230 0 1 {name=l71 lab=VSSI}
+C {devices/lab_pin.sym} 720 1200 0 1 {name=l72 lab=VSS}
+T {6 sink units on VBNS, off in low power} 760 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1200 0 0 {name=M7S[18:0] W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 1170 0 1 {name=l73 lab=RFOUT}
+C {devices/lab_pin.sym} 1280 1200 0 0 {name=l74 lab=VBFS}
+C {devices/lab_pin.sym} 1320 1230 0 1 {name=l75 lab=VSSI}
+C {devices/lab_pin.sym} 1320 1200 0 1 {name=l76 lab=VSS}
+T {19 follower sink units on VBFS, off in low power} 1360 1180 0 0 0.2 0.2 {}
