@@ -6,6 +6,9 @@ rsupply vdd_source vdd 1
 * enable through 500 ohm; ven is defined by each testbench
 renable enable_source en 500
 
+* low-power select through 500 ohm; vlp is defined by each testbench from its lp (0 or 1)
+rlowpower lp_source lp 500
+
 * reference output stage: a pfet mirror from VDD into IREF, switched with the enable source
 * The mirror's diode runs from a copy of VDD, so only the 10 uA output is drawn from the measured supply.
 ereference reference_supply 0 vdd 0 1
@@ -22,7 +25,7 @@ cpad rfin 0 0.2p
 
 * device under test
 .include spice/pumice_boost.spice
-xdut vdd 0 rfin rfout en iref pumice_boost
+xdut vdd 0 rfin rfout en iref lp pumice_boost
 
 * passive mixer held on into the baseband load
 xcmix mix rfout sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1

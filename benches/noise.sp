@@ -3,6 +3,8 @@
 .include benches/environment.spice
 vsupply vdd_source 0 {vdd}
 ven enable_source 0 {vdd}
+.param lp=0
+vlp lp_source 0 {lp*vdd}
 vport port_source 0 dc 0 ac 1
 
 .control

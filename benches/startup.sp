@@ -13,6 +13,8 @@
 .param edge_stop={ramped ? ramp_time : 101n}
 vsupply vdd_source 0 pwl(0 {supply_start} {edge_stop} {vdd})
 ven enable_source 0 pwl(0 0 {edge_start} {edge_level} {edge_stop} {vdd})
+.param lp=0
+vlp lp_source 0 {lp*vdd}
 vport port_source 0 dc 0
 
 * Integrate with Gear's method, because the trapezoidal rule rings from point to point

@@ -4,6 +4,8 @@
 vsupply vdd_source 0 {vdd}
 .param enable_level={vdd}
 ven enable_source 0 dc {enable_level}
+.param lp=0
+vlp lp_source 0 {lp*vdd}
 vport port_source 0 dc 0
 
 .control

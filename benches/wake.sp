@@ -3,6 +3,8 @@
 .include benches/environment.spice
 vsupply vdd_source 0 {vdd}
 ven enable_source 0 pulse(0 {vdd} 100n 1n 1n 1 2)
+.param lp=0
+vlp lp_source 0 {lp*vdd}
 vport port_source 0 sin(0 2m 403e6)
 
 * power-down start state, VDDI at vddi_start

@@ -7,6 +7,8 @@ vsupply vdd_source 0 {vdd}
 
 * wake up at 0.1 us, then pull EN low at 2.1 us and keep it low
 ven enable_source 0 pwl(0 0 100n 0 101n {vdd} 2.1u {vdd} 2.101u 0)
+.param lp=0
+vlp lp_source 0 {lp*vdd}
 
 * tone off
 vport port_source 0 0

@@ -8,6 +8,8 @@ vsupply vdd_source 0 {vdd}
 * wake up at 0.1 us, then pull EN low at 2.1 us for pulse_ns at the 50 % points
 .param pulse_start=2.1u pulse_stop={pulse_start+pulse_ns*1n}
 ven enable_source 0 pwl(0 0 100n 0 101n {vdd} {pulse_start} {vdd} {pulse_start+1n} 0 {pulse_stop} 0 {pulse_stop+1n} {vdd})
+.param lp=0
+vlp lp_source 0 {lp*vdd}
 vport port_source 0 sin(0 2m 403e6)
 
 .control

@@ -5,6 +5,8 @@ vsupply vdd_source 0 {vdd}
 
 * raise EN at 0.1 us
 ven enable_source 0 pwl(0 0 100n 0 101n {vdd})
+.param lp=0
+vlp lp_source 0 {lp*vdd}
 vport port_source 0 sin(0 2m 403e6)
 
 * start state

@@ -3,9 +3,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module pumice_boost(VDD, VSS, RFIN, RFOUT, EN, IREF);
-    inout VDD, VSS, RFIN, RFOUT, EN, IREF;
-    electrical VDD, VSS, RFIN, RFOUT, EN, IREF;
+module pumice_boost(VDD, VSS, RFIN, RFOUT, EN, IREF, LP);
+    inout VDD, VSS, RFIN, RFOUT, EN, IREF, LP;
+    electrical VDD, VSS, RFIN, RFOUT, EN, IREF, LP;
     electrical band, wake, flux;
 
     // fitted coefficients: value at 1.8 V and 27 C, then per volt and per kelvin, up to a biquadratic

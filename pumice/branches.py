@@ -12,11 +12,11 @@ INSTANCE = "xdut.xcore."
 NETLIST = "cells.spice"
 TABLE = "branch_devices.txt"
 
-# (figure, kind, gate net, diffusion net)
+# (figure, kind, gate nets, diffusion net)
 BRANCHES = [
-    ("inverter_ma", "pfet", "VBP", "TOP"),
-    ("common_gate_ma", "nfet", "G1", "D1"),
-    ("follower_ma", "nfet", "D1", "RFOUT"),
+    ("inverter_ma", "pfet", ("VBP", "VBPS"), "TOP"),
+    ("common_gate_ma", "nfet", ("G1",), "D1"),
+    ("follower_ma", "nfet", ("D1",), "RFOUT"),
 ]
 
 
@@ -41,13 +41,14 @@ def measure_branches(folder, progress=None):
         raise MeasurementError(str(error)) from None
 
     figures = {}
-    for figure, kind, gate, diffusion in BRANCHES:
+    for figure, kind, gates, diffusion in BRANCHES:
         try:
-            found = transistors(devices, kind, one_net(CELL, gate, devices), one_net(CELL, diffusion, devices))
+            net = one_net(CELL, diffusion, devices)
+            found = [device for gate in gates for device in transistors(devices, kind, one_net(CELL, gate, devices), net)]
         except NetlistError as error:
             raise MeasurementError(str(error)) from None
         if not found:
-            raise MeasurementError(f"{CELL}: no {kind} has its gate on {gate} and a diffusion on {diffusion}")
+            raise MeasurementError(f"{CELL}: no {kind} has its gate on {' or '.join(gates)} and a diffusion on {diffusion}")
         total = 0.0
         for device in found:
             entry = table_entry(table, f"m.{INSTANCE}{device.name.lower()}.m{device.model.lower()}")

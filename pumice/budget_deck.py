@@ -128,7 +128,7 @@ def bench_parts():
     except StopIteration:
         raise NetlistError(f"{NOISE_BENCH}: no .control section") from None
     circuit = [line for line in lines[1:start] if line.strip().lower() != ".end"]
-    return circuit, lines[start + 1:end]
+    return set_parameter(circuit, "lp", command_bench.low_power(), NOISE_BENCH), lines[start + 1:end]
 
 
 def bench_deck(header, corner):

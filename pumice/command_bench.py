@@ -6,6 +6,33 @@ import subprocess
 import sys
 from pathlib import Path
 
+LOW_POWER_SOURCE = "vlp lp_source 0 {lp*vdd}"
+
+
+class SettingError(Exception):
+    """A signoff setting that a command bench cannot use."""
+
+
+def low_power():
+    """The deck parameter lp from SIGNOFF_LP, 0 where signoff sets none.
+
+    signoff writes an at-parameter into $SIGNOFF_HEADER, which a deck includes before the
+    environment and the deck's own default, so the command bench must set it again after them.
+    """
+    value = os.environ.get("SIGNOFF_LP", "0").strip()
+    try:
+        number = float(value)
+    except ValueError:
+        raise SettingError(f"SIGNOFF_LP is {value!r}, not 0 or 1") from None
+    if number not in (0.0, 1.0):
+        raise SettingError(f"SIGNOFF_LP is {value!r}, not 0 or 1")
+    return int(number)
+
+
+def low_power_lines():
+    """The LP drive for a deck built on the environment, after which nothing may set lp again."""
+    return [f".param lp={low_power()}", LOW_POWER_SOURCE]
+
 
 def main(prog, description, simulate, errors, log, done, argv=None):
     """Run simulate(folder, header, netlist, corner, progress) with signoff's SIGNOFF_* values as defaults.
@@ -31,9 +58,10 @@ def main(prog, description, simulate, errors, log, done, argv=None):
         progress(f"error: no {', '.join(missing)} given and no signoff environment to take it from")
         return 2
     try:
+        progress(f"low-power select lp = {low_power()}")
         failures = simulate(arguments.folder, Path(arguments.header).resolve(), arguments.netlist,
                             arguments.corner, progress)
-    except errors as error:
+    except (SettingError, *errors) as error:
         progress(f"error: {error}")
         return 1
     if failures:

@@ -16,6 +16,7 @@ class Group:
     kind: str
     first: str
     second: str
+    switched: str = ""
 
     def find(self, devices):
         first = one_net(CELL, self.first, devices)
@@ -24,23 +25,27 @@ class Group:
             return resistors(devices, first, second, self.kind)
         if self.kind == "switch":
             return switches(devices, first, second)
-        return transistors(devices, self.kind, first, second)
+        found = transistors(devices, self.kind, first, second)
+        if self.switched:
+            found += transistors(devices, self.kind, one_net(CELL, self.switched, devices), second)
+        return found
 
     def describe(self):
         if self.kind in ("nfet", "pfet"):
-            return f"{self.kind} with its gate on {self.first} and a diffusion on {self.second}"
+            gates = f"{self.first} or {self.switched}" if self.switched else self.first
+            return f"{self.kind} with its gate on {gates} and a diffusion on {self.second}"
         return f"{self.kind} between {self.first} and {self.second}"
 
 
-# (name, kind, gate or first net, diffusion or second net)
+# (name, kind, gate or first net, diffusion or second net, gate of the units that low power turns off)
 GROUPS = [
     Group("M1", "nfet", "G1", "D1"),
     Group("M2", "nfet", "XIN", "XOUT"),
     Group("M3", "pfet", "XIN", "XOUT"),
-    Group("M4", "pfet", "VBP", "TOP"),
-    Group("M5", "nfet", "VBN", "RFIN"),
+    Group("M4", "pfet", "VBP", "TOP", "VBPS"),
+    Group("M5", "nfet", "VBN", "RFIN", "VBNS"),
     Group("M6", "nfet", "D1", "RFOUT"),
-    Group("M7", "nfet", "VBF", "RFOUT"),
+    Group("M7", "nfet", "VBF", "RFOUT", "VBFS"),
     Group("R_L", "resistor", "D1", "VDDI"),
     Group("R_F", "resistor", "XIN", "XOUT"),
     Group("R_G", "resistor", "G1", "VB1"),

@@ -128,6 +128,7 @@ def deck_text(header, corner):
         *environment_lines(),
         "vsupply vdd_source 0 {vdd}",
         "ven enable_source 0 {vdd}",
+        *command_bench.low_power_lines(),
         "vport port_source 0 dc 0",
         "",
         ".control",

@@ -72,10 +72,10 @@ def environment_lines(side, card=None):
         # put an ammeter in the IREF pin, and swap the device under test for the model
         elif name == "xdut":
             found["xdut"] += 1
-            if len(words) != 8:
-                raise ModelBenchError(f"{ENVIRONMENT}: xdut should have six ports and a subcircuit: {line}")
-            nodes = ["iref_pin" if word.lower() == "iref" else word for word in words[1:7]]
-            line = " ".join(["ndut", *nodes, card] if side == "model" else ["xdut", *nodes, words[7]])
+            if len(words) != 9:
+                raise ModelBenchError(f"{ENVIRONMENT}: xdut should have seven ports and a subcircuit: {line}")
+            nodes = ["iref_pin" if word.lower() == "iref" else word for word in words[1:8]]
+            line = " ".join(["ndut", *nodes, card] if side == "model" else ["xdut", *nodes, words[8]])
 
         # move the load onto its own node behind an ammeter
         elif name and not name.startswith("*") and "rfout" in [word.lower() for word in words[1:]]:
@@ -99,6 +99,7 @@ def deck_text(side, header, corner, netlist=None, card=None):
         *environment_lines(side, card),
         "vsupply vdd_source 0 {vdd}",
         "ven enable_source 0 {vdd}",
+        *command_bench.low_power_lines(),
         "vport port_source 0 dc 0 ac 1",
         "vload rfout rfout_load dc 0",
         "viref iref iref_pin dc 0",

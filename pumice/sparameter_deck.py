@@ -51,6 +51,7 @@ def deck_text(header, corner):
         *port_environment(),
         "vsupply vdd_source 0 {vdd}",
         "ven enable_source 0 {vdd}",
+        *command_bench.low_power_lines(),
         "vport port 0 dc 0 ac 1 portnum 1 z0 50",
         "coutput_block rfout output 100p",
         "voutput output 0 dc 0 ac 0 portnum 2 z0 50",

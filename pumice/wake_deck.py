@@ -22,6 +22,7 @@ START_LEVELS = {"vddi_low": "0", "vddi_high": "{vdd}"}
 def deck_text(header, start, corner):
     """The testbench at one start state, on the chosen netlist of lna_core."""
     lines = set_parameter(included(BENCH), PARAMETER, START_LEVELS[start], BENCH)
+    lines = set_parameter(lines, "lp", command_bench.low_power(), BENCH)
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
     return "\n".join([
         f"* pumice-boost wake-up from {start} at {corner}",

@@ -30,7 +30,7 @@ class StateError(Exception):
 
 def deck_text(bench, header, corner, hold_us=None, state=None):
     """One of the two testbenches on the chosen netlist, with its interval and start state."""
-    lines = included(bench)
+    lines = set_parameter(included(bench), "lp", command_bench.low_power(), bench)
     if hold_us is not None:
         lines = set_parameter(lines, PARAMETER, hold_us, bench)
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]

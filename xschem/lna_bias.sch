@@ -11,12 +11,20 @@ C {devices/iopin.sym} -600 -310 0 0 {name=p4 lab=VSSI}
 C {devices/ipin.sym} -600 -280 0 0 {name=p5 lab=IREF}
 C {devices/ipin.sym} -600 -250 0 0 {name=p6 lab=ENI}
 C {devices/ipin.sym} -600 -220 0 0 {name=p7 lab=ENB}
-C {devices/ipin.sym} -600 -190 0 0 {name=p8 lab=PRE}
-C {devices/ipin.sym} -600 -160 0 0 {name=p9 lab=PREB}
-C {devices/opin.sym} -600 -130 0 0 {name=p10 lab=VBN}
-C {devices/opin.sym} -600 -100 0 0 {name=p11 lab=VBP}
-C {devices/opin.sym} -600 -70 0 0 {name=p12 lab=VB1}
-C {devices/opin.sym} -600 -40 0 0 {name=p13 lab=VBF}
+C {devices/ipin.sym} -600 -190 0 0 {name=p8 lab=PREB}
+C {devices/ipin.sym} -600 -160 0 0 {name=p9 lab=PRC}
+C {devices/ipin.sym} -600 -130 0 0 {name=p10 lab=PRCB}
+C {devices/ipin.sym} -600 -100 0 0 {name=p11 lab=JOIN}
+C {devices/ipin.sym} -600 -70 0 0 {name=p12 lab=JOINB}
+C {devices/ipin.sym} -600 -40 0 0 {name=p13 lab=PULL}
+C {devices/ipin.sym} -600 -10 0 0 {name=p14 lab=PULLB}
+C {devices/opin.sym} -600 20 0 0 {name=p15 lab=VBN}
+C {devices/opin.sym} -600 50 0 0 {name=p16 lab=VBP}
+C {devices/opin.sym} -600 80 0 0 {name=p17 lab=VB1}
+C {devices/opin.sym} -600 110 0 0 {name=p18 lab=VBF}
+C {devices/opin.sym} -600 140 0 0 {name=p19 lab=VBNS}
+C {devices/opin.sym} -600 170 0 0 {name=p20 lab=VBPS}
+C {devices/opin.sym} -600 200 0 0 {name=p21 lab=VBFS}
 T {Reference} -600 90 0 0 0.3 0.3 {}
 T {IREF switch, low threshold so it conducts at 0.8 V} -370 240 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 200 0 0 {name=MIN W=10 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -189,19 +197,19 @@ T {VBP precharge} -600 1650 0 0 0.3 0.3 {}
 T {gate switch, no DC drop} -370 1800 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 1760 0 0 {name=MGN W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -380 1730 0 1 {name=l91 lab=ref}
-C {devices/lab_pin.sym} -420 1760 0 0 {name=l92 lab=PRE}
+C {devices/lab_pin.sym} -420 1760 0 0 {name=l92 lab=PRC}
 C {devices/lab_pin.sym} -380 1790 0 1 {name=l93 lab=pregate}
 C {devices/lab_pin.sym} -380 1760 0 1 {name=l94 lab=VSS}
 T {gate switch, no DC drop} -30 1800 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} -60 1760 0 0 {name=MGP W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -40 1730 0 1 {name=l95 lab=ref}
-C {devices/lab_pin.sym} -80 1760 0 0 {name=l96 lab=PREB}
+C {devices/lab_pin.sym} -80 1760 0 0 {name=l96 lab=PRCB}
 C {devices/lab_pin.sym} -40 1790 0 1 {name=l97 lab=pregate}
 C {devices/lab_pin.sym} -40 1760 0 1 {name=l98 lab=VDD}
 T {holds the copies off} 310 1800 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 280 1760 0 0 {name=MGD W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 300 1730 0 1 {name=l99 lab=pregate}
-C {devices/lab_pin.sym} 260 1760 0 0 {name=l100 lab=PREB}
+C {devices/lab_pin.sym} 260 1760 0 0 {name=l100 lab=PRCB}
 C {devices/lab_pin.sym} 300 1790 0 1 {name=l101 lab=VSS}
 C {devices/lab_pin.sym} 300 1760 0 1 {name=l102 lab=VSS}
 T {10 copies at L 1, 7 um for the R unit's V_GS, light on pregate} 650 1800 0 0 0.15 0.15 {}
@@ -216,22 +224,22 @@ C {devices/lab_pin.sym} 980 1730 0 1 {name=l107 lab=VDD}
 C {devices/lab_pin.sym} 940 1760 0 0 {name=l108 lab=vbppre}
 C {devices/lab_pin.sym} 980 1790 0 1 {name=l109 lab=vbppre}
 C {devices/lab_pin.sym} 980 1760 0 1 {name=l110 lab=VDD}
-T {weak, turns the copies off after PRE} 1330 1800 0 0 0.15 0.15 {}
+T {weak, turns the copies off after PRC} 1330 1800 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 1760 0 0 {name=MPU W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 1730 0 1 {name=l111 lab=VDD}
-C {devices/lab_pin.sym} 1280 1760 0 0 {name=l112 lab=PRE}
+C {devices/lab_pin.sym} 1280 1760 0 0 {name=l112 lab=PRC}
 C {devices/lab_pin.sym} 1320 1790 0 1 {name=l113 lab=vbppre}
 C {devices/lab_pin.sym} 1320 1760 0 1 {name=l114 lab=VDD}
 T {VBP precharge switch, L 0.5 for low leakage} 1670 1800 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1640 1760 0 0 {name=MTN W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1660 1730 0 1 {name=l115 lab=vbppre}
-C {devices/lab_pin.sym} 1620 1760 0 0 {name=l116 lab=PRE}
+C {devices/lab_pin.sym} 1620 1760 0 0 {name=l116 lab=PRC}
 C {devices/lab_pin.sym} 1660 1790 0 1 {name=l117 lab=VBP}
 C {devices/lab_pin.sym} 1660 1760 0 1 {name=l118 lab=VSS}
 T {VBP precharge switch, L 0.5 for low leakage} 2010 1800 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1980 1760 0 0 {name=MTP W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 1730 0 1 {name=l119 lab=vbppre}
-C {devices/lab_pin.sym} 1960 1760 0 0 {name=l120 lab=PREB}
+C {devices/lab_pin.sym} 1960 1760 0 0 {name=l120 lab=PRCB}
 C {devices/lab_pin.sym} 2000 1790 0 1 {name=l121 lab=VBP}
 C {devices/lab_pin.sym} 2000 1760 0 1 {name=l122 lab=VDD}
 T {VBN precharge} -600 1910 0 0 0.3 0.3 {}
@@ -250,13 +258,13 @@ C {devices/lab_pin.sym} -40 2020 0 1 {name=l130 lab=VSS}
 T {VBN precharge switch, wide for 1.62 V} 310 2060 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 280 2020 0 0 {name=MTNN W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 300 1990 0 1 {name=l131 lab=vbnpre}
-C {devices/lab_pin.sym} 260 2020 0 0 {name=l132 lab=PRE}
+C {devices/lab_pin.sym} 260 2020 0 0 {name=l132 lab=PRC}
 C {devices/lab_pin.sym} 300 2050 0 1 {name=l133 lab=VBN}
 C {devices/lab_pin.sym} 300 2020 0 1 {name=l134 lab=VSS}
 T {VBN precharge switch, wide for 1.62 V} 650 2060 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 2020 0 0 {name=MTNP W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 1990 0 1 {name=l135 lab=vbnpre}
-C {devices/lab_pin.sym} 600 2020 0 0 {name=l136 lab=PREB}
+C {devices/lab_pin.sym} 600 2020 0 0 {name=l136 lab=PRCB}
 C {devices/lab_pin.sym} 640 2050 0 1 {name=l137 lab=VBN}
 C {devices/lab_pin.sym} 640 2020 0 1 {name=l138 lab=VDD}
 T {VB1 precharge} -600 2170 0 0 0.3 0.3 {}
@@ -280,13 +288,13 @@ C {devices/lab_pin.sym} 260 2280 0 0 {name=l149 lab=VSS}
 T {VB1 precharge switch, keeps driver under 2k} 650 2320 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 2280 0 0 {name=MT1N W=16 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 2250 0 1 {name=l150 lab=vb1pre}
-C {devices/lab_pin.sym} 600 2280 0 0 {name=l151 lab=PRE}
+C {devices/lab_pin.sym} 600 2280 0 0 {name=l151 lab=PRC}
 C {devices/lab_pin.sym} 640 2310 0 1 {name=l152 lab=VB1}
 C {devices/lab_pin.sym} 640 2280 0 1 {name=l153 lab=VSS}
 T {VB1 precharge switch, keeps driver under 2k} 990 2320 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 2280 0 0 {name=MT1P W=32 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 2250 0 1 {name=l154 lab=vb1pre}
-C {devices/lab_pin.sym} 940 2280 0 0 {name=l155 lab=PREB}
+C {devices/lab_pin.sym} 940 2280 0 0 {name=l155 lab=PRCB}
 C {devices/lab_pin.sym} 980 2310 0 1 {name=l156 lab=VB1}
 C {devices/lab_pin.sym} 980 2280 0 1 {name=l157 lab=VDD}
 T {VBF precharge} -600 2430 0 0 0.3 0.3 {}
@@ -305,12 +313,67 @@ C {devices/lab_pin.sym} -40 2540 0 1 {name=l165 lab=VSS}
 T {VBF precharge switch, wide for 1.62 V} 310 2580 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 280 2540 0 0 {name=MTFN W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 300 2510 0 1 {name=l166 lab=vbfpre}
-C {devices/lab_pin.sym} 260 2540 0 0 {name=l167 lab=PRE}
+C {devices/lab_pin.sym} 260 2540 0 0 {name=l167 lab=PRC}
 C {devices/lab_pin.sym} 300 2570 0 1 {name=l168 lab=VBF}
 C {devices/lab_pin.sym} 300 2540 0 1 {name=l169 lab=VSS}
 T {VBF precharge switch, wide for 1.62 V} 650 2580 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 2540 0 0 {name=MTFP W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 2510 0 1 {name=l170 lab=vbfpre}
-C {devices/lab_pin.sym} 600 2540 0 0 {name=l171 lab=PREB}
+C {devices/lab_pin.sym} 600 2540 0 0 {name=l171 lab=PRCB}
 C {devices/lab_pin.sym} 640 2570 0 1 {name=l172 lab=VBF}
 C {devices/lab_pin.sym} 640 2540 0 1 {name=l173 lab=VDD}
+T {Switched gate lines} -600 2690 0 0 0.3 0.3 {}
+T {joins VBPS to VBP in full power} -370 2820 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -400 2780 0 0 {name=MSPN W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -380 2750 0 1 {name=l217 lab=VBP}
+C {devices/lab_pin.sym} -420 2780 0 0 {name=l218 lab=JOIN}
+C {devices/lab_pin.sym} -380 2810 0 1 {name=l219 lab=VBPS}
+C {devices/lab_pin.sym} -380 2780 0 1 {name=l220 lab=VSS}
+T {joins VBPS to VBP in full power} -30 2820 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -60 2780 0 0 {name=MSPP W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -40 2750 0 1 {name=l221 lab=VBP}
+C {devices/lab_pin.sym} -80 2780 0 0 {name=l222 lab=JOINB}
+C {devices/lab_pin.sym} -40 2810 0 1 {name=l223 lab=VBPS}
+C {devices/lab_pin.sym} -40 2780 0 1 {name=l224 lab=VDD}
+T {holds the 44 M4S gates at VDD in low power} 310 2820 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 280 2780 0 0 {name=MSPU W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 300 2750 0 1 {name=l225 lab=VDD}
+C {devices/lab_pin.sym} 260 2780 0 0 {name=l226 lab=PULLB}
+C {devices/lab_pin.sym} 300 2810 0 1 {name=l227 lab=VBPS}
+C {devices/lab_pin.sym} 300 2780 0 1 {name=l228 lab=VDD}
+T {joins VBNS to VBN in full power} -370 3080 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -400 3040 0 0 {name=MSNN W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -380 3010 0 1 {name=l229 lab=VBN}
+C {devices/lab_pin.sym} -420 3040 0 0 {name=l230 lab=JOIN}
+C {devices/lab_pin.sym} -380 3070 0 1 {name=l231 lab=VBNS}
+C {devices/lab_pin.sym} -380 3040 0 1 {name=l232 lab=VSS}
+T {joins VBNS to VBN in full power} -30 3080 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -60 3040 0 0 {name=MSNP W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -40 3010 0 1 {name=l233 lab=VBN}
+C {devices/lab_pin.sym} -80 3040 0 0 {name=l234 lab=JOINB}
+C {devices/lab_pin.sym} -40 3070 0 1 {name=l235 lab=VBNS}
+C {devices/lab_pin.sym} -40 3040 0 1 {name=l236 lab=VDD}
+T {holds the 6 M5S gates at VSS in low power} 310 3080 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 280 3040 0 0 {name=MSND W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 300 3010 0 1 {name=l237 lab=VBNS}
+C {devices/lab_pin.sym} 260 3040 0 0 {name=l238 lab=PULL}
+C {devices/lab_pin.sym} 300 3070 0 1 {name=l239 lab=VSS}
+C {devices/lab_pin.sym} 300 3040 0 1 {name=l240 lab=VSS}
+T {joins VBFS to VBF in full power} -370 3340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -400 3300 0 0 {name=MSFN W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -380 3270 0 1 {name=l241 lab=VBF}
+C {devices/lab_pin.sym} -420 3300 0 0 {name=l242 lab=JOIN}
+C {devices/lab_pin.sym} -380 3330 0 1 {name=l243 lab=VBFS}
+C {devices/lab_pin.sym} -380 3300 0 1 {name=l244 lab=VSS}
+T {joins VBFS to VBF in full power} -30 3340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -60 3300 0 0 {name=MSFP W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -40 3270 0 1 {name=l245 lab=VBF}
+C {devices/lab_pin.sym} -80 3300 0 0 {name=l246 lab=JOINB}
+C {devices/lab_pin.sym} -40 3330 0 1 {name=l247 lab=VBFS}
+C {devices/lab_pin.sym} -40 3300 0 1 {name=l248 lab=VDD}
+T {holds the 19 M7S gates at VSS in low power} 310 3340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 280 3300 0 0 {name=MSFD W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 300 3270 0 1 {name=l249 lab=VBFS}
+C {devices/lab_pin.sym} 260 3300 0 0 {name=l250 lab=PULL}
+C {devices/lab_pin.sym} 300 3330 0 1 {name=l251 lab=VSS}
+C {devices/lab_pin.sym} 300 3300 0 1 {name=l252 lab=VSS}

@@ -208,8 +208,14 @@ renb enbsource enb 500
 rpre presource pre 500
 rpreb prebsource preb 500
 
-* Cell under test
-x1 vddcell vddicell 0 vssi irefcell eni enb pre preb vbn vbp vb1 vbf lna_bias
+* Full-power mode, switched lines joined
+vjoin join 0 {vdd}
+vjoinb joinb 0 0
+vpull pull 0 0
+vpullb pullb 0 {vdd}
+
+* Cell under test, PRC from the same source as PRE
+x1 vddcell vddicell 0 vssi irefcell eni enb preb pre preb join joinb pull pullb vbn vbp vb1 vbf vbns vbps vbfs lna_bias
 
 * CG device M1 with its sink, bias resistor and coupling capacitor
 xm1 m1drain m1gate rfin 0 sky130_fd_pr__nfet_01v8 W=148 L=0.15 nf=37 ad=22.04 as=22.62 pd=161.9 ps=166.8

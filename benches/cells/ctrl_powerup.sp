@@ -5,13 +5,17 @@ vramp vdd 0 pwl(0 0 10u {vdd})
 ren vdd en 500
 
 * place the cells on the ramp
-xctrl vdd 0 en eni enb pre preb lna_ctrl
+* LP held low, the full-power mode
+vlp lp 0 0
+xctrl vdd 0 en lp eni enb pre preb prc prcb join joinb pull pullb lna_ctrl
 xpower vdd vddi 0 vssi eni enb lna_power
 
 * load the control lines
 ceni eni 0 300f
 cpre pre 0 200f
 cpreb preb 0 200f
+cprc prc 0 200f
+cprcb prcb 0 200f
 cenb enb 0 50f
 
 * load VDDI with 10 pF and 0.5 mA at 1.8 V

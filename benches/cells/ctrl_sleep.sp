@@ -10,11 +10,15 @@ ven en_source 0 pwl(0 0 1u 0 1.001u 1.8 2u 1.8 2.001u 0)
 ren en_source en 500
 
 * place the cell, with the header gate lumped into the ENB load
-xctrl vdd_ctrl 0 en eni enb pre preb lna_ctrl
+* LP held low, the full-power mode
+vlp lp 0 0
+xctrl vdd_ctrl 0 en lp eni enb pre preb prc prcb join joinb pull pullb lna_ctrl
 ceni eni 0 300f
 cenb enb 0 150f
 cpre pre 0 200f
 cpreb preb 0 200f
+cprc prc 0 200f
+cprcb prcb 0 200f
 
 .control
 set num_threads=1

@@ -12,13 +12,17 @@ ven en_source 0 pwl(0 0 {ton} 0 {ton+1n} 1.8 {toff} 1.8 {toff+1n} 0)
 ren en_source en 500
 
 * place the cells
-xctrl vdd_ctrl 0 en eni enb pre preb lna_ctrl
+* LP held low, the full-power mode
+vlp lp 0 0
+xctrl vdd_ctrl 0 en lp eni enb pre preb prc prcb join joinb pull pullb lna_ctrl
 xpower vdd_power vddi 0 vssi eni enb lna_power
 
 * load the control lines
 ceni eni 0 300f
 cpre pre 0 200f
 cpreb preb 0 200f
+cprc prc 0 200f
+cprcb prcb 0 200f
 cenb enb 0 {clamp}
 
 * load VDDI with 10 pF and 0.5 mA at 1.8 V
