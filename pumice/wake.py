@@ -28,23 +28,24 @@ STARTS = ("vddi_low", "vddi_high")
 AGREEMENT_DB = 0.1
 
 
-def window_gains(wave):
-    """Gain in dB of every whole 10-cycle window from EN on, with the window end times."""
-    count = int(np.floor((wave.stop - ENABLE_TIME) / WINDOW + 1e-9))
-    stop = ENABLE_TIME + count * WINDOW
-    check_density(wave, ENABLE_TIME, stop, TONE, POINTS_PER_PERIOD)
+def window_gains(wave, start=ENABLE_TIME, end=None):
+    """Gain in dB of every whole 10-cycle window from start (EN rising) to end (the record's end)."""
+    end = wave.stop if end is None else end
+    count = int(np.floor((end - start) / WINDOW + 1e-9))
+    stop = start + count * WINDOW
+    check_density(wave, start, stop, TONE, POINTS_PER_PERIOD)
 
     # resample window by window
     per_window = grid_size(WINDOW, TONE)
     step = WINDOW / per_window
-    samples = resample(wave, ENABLE_TIME, step, count * per_window)
+    samples = resample(wave, start, step, count * per_window)
 
     # fit the tone over a sloped baseline
     # The DC levels of RFIN and the output move while the bias wakes, and a ramp leaks
     # into the tone bin of a plain DFT, so each window is fitted with an offset and a slope.
     source = tone_amplitude_on_ramp(samples["in"].reshape(count, per_window), step, TONE)
     output = tone_amplitude_on_ramp(samples["out"].reshape(count, per_window), step, TONE)
-    ends = ENABLE_TIME + WINDOW * np.arange(1, count + 1)
+    ends = start + WINDOW * np.arange(1, count + 1)
 
     # refuse a missing input
     threshold = max(MIN_INPUT_VOLTS, MIN_INPUT_RATIO * float(np.median(source)))
@@ -60,9 +61,10 @@ def window_gains(wave):
     return ends, gains
 
 
-def settled_gain(wave, ends, gains, progress=None):
-    """Mean gain of the windows in the final microsecond, refused while it still drifts."""
-    final = gains[ends - WINDOW >= wave.stop - FINAL_SPAN]
+def settled_gain(wave, ends, gains, progress=None, end=None):
+    """Mean gain of the windows in the final microsecond before end, refused while it still drifts."""
+    end = wave.stop if end is None else end
+    final = gains[(ends - WINDOW >= end - FINAL_SPAN - 1e-12) & (ends <= end + 1e-12)]
     if not np.isfinite(final).all():
         raise MeasurementError(f"{wave.name}: the output vanishes in the last {FINAL_SPAN * 1e6:g} us")
     final_gain = float(np.mean(final))
