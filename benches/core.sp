@@ -5,7 +5,7 @@ vsupply vdd 0 {vdd}
 rheader vdd vddi 2
 vfooter vssi 0 0
 vpre pre 0 0
-vpreb preb 0 {vdd}
+vprcb prcb 0 {vdd}
 ivbp vbp 0 9.6u
 xvbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.75 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 ivbn vdd vbn 9.55u
@@ -22,8 +22,8 @@ rport port_source port 50
 cblock port rfin 100p
 cload rfout 0 2p
 
-* core
-xcore vdd vddi 0 vssi rfin rfout vbn vbp vb1 pre preb vbf lna_core
+* core in full power, switched lines on their main lines and the R_G switch open
+xcore vdd vddi 0 vssi rfin rfout vbn vbp vb1 pre pre prcb vbf vbn vbp vbf lna_core
 
 .control
 set num_threads=1

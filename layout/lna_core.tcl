@@ -130,8 +130,9 @@ proc fet {cell model w l nf {dummies 0}} {
 }
 
 # Column of narrow long units, one finger each, stacked with the generator's
-# m.  The end units are dummies tied to the source.
-proc fet_column {cell model w l m} {
+# m.  The end units are dummies tied to the source.  Units listed in
+# switched take their gate from a second strap, pin GS.
+proc fet_column {cell model w l m {switched {}}} {
     fresh $cell
     set p [dict merge [sky130::${model}_defaults] [dict create \
         w $w l $l nf 1 m $m topc 1 botc 1 guard 1 viagt 100 viagb 100 \
@@ -146,6 +147,14 @@ proc fet_column {cell model w l m} {
     set yend [expr {($m - 1) / 2.0 * $dy + $ypad + 0.165 + 1.3}]
     set xring [expr {$xs + 0.145 + 1.3}]
 
+    # gate straps, one in the middle or two side by side
+    set straps {{-0.5 0.5}}
+    set gates {{-0.4 0.4} {-0.4 0.4}}
+    if {$switched ne {}} {
+        set straps {{-0.8 -0.3} {0.3 0.8}}
+        set gates $straps
+    }
+
     for {set k 0} {$k < $m} {incr k} {
         set y [expr {($k - ($m - 1) / 2.0) * $dy}]
         via 1 [expr {$xs - 0.13}] [expr {$y - 0.3}] [expr {$xs + 0.13}] [expr {$y + 0.3}]
@@ -154,15 +163,19 @@ proc fet_column {cell model w l m} {
             rect m1 [expr {$xs + 0.115}] [expr {$y - $hw + 0.2}] [expr {$padx - 0.1}] [expr {$y - $ypad - 0.115}]
         } else {
             via 1 [expr {-$xs - 0.13}] [expr {$y - 0.3}] [expr {-$xs + 0.13}] [expr {$y + 0.3}]
+            lassign [lindex $gates [expr {$k in $switched}]] gx1 gx2
             foreach s {1 -1} {
-                via 1 -0.4 [expr {$y + $s * $ypad - 0.13}] 0.4 [expr {$y + $s * $ypad + 0.13}]
+                via 1 $gx1 [expr {$y + $s * $ypad - 0.13}] $gx2 [expr {$y + $s * $ypad + 0.13}]
             }
         }
     }
     set ytop [expr {$yend + 1.2}]
     rect m2 [expr {-$xs - 0.18}] [expr {-$yend + 1.0}] [expr {-$xs + 0.18}] $ytop
     rect m2 [expr {$xs - 0.18}] [expr {-$yend + 1.0}] [expr {$xs + 0.18}] $ytop
-    rect m2 -0.5 [expr {-$yend + 1.0}] 0.5 $ytop
+    foreach strap $straps {
+        lassign $strap gx1 gx2
+        rect m2 $gx1 [expr {-$yend + 1.0}] $gx2 $ytop
+    }
     via 2 [expr {-$xs - 0.14}] [expr {$ytop - 0.4}] [expr {-$xs + 0.14}] [expr {$ytop - 0.05}]
     via 2 [expr {$xs - 0.14}] [expr {$ytop - 0.4}] [expr {$xs + 0.14}] [expr {$ytop - 0.05}]
     rect m3 [expr {-$xs - 0.8}] [expr {$ytop - 0.45}] [expr {-$xs + 0.19}] [expr {$ytop + 0.5}]
@@ -171,9 +184,16 @@ proc fet_column {cell model w l m} {
     # ring tap
     via 1 [expr {$xring - 0.3}] [expr {$yend - 0.13}] [expr {$xring + 0.3}] [expr {$yend + 0.13}]
 
-    pin $cell D m3 [expr {-$xs - 0.8}] [expr {-$xs + 0.19}] [expr {$ytop - 0.45}]
-    pin $cell S m3 [expr {$xs - 0.19}] [expr {$xs + 0.8}] [expr {$ytop - 0.45}]
-    pin $cell G m2 -0.4 0.4 [expr {$ytop - 0.5}]
+    # Leave the diffusion wires from the outer part of their pads, so that they keep
+    # 0.5 um from the via pads of the two gate wires in the channel.
+    pin $cell D m3 [expr {-$xs - 0.8}] [expr {-$xs - 0.2}] [expr {$ytop - 0.45}]
+    pin $cell S m3 [expr {$xs + 0.2}] [expr {$xs + 0.8}] [expr {$ytop - 0.45}]
+    lassign [lindex $gates 0] gx1 gx2
+    pin $cell G m2 $gx1 $gx2 [expr {$ytop - 0.5}]
+    if {$switched ne {}} {
+        lassign [lindex $gates 1] gx1 gx2
+        pin $cell GS m2 $gx1 $gx2 [expr {$ytop - 0.5}]
+    }
     pin $cell B m2 [expr {$xring - 0.3}] [expr {$xring + 0.3}] [expr {$yend - 0.13}]
     finish $cell
 }
@@ -347,13 +367,19 @@ set fets {
     mpn sky130_fd_pr__nfet_01v8     2 0.15 1 0
     mpp sky130_fd_pr__pfet_01v8     4 0.15 1 0
     mfn sky130_fd_pr__nfet_01v8     4 0.15 1 0
-    m4  sky130_fd_pr__pfet_01v8     8 0.75 44 1
-    m7  sky130_fd_pr__nfet_01v8     4 1 36 1
+    m4_20 sky130_fd_pr__pfet_01v8   8 0.75 22 1
+    m4_22 sky130_fd_pr__pfet_01v8   8 0.75 24 1
+    m7_7  sky130_fd_pr__nfet_01v8   4 1 9 1
+    m7_8  sky130_fd_pr__nfet_01v8   4 1 10 1
+    m7_9  sky130_fd_pr__nfet_01v8   4 1 11 1
+    m7_10 sky130_fd_pr__nfet_01v8   4 1 12 1
 }
 foreach {cell model w l nf dummies} $fets {
     fet lna_$cell $model $w $l $nf $dummies
 }
-fet_column lna_m5 sky130_fd_pr__nfet_01v8 1 2 33
+
+# M5 in one column, VBNS units symmetric about its middle
+fet_column lna_m5 sky130_fd_pr__nfet_01v8 1 2 33 {4 9 14 18 23 28}
 
 set resistors {
     rl   1p41 4.23
@@ -387,7 +413,7 @@ foreach {cap units} $block_l {
 }
 
 set top_b [channel B 1.0 {
-    XR 2 VDDI 2 VSS 3 TOP 3 VDD 2 VBP 1 RFOUT 2 VSSI 1.5 VBF 1
+    XR 2 VDDI 2 VSS 3 TOP 3 VDD 2 VBP 1 VBPS 1 RFOUT 2 VSSI 1.5 VBF 1 VBFS 1
 }]
 
 # bands of transistors, left to right with a gap for the taps
@@ -405,7 +431,11 @@ proc band {x0 y down cells} {
     return [list $cursor $height]
 }
 set y2 [expr {$top_b + 1.5}]
-lassign [band 0 $y2 1 {xm4a lna_m4 xm4b lna_m4 xm7 lna_m7}] end2 height2
+# M4 and M7 in common-centroid order, switched units in the middle
+lassign [band 0 $y2 1 {
+    xm4a lna_m4_20 xm4b lna_m4_22 xm4c lna_m4_22 xm4d lna_m4_20
+    xm7a lna_m7_7 xm7b lna_m7_9 xm7c lna_m7_10 xm7d lna_m7_8
+}] end2 height2
 set y1 [expr {$y2 + $height2 + 2.0}]
 lassign [band 0 $y1 0 {xm3 lna_m3 xm2 lna_m2 xm1 lna_m1 xmpn lna_mpn xmpp lna_mpp xm6 lna_m6}] end1 height1
 
@@ -416,8 +446,8 @@ band [expr {$width - 8.2}] $y1 0 {xmfn lna_mfn}
 
 set y_a [expr {$y1 + $height1 + 1.5}]
 set top_a [channel A $y_a {
-    TOP 3 PRE 1 PREB 1 VDD 1.5 RFOUT 2 VSS 3 VB1 1.5 VDDI 2 D1 3 G1 3 XOUT 3
-    RFIN 3 XIN 3 VSSI 1.5 VBN 1 XR 2
+    TOP 3 PRE 1 PRC 1 PRCB 1 VDD 1.5 RFOUT 2 VSS 3 VB1 1.5 VDDI 2 D1 3 G1 3 XOUT 3
+    RFIN 3 XIN 3 VSSI 1.5 VBN 1 VBNS 1 XR 2
 }]
 
 # block U: CIN and CC, pins down
@@ -437,14 +467,20 @@ set connections {
     xm3 D XOUT A   xm3 S TOP A    xm3 G XIN A    xm3 B TOP A
     xm2 D XOUT A   xm2 S VSS A    xm2 G XIN A    xm2 B VSS A
     xm1 D D1 A     xm1 S RFIN A   xm1 G G1 A     xm1 B VSS A
-    xmpn D G1 A    xmpn S VB1 A   xmpn G PRE A   xmpn B VSS A
-    xmpp D G1 A    xmpp S VB1 A   xmpp G PREB A  xmpp B VDD A
+    xmpn D G1 A    xmpn S VB1 A   xmpn G PRC A   xmpn B VSS A
+    xmpp D G1 A    xmpp S VB1 A   xmpp G PRCB A  xmpp B VDD A
     xmfn D XIN A   xmfn S XOUT A  xmfn G PRE A   xmfn B VSS A
     xm6 D VDDI A   xm6 S RFOUT A  xm6 G D1 A     xm6 B VSS A
     xm4a D TOP B   xm4a S VDD B   xm4a G VBP B   xm4a B VDD B
-    xm4b D TOP B   xm4b S VDD B   xm4b G VBP B   xm4b B VDD B
-    xm7 D RFOUT B  xm7 S VSSI B   xm7 G VBF B    xm7 B VSS B
+    xm4b D TOP B   xm4b S VDD B   xm4b G VBPS B  xm4b B VDD B
+    xm4c D TOP B   xm4c S VDD B   xm4c G VBPS B  xm4c B VDD B
+    xm4d D TOP B   xm4d S VDD B   xm4d G VBP B   xm4d B VDD B
+    xm7a D RFOUT B xm7a S VSSI B  xm7a G VBF B   xm7a B VSS B
+    xm7b D RFOUT B xm7b S VSSI B  xm7b G VBFS B  xm7b B VSS B
+    xm7c D RFOUT B xm7c S VSSI B  xm7c G VBFS B  xm7c B VSS B
+    xm7d D RFOUT B xm7d S VSSI B  xm7d G VBF B   xm7d B VSS B
     xm5 D RFIN A   xm5 S VSSI A   xm5 G VBN A    xm5 B VSS A
+    xm5 GS VBNS A
     xrf A XIN A    xrf B XOUT A   xrf R VSS A
     xrg A G1 A     xrg B VB1 A    xrg R VSS A
     xrl A D1 A     xrl B VDDI A   xrl R VSS A
@@ -475,7 +511,7 @@ check_segments
 draw_trunks
 
 # Labels: ports in the schematic's order, then the inner nets
-set ports {VDD VDDI VSS VSSI RFIN RFOUT VBN VBP VB1 PRE PREB VBF}
+set ports {VDD VDDI VSS VSSI RFIN RFOUT VBN VBP VB1 PRE PRC PRCB VBF VBNS VBPS VBFS}
 set inner {G1 D1 XIN XOUT TOP XR}
 set index 0
 foreach net [concat $ports $inner] {
