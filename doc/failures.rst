@@ -90,6 +90,11 @@ Finger pitch off the grid
 
 With the generator's own minimum effective length of 0.185 um, half of it (0.0925 um) is off the 5 nm grid, and each finger was drawn 10 nm wider than the pitch computed in the script. Over the 37 fingers of M1 the straps then missed the last contacts by 0.18 um, and Magic's DRC reported 112 metal1 spacing errors. The effective length of 0.19 um puts the pitch on the grid for every finger count.
 
+Two gate wires of M5 too close to its diffusion wires
+-----------------------------------------------------
+
+With a second gate strap in the column of M5 (VBN and VBNS side by side, each 0.5 um wide), the wire check of ``layout/lna_core.tcl`` stopped on two clashes in channel A. The M3 via pads where the gate wires land on the VBN and VBNS trunks came within 0.16 um of the drain (RFIN) and source (VSSI) wires, which pass those trunks on their way down to RFIN and VSSI. The drain and source wires now leave from the outer 0.6 um of their pads, which keeps 0.55 um from the gate wires.
+
 Top plates of the MIM columns left open
 ---------------------------------------
 

@@ -9,7 +9,9 @@ The core of pumice-boost is drawn by ``layout/lna_core.tcl``, a Magic script tha
 Devices
 -------
 
-Each transistor row has its own guard ring. Drains are strapped on an M3 bar over the upper half of the fingers and sources on an M3 bar over the lower half, each fed from every diffusion strip through M2. The gate has an M1 bar on both ends of the fingers, joined by an M2 frame. Dummies at the ends of the unit rows have their gate and both diffusions on the source net, so LVS drops them.
+Each transistor row has its own guard ring. Drains are strapped on an M3 bar over the upper half of the fingers and sources on an M3 bar over the lower half, each fed from every diffusion strip through M2. The gate has an M1 bar on both ends of the fingers, joined by an M2 frame. Dummies at the ends of the unit rows have their gate and both diffusions on one net, so LVS drops them. That net is the source, except at one end of a row with an odd number of units, where the end strip is a drain and the dummy sits on the drain net (two such dummies are on RFOUT).
+
+M4, M5 and M7 each have units on their main bias line, which are on in both modes, and units on a switched line, which are off in low power. Their ratio sets the low-power current, so the two groups are interleaved:
 
 .. list-table::
    :header-rows: 1
@@ -29,14 +31,14 @@ Each transistor row has its own guard ring. Drains are strapped on an M3 bar ove
    * - M6
      - nfet_01v8_lvt, one row of 30 fingers of 4/0.15 um
      - VSS
-   * - M4
-     - pfet_01v8, two rows of 42 units of 8/0.75 um, with a dummy at each end
+   * - M4, M4S
+     - pfet_01v8 units of 8/0.75 um in four rows of 20, 22, 22 and 20 units (VBP, VBPS, VBPS, VBP), each with a dummy at both ends
      - VDD
-   * - M7
-     - nfet_01v8, one row of 34 units of 4/1 um, with a dummy at each end
+   * - M7, M7S
+     - nfet_01v8 units of 4/1 um in four rows of 7, 9, 10 and 8 units (VBF, VBFS, VBFS, VBF), each with a dummy at both ends
      - VSS
-   * - M5
-     - nfet_01v8, a column of 31 units of 1/2 um, with a dummy at each end
+   * - M5, M5S
+     - nfet_01v8, a column of 31 units of 1/2 um with a dummy at each end, and two gate straps. Units 4, 9, 14, 18, 23 and 28 from the bottom dummy are on VBNS, the rest on VBN
      - VSS
    * - MPN, MPP
      - single fingers of 2/0.15 and 4/0.15 um
@@ -51,23 +53,41 @@ Each transistor row has its own guard ring. Drains are strapped on an M3 bar ove
      - 15, 8, 11, 3 and 6 cap_mim_m3_1 units of 30 x 30 um
      -
 
+The rows of M4 are an exact common centroid. M7's groups have odd sizes, so the centroid of its VBFS units lies 2.4 um from that of its VBF units over an 86 um span. The six VBNS units of M5 are placed symmetrically about the middle of its column.
+
 Fingers at L = 0.15 um are drawn at a 0.54 um pitch, which leaves room for a poly contact at both ends of every finger (see ``doc/failures.rst``). Only VSS taps the substrate. VSSI reaches only the sources of M5 and M7.
 
 Floorplan
 ---------
 
-The core is 255.7 x 323.2 um (82,649 um2). From the bottom, it contains:
+The core is 255.7 x 329.6 um (84,285 um2). From the bottom, it contains:
 
 1. MIM block L: C_OUT, C_TOP and C_DEC in seven columns of three or four units, with the plates brought out at the top.
-2. Channel B: nine M4 trunks.
-3. Band 2, facing down: the two rows of M4 and the row of M7.
+2. Channel B: eleven M4 trunks.
+3. Band 2, facing down: the four rows of M4 and the four rows of M7, in the order of the table above.
 4. Band 1, facing up: M3, M2, M1, MPN, MPP and M6, and MFN at its right end, where its XIN wire passes between the wires that come down from R_OUT.
-5. Channel A: sixteen M4 trunks.
+5. Channel A: eighteen M4 trunks.
 6. MIM block U: C_IN in five columns of three units and C_C in one, with the plates brought out at the bottom. Its seventh column holds M5 and the four resistors.
 
-Each pin is joined to the trunk of its net in the nearer channel by a vertical M3 wire (M2 for gates and rings), and seven vertical links at the right edge join the nets that appear in both channels (VSS, VDDI, XR, TOP, VSSI, RFOUT, VDD). The trunks of RFIN, XIN, XOUT, G1, D1, TOP and VSS are 3 um wide. The script stops if two vertical wires of different nets come within 0.5 um of each other on one layer.
+Each pin is joined to the trunk of its net in the nearer channel by a vertical M3 wire (M2 for gates and rings), and seven vertical links at the right edge join the nets that appear in both channels (VSS, VDDI, XR, TOP, VSSI, RFOUT, VDD). The trunks of RFIN, XIN, XOUT, G1, D1, TOP and VSS are 3 um wide. The script stops if two vertical wires of different nets come within 0.5 um of each other on one layer. For that reason the drain and source wires of M5 leave from the outer part of their pads, clear of the via pads of its two gate wires.
 
-The MIM units alone take 44,900 um2 at their 33.06 x 31.6 um pitch. The two channels, the bands and the links bring the first cut to about twice the 0.04 mm2 of the plan, and the ``[[goal]]`` of ``signoff/lna_core.toml`` holds it under 90,000 um2.
+Every port is labelled on its M4 trunk in the schematic's order:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Channel
+   * - VDD, VDDI, VSS, VSSI, RFOUT
+     - both, joined by the links
+   * - RFIN, VBN, VB1, PRE, PRC, PRCB, VBNS
+     - A
+   * - VBP, VBF, VBPS, VBFS
+     - B
+
+PRE drives only the R_F switch MFN, and PRC and PRCB drive the R_G switch MPN and MPP.
+
+The MIM units alone take 44,900 um2 at their 33.06 x 31.6 um pitch. The two channels, the bands and the links bring the core to about twice the 0.04 mm2 of the plan, and the ``[[goal]]`` of ``signoff/lna_core.toml`` holds it under 90,000 um2. The split units and the five new trunks added 6.4 um of height (1,636 um2).
 
 Building
 --------
@@ -103,7 +123,7 @@ Checks
    * - faults
      - ``tests/faults/cc_plates_swapped.patch`` swaps the plates of C_C, and LVS must fail
 
-``benches/core.sp`` biases the extracted core from one unit of each bias array (the VBP, VBN and VBF diodes and a finger of M1 for VB1), drives RFIN from a 50 ohm port, and prints the gain from XIN to XOUT at 403 MHz. The row requires at least 3.
+``benches/core.sp`` biases the extracted core from one unit of each bias array (the VBP, VBN and VBF diodes and a finger of M1 for VB1), drives RFIN from a 50 ohm port, and prints the gain from XIN to XOUT at 403 MHz. It runs the full-power mode, with VBPS, VBNS and VBFS on VBP, VBN and VBF, PRE and PRC low and PRCB high. The row requires at least 3.
 
 ``signoff/pumice_boost.toml`` gives lna_core its layout, so every row of the specification simulates the extraction of the core with the schematics of the other three blocks. ``signoff extract signoff/lna_core.toml lna_core`` writes the same netlist to ``build/extracted/lna_core.spice`` in a few seconds.
 
@@ -112,7 +132,49 @@ The noise budget of ``make budget`` finds the core's devices by the nets they co
 Results
 -------
 
-The extracted figures below come from ``signoff sim signoff/pumice_boost.toml BENCH --corner tt --samples 0`` and the schematic ones from the same command with ``--schematic``. The schematic has no estimated wire loads in the core.
+The inverter gain of ``benches/core.sp`` comes from ``signoff run signoff/lna_core.toml`` (extracted) and ``signoff sim signoff/lna_core.toml core --schematic --corner CORNER`` on the present core.
+
+.. list-table:: Inverter gain at 403 MHz (V/V)
+   :header-rows: 1
+
+   * - Corner
+     - Schematic
+     - Extracted layout
+   * - tt
+     - 5.23
+     - 4.50
+   * - ss_cold
+     - 4.23
+     - 3.24
+   * - ff_hot
+     - 3.96
+     - 3.53
+
+The wiring capacitance of the RF nets is the sum of every capacitor that Magic extracts on the net, read from ``build/extracted/lna_core.spice`` of ``signoff extract signoff/lna_core.toml lna_core``. It leaves out the devices' own capacitance.
+
+.. list-table:: Extracted wiring capacitance (fF)
+   :header-rows: 1
+
+   * - Net
+     - Capacitance
+   * - XIN
+     - 1509
+   * - XOUT
+     - 612
+   * - G1
+     - 339
+   * - D1
+     - 92
+   * - RFIN
+     - 1633
+   * - RFOUT
+     - 138
+   * - TOP
+     - 1478
+
+XIN and RFIN carry the bottom-plate capacitance of C_IN, and TOP that of C_TOP. Splitting M4 and M7 into four rows each added 16 fF on RFOUT and 14 fF on TOP and changed the other nets by less than 1 %, and the inverter gain by less than 0.1 %. The core has 5,705 fF of wiring in all.
+
+The figures of the whole circuit below were taken on earlier versions of the core, before M4, M5 and M7 were split for the low-power mode, and have not been repeated on the present one. The extracted figures come from ``signoff sim signoff/pumice_boost.toml BENCH --corner tt --samples 0`` and the schematic ones from the same command with ``--schematic``. The schematic has no estimated wire loads in the core.
 
 .. list-table:: Figures at tt
    :header-rows: 1
@@ -145,25 +207,7 @@ The extracted figures below come from ``signoff sim signoff/pumice_boost.toml BE
      - 62.2
      - 62.6
 
-The inverter gain of ``benches/core.sp`` is from ``signoff run signoff/lna_core.toml`` (extracted) and ``signoff sim signoff/lna_core.toml core --schematic``.
-
-.. list-table:: Inverter gain at 403 MHz (V/V)
-   :header-rows: 1
-
-   * - Corner
-     - Schematic
-     - Extracted layout
-   * - tt
-     - 5.59
-     - 4.88
-   * - ss_cold
-     - 4.38
-     - 3.39
-   * - ff_hot
-     - 4.21
-     - 3.80
-
-The extracted core has about 2 dB less gain at tt and an inverter gain 13 % lower than the schematic, and its S11 is 4.8 dB lower. The loop of the schematic has no phase crossing up to 20 GHz, so ``pumice.loop`` takes its gain margin at 20 GHz. The extracted loop crosses -180 deg at 5.1 kHz, where its gain is -55 dB, and the margin is taken there.
+The extracted core has about 2 dB less gain at tt than the schematic, and its S11 is 4.8 dB lower. The loop of the schematic has no phase crossing up to 20 GHz, so ``pumice.loop`` takes its gain margin at 20 GHz. The extracted loop crosses -180 deg at 5.1 kHz, where its gain is -55 dB, and the margin is taken there.
 
 .. list-table:: Extracted core at every corner (``signoff run -j 2 signoff/pumice_boost.toml``)
    :header-rows: 1
@@ -217,4 +261,4 @@ The extracted core has about 2 dB less gain at tt and an inverter gain 13 % lowe
      - 60.9
      - 68.7
 
-In that run the ``wake`` testbench did not finish within its 20 minutes at any corner, because the extracted core has one transistor per finger (450 in all) against 169 instances in the schematic. Alone at tt, ``signoff sim signoff/pumice_boost.toml wake --corner tt --samples 0`` took 30 minutes and gave a wake-up of 0.32 us and a settled gain of 25.3 dB. The testbench is now allowed 60 minutes. These figures were taken with 96 units in M4 and a VBP diode of one unit. The core now has 84 units in M4 (two rows of 42) and 34 in M7, and at tt its extraction gives 0.880 mA in the inverter, 25.06 dB of gain and -20.87 dB of S11 (``signoff sim signoff/pumice_boost.toml ac --corner tt``).
+In that run the ``wake`` testbench did not finish within its 20 minutes at any corner, because the extracted core has one transistor per finger (450 in all) against 169 instances in the schematic. Alone at tt, ``signoff sim signoff/pumice_boost.toml wake --corner tt --samples 0`` took 30 minutes and gave a wake-up of 0.32 us and a settled gain of 25.3 dB. The testbench is now allowed 60 minutes. These figures were taken with 96 units in M4 and a VBP diode of one unit. With 84 units in M4 in two rows of 42 and 34 in M7 in one row, before the split, the extraction gave 0.880 mA in the inverter, 25.06 dB of gain and -20.87 dB of S11 at tt (``signoff sim signoff/pumice_boost.toml ac --corner tt``).

@@ -243,7 +243,7 @@ The `startup` testbench ramps VDD and EN together over 10 us and measures how lo
 
 ## Layout
 
-lna_core is drawn by `layout/lna_core.tcl` with the kit's device generators. It is 255.7 x 323.2 um, about twice the 0.04 mm2 of the plan, because the 43 MIM units of 30 x 30 um take 44,900 um2 and the transistors are placed beside them, not under them. `signoff run signoff/lna_core.toml` passes DRC, LVS and extraction, and catches the layout fault (C_C's plates swapped). `doc/layout.rst` gives the floorplan and the checks, and `doc/lna_core_layout.png` shows the core.
+lna_core is drawn by `layout/lna_core.tcl` with the kit's device generators. It is 255.7 x 329.6 um (84,285 um2), about twice the 0.04 mm2 of the plan, because the 43 MIM units of 30 x 30 um take 44,900 um2 and the transistors are placed beside them, not under them. `signoff run signoff/lna_core.toml` passes DRC, LVS and extraction, and catches the layout fault (C_C's plates swapped). `doc/layout.rst` gives the floorplan and the checks, and `doc/lna_core_layout.png` shows the core.
 
 ## Model
 
