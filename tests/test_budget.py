@@ -24,8 +24,8 @@ def test_groups_by_connectivity_in_a_flat_netlist():
     assert names["M1"] == ["X0", "X1"]
     assert names["M2"] == ["X2"]
     assert names["M3"] == ["X3"]
-    assert names["M4"] == ["X4", "X5"]
-    assert names["M5"] == ["X18", "X6"]
+    assert names["M4"] == ["X19", "X4", "X5"]
+    assert names["M5"] == ["X18", "X20", "X6"]
     assert names["M6"] == ["X7"]
     assert names["M7"] == ["X8"]
     assert names["R_L"] == ["X9"]
@@ -54,8 +54,8 @@ def test_replicas_stand_for_identical_lines():
     by_group = {}
     for replica in found:
         by_group.setdefault(replica.group, []).append(replica)
-    assert [replica.count for replica in by_group["M5"]] == [2]
-    assert [replica.count for replica in by_group["M4"]] == [2]
+    assert [replica.count for replica in by_group["M5"]] == [2, 1]
+    assert [replica.count for replica in by_group["M4"]] == [2, 1]
     assert len(by_group["M1"]) == 2
     assert "precharge" not in by_group and "C_TOP" not in by_group
     line = budget_deck.replica_line(by_group["M3"][0])
@@ -105,9 +105,9 @@ def test_circuit_currents_through_cut_names():
     rows += [(simulated_name(device)[:21], {"id": 1e-4}) for device in devices
              if device.kind in ("nfet", "pfet") and device.name not in ("xm5_unit_a", "xm5_unit_b", "xm1")]
     currents = budget.circuit_currents(rows, devices, groups)
-    assert currents["M5"] == pytest.approx(9.48e-6 + 9.52e-6)
-    assert currents["M4"] == pytest.approx(2e-4)
-    with pytest.raises(SpiceFileError, match="rows for the 2 devices of M5"):
+    assert currents["M5"] == pytest.approx(9.48e-6 + 9.52e-6 + 1e-4)
+    assert currents["M4"] == pytest.approx(3e-4)
+    with pytest.raises(SpiceFileError, match="rows for the 3 devices of M5"):
         budget.circuit_currents(rows[1:], devices, groups)
 
 

@@ -259,10 +259,10 @@ def test_cards_follow_process_and_passives():
 def test_model_deck_puts_the_instance_in_place_of_xdut():
     lines = model_bench.environment_lines("model", "pumice_boost_tt")
     assert not any(line.lower().startswith("xdut") for line in lines)
-    assert "ndut vdd 0 rfin rfout en iref_pin pumice_boost_tt" in lines
+    assert "ndut vdd 0 rfin rfout en iref_pin lp pumice_boost_tt" in lines
     assert not any("pumice_boost.spice" in line for line in lines)
     transistors = model_bench.environment_lines("transistors")
-    assert "xdut vdd 0 rfin rfout en iref_pin pumice_boost" in transistors
+    assert "xdut vdd 0 rfin rfout en iref_pin lp pumice_boost" in transistors
     assert any(line.startswith("xcmix mix rfout_load ") for line in transistors)
 
 
