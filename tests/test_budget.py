@@ -27,7 +27,7 @@ def test_groups_by_connectivity_in_a_flat_netlist():
     assert names["M4"] == ["X19", "X4", "X5"]
     assert names["M5"] == ["X18", "X20", "X6"]
     assert names["M6"] == ["X7"]
-    assert names["M7"] == ["X8"]
+    assert names["M7"] == ["X21", "X8"]
     assert names["R_L"] == ["X9"]
     assert names["R_F"] == ["X10"]
     assert names["R_G"] == ["X11"]
