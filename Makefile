@@ -97,7 +97,7 @@ cells: netlists layout model
 	done
 
 # measurement and budget tests
-test: venv
+test: venv model
 	$(PYTHON) -m pytest
 
 # noise budget beside .noise at tt and ff_hot, on the extracted core
@@ -134,6 +134,11 @@ recorded: netlists layout venv model
 	echo "== wake_pulse with 5, 20 and 100 ns EN low pulses"; \
 	signoff sim runs/recorded.toml wake_pulse --corner $(RECORDED_CORNERS) --at pulse_ns=5,20,100 -j $(RECORDED_JOBS) \
 		--out build/recorded/wake_pulse || status=1; \
+	echo "== the model in the same ramps and pulses"; \
+	signoff sim runs/recorded.toml startup_model --corner $(RECORDED_CORNERS) --at ramp_us=1,100 -j 1 \
+		--out build/recorded/startup_model || status=1; \
+	signoff sim runs/recorded.toml wake_pulse_model --corner $(RECORDED_CORNERS) --at pulse_ns=5,20,100 -j 1 \
+		--out build/recorded/wake_pulse_model || status=1; \
 	wait $$hold || status=1; \
 	cat build/recorded/wake_hold.log; \
 	exit $$status
@@ -157,6 +162,10 @@ datasheet: touchstone
 	$(DATASHEET) sweep --corner $(RECORDED_CORNERS) --samples 0 -j 2 --out build/datasheet/sweep || status=1; \
 	$(DATASHEET) twotone --corner tt --samples 0 --out build/datasheet/twotone || status=1; \
 	$(DATASHEET) twotone_levels --corner tt --samples 0 --out build/datasheet/twotone_levels || status=1; \
+	$(DATASHEET) compression --corner tt --samples 0 --out build/datasheet/compression || status=1; \
+	for bench in twotone_levels_model compression_model; do \
+		$(DATASHEET) $$bench --corner tt --out build/datasheet/$$bench || status=1; \
+	done; \
 	$(DATASHEET) supply --corner tt --samples 30 -j 2 --out build/datasheet/supply || status=1; \
 	wait $$wake || status=1; \
 	cat build/datasheet/wake.log; \

@@ -40,13 +40,20 @@ module pumice_boost(VDD, VSS, RFIN, RFOUT, EN, IREF);
     parameter real lnioff_0 = -21, lnioff_v = 0, lnioff_t = 0, lnioff_v2 = 0, lnioff_t2 = 0;
     parameter real lnioff_vt = 0, lnioff_v2t = 0, lnioff_vt2 = 0, lnioff_v2t2 = 0;
 
-    // enable input, and the frequency at which the input admittance is matched
-    parameter real en_threshold = 0.9, en_width = 0.05;
+    // enable threshold as a share of the supply, and the supply below which the core does not work
+    parameter real en_fraction = 0.5, en_width = 0.05;
+    parameter real supply_on = 1.35, supply_width = 0.05, leak_width = 0.1;
+
+    // The wake-up state falls with tau_fall and rises with tau, chosen smoothly by the sign of the
+    // distance to its target over wake_width.
+    parameter real tau_fall = 1n, wake_width = 0.01;
+
+    // frequency at which the input admittance is matched
     parameter real f_match = 403M;
 
-    real dv, dt;
+    real supply, dv, dt;
     real gin, cin, av, fp, rout, cout, vout, v3, vn, in, tau, ion, ioff, riref;
-    real vin, enable, w;
+    real vin, enable, powered, target, rising, rate, w;
     real susceptance, cpar, rseries, lseries;
 
     analog function real trend;
@@ -60,7 +67,8 @@ module pumice_boost(VDD, VSS, RFIN, RFOUT, EN, IREF);
         // supply and temperature from nominal
         // Both are held to the fitted range, 1.62 to 1.98 V and -20 to 85 C, so that a supply ramp
         // never takes a trend outside the points it was fitted on.
-        dv = min(max(V(VDD, VSS) - 1.8, -0.18), 0.18);
+        supply = V(VDD, VSS);
+        dv = min(max(supply - 1.8, -0.18), 0.18);
         dt = min(max($temperature - 300.15, -47), 58);
 
         // parameters at this supply and temperature
@@ -93,11 +101,17 @@ module pumice_boost(VDD, VSS, RFIN, RFOUT, EN, IREF);
         ioff = exp(trend(lnioff_0, lnioff_v, lnioff_t, lnioff_v2, lnioff_t2,
             lnioff_vt, lnioff_v2t, lnioff_vt2, lnioff_v2t2, dv, dt));
 
-        // wake-up state, tau dw/dt = e(EN) - w
-        enable = 0.5 * (1 + tanh((V(EN, VSS) - en_threshold) / en_width));
-        I(wake) <+ V(wake) - enable;
-        I(wake) <+ ddt(tau * V(wake));
+        // wake-up target from EN and the supply
+        enable = 0.5 * (1 + tanh((V(EN, VSS) - en_fraction * supply) / en_width));
+        powered = 0.5 * (1 + tanh((supply - supply_on) / supply_width));
+        target = enable * powered;
+
+        // wake-up state, dw/dt = (target - w) / tau rising, / tau_fall falling, on a 1 nF node
         w = V(wake);
+        rising = 0.5 * (1 + tanh((target - w) / wake_width));
+        rate = rising / tau + (1 - rising) / tau_fall;
+        I(wake) <+ 1n * rate * (w - target);
+        I(wake) <+ ddt(1n * V(wake));
 
         // input admittance gin + j w cin
         // A negative cin would leave RFIN unstable in a transient, so its susceptance is drawn by a
@@ -112,10 +126,11 @@ module pumice_boost(VDD, VSS, RFIN, RFOUT, EN, IREF);
         // input noise current
         I(RFIN, VSS) <+ white_noise(in * in, "input_current");
 
-        // gain with its cubic term, band pole on a 1 ohm node
-        // The cubic folds over above v3/sqrt(3) at RFIN, far beyond the two-tone levels.
+        // gain with its bounded odd term, band pole on a 1 ohm node
+        // The tanh has the slope and the cubic term of vin - vin^3/v3^2, so IIP3 follows v3, and
+        // the output saturates at av v3/sqrt(3) instead of folding over.
         vin = V(RFIN, VSS);
-        I(band) <+ V(band) - w * av * (vin - vin * vin * vin / (v3 * v3));
+        I(band) <+ V(band) - w * av * v3 / sqrt(3) * tanh(sqrt(3) * vin / v3);
         I(band) <+ ddt(V(band) / (`M_TWO_PI * fp));
 
         // The input noise voltage is added at the band node, amplified, so that no voltage
@@ -126,7 +141,8 @@ module pumice_boost(VDD, VSS, RFIN, RFOUT, EN, IREF);
         I(RFOUT, VSS) <+ (V(RFOUT, VSS) - w * vout - V(band)) / rout + ddt(cout * V(RFOUT, VSS));
 
         // supply current and reference pin
-        I(VDD, VSS) <+ ion * w + ioff;
+        // The off current falls to zero with the supply, as a leak would.
+        I(VDD, VSS) <+ ion * w + ioff * tanh(supply / leak_width);
         I(IREF, VSS) <+ w * V(IREF, VSS) / riref;
     end
 endmodule

@@ -55,8 +55,11 @@ def card_name(process, passives):
     return f"{MODULE}_{CARDS[key]}"
 
 
-def environment_lines(side, card=None):
-    """The common environment with a load ammeter at RFOUT and, for the model, the instance in place of xdut."""
+def environment_lines(side, card=None, probes=True):
+    """The common environment with, for the model, the instance in place of xdut.
+
+    With probes, the IREF pin and the load at RFOUT are moved behind ammeters, which the deck places.
+    """
     lines = []
     found = {"xdut": 0, "load": 0}
     for line in loop_deck.environment_lines():
@@ -74,15 +77,15 @@ def environment_lines(side, card=None):
             found["xdut"] += 1
             if len(words) != 8:
                 raise ModelBenchError(f"{ENVIRONMENT}: xdut should have six ports and a subcircuit: {line}")
-            nodes = ["iref_pin" if word.lower() == "iref" else word for word in words[1:7]]
+            nodes = ["iref_pin" if probes and word.lower() == "iref" else word for word in words[1:7]]
             line = " ".join(["ndut", *nodes, card] if side == "model" else ["xdut", *nodes, words[7]])
 
         # move the load onto its own node behind an ammeter
-        elif name and not name.startswith("*") and "rfout" in [word.lower() for word in words[1:]]:
+        elif probes and name and not name.startswith("*") and "rfout" in [word.lower() for word in words[1:]]:
             found["load"] += 1
             line = " ".join([words[0], *["rfout_load" if word.lower() == "rfout" else word for word in words[1:]]])
         lines.append(line)
-    if found != {"xdut": 1, "load": 1}:
+    if found != {"xdut": 1, "load": 1 if probes else 0}:
         raise ModelBenchError(f"{ENVIRONMENT}: expected one xdut and one load on rfout, found {found}")
     return lines
 
@@ -227,11 +230,15 @@ def corner_card():
     return card_name(process, os.environ.get("SIGNOFF_RES"))
 
 
-def compare(folder, header, netlist, corner, progress):
-    """Simulate both sides and print the differences. Returns the failure lines."""
+def check_model_files():
     for path, what in ((OSDI, "the compiled model (make model)"), (PARAMETERS, "the parameter file")):
         if not path.is_file():
             raise ModelBenchError(f"{path}: missing, {what}")
+
+
+def compare(folder, header, netlist, corner, progress):
+    """Simulate both sides and print the differences. Returns the failure lines."""
+    check_model_files()
     card = corner_card()
     progress(f"model card {card}")
     decks = {"transistors": deck_text("transistors", header, corner, netlist=Path(netlist).resolve()),

@@ -75,11 +75,14 @@ def overshoot(ends, gains, final_gain, after):
     return float(np.max(later) - final_gain)
 
 
-def measure_pulse(folder, progress=None):
-    """Gain recovery in us after EN returns high, with PRE and the bias lines."""
+def measure_pulse(folder, progress=None, model=False):
+    """Gain recovery in us after EN returns high, with PRE and the bias lines.
+
+    The model has neither PRE nor bias lines, so its record holds EN alone and no PRE rule applies.
+    """
     folder = Path(folder)
     wave = read_wrdata(folder / FILE, ("in", "out"))
-    bias = read_wrdata(folder / BIAS_FILE, ("enable", "pre") + BIAS_LINES)
+    bias = read_wrdata(folder / BIAS_FILE, ("enable",) if model else ("enable", "pre") + BIAS_LINES)
     start, stop = enable_pulse(bias)
     if progress:
         progress(f"read {wave.path} and {bias.path}, EN low from {start * 1e6:.4f} to "
@@ -112,27 +115,36 @@ def measure_pulse(folder, progress=None):
         progress(f"gain {prior_gain:.3f} dB before the pulse, {final_gain:.3f} dB at the end, "
                  f"{len(outside)} windows outside {BAND_DB:g} dB after the pulse begins")
 
-    # require PRE to follow the pulse unless every bias line held
-    pre_ns, moves = bias_response(bias, start, stop, progress)
+    # take the recovery and the overshoot
     recovery = max(crossing - stop, 0.0)
     peak = overshoot(ends, gains, final_gain, stop)
-    moved = max(moves.values())
     if progress:
         progress(f"gain back within {BAND_DB:g} dB {recovery * 1e6:.4f} us after EN returns high, "
                  f"at most {peak:.3f} dB above the final gain")
+    figures = {"recovery_us": recovery * 1e6, "gain_db": final_gain, "gain_before_db": prior_gain,
+               "overshoot_db": peak}
+    if model:
+        return figures
+
+    # require PRE to follow the pulse unless every bias line held
+    pre_ns, moves = bias_response(bias, start, stop, progress)
+    moved = max(moves.values())
     if pre_ns < PRE_MIN_NS and moved > HOLD_MV:
         raise MeasurementError(
             f"{bias.name}: PRE is high for {pre_ns:.1f} ns after the pulse, less than "
             f"{PRE_MIN_NS:g} ns, while a bias line moves by {moved:.1f} mV, more than "
             f"{HOLD_MV:g} mV, so the lines were clamped with no precharge to follow")
 
-    return {"recovery_us": recovery * 1e6, "gain_db": final_gain, "gain_before_db": prior_gain,
-            "overshoot_db": peak, "pre_ns": pre_ns, "bias_move_mv": moved}
+    return {**figures, "pre_ns": pre_ns, "bias_move_mv": moved}
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    model = "--model" in argv
+    measure = (lambda folder, progress=None: measure_pulse(folder, progress, model=True)) if model else measure_pulse
     return command_line(
-        "wake_pulse", "Gain recovery after a short EN low pulse.", measure_pulse, argv)
+        "wake_pulse", "Gain recovery after a short EN low pulse (--model: EN alone beside the gain).", measure,
+        [argument for argument in argv if argument != "--model"])
 
 
 if __name__ == "__main__":

@@ -7,8 +7,9 @@ import subprocess
 import numpy as np
 import pytest
 
-from pumice import model_bench, model_fit
+from pumice import model_bench, model_deck, model_fit
 from pumice.model_fit import Corner, Environment, FitError
+from pumice.netlist import NetlistError
 
 FREQUENCY = np.linspace(300e6, 500e6, 201)
 KNOWN = {"gin": 0.024, "cin": -1.1e-12, "av": 46.0, "fp": 222e6, "rout": 130.0, "cout": 0.38e-12,
@@ -182,12 +183,12 @@ def test_fit_without_a_wake_point_fails():
         model_fit.fit(points, large)
 
 
-def two_tone_iip3(v3, amplitude):
-    """IIP3 amplitude of v - v^3/v3^2 from an FFT of a two-tone drive."""
+def two_tone_iip3(v3, amplitude, bend=lambda drive, v3: drive - drive ** 3 / v3 ** 2):
+    """IIP3 amplitude of a nonlinearity from an FFT of a two-tone drive."""
     count = 4096
     time = np.arange(count) / count
     drive = amplitude * (np.cos(2 * np.pi * 101 * time) + np.cos(2 * np.pi * 103 * time))
-    spectrum = 2 * np.abs(np.fft.rfft(drive - drive ** 3 / v3 ** 2)) / count
+    spectrum = 2 * np.abs(np.fft.rfft(bend(drive, v3))) / count
     fundamental, product = spectrum[101], spectrum[99]
     return amplitude * math.sqrt(fundamental / product)
 
@@ -202,6 +203,13 @@ def test_cubic_voltage_matches_a_two_tone_of_the_cubic():
     emf = math.sqrt(8 * 50.0 * 1e-3 * 10 ** (iip3 / 10))
     assert found == pytest.approx(emf * transfer * math.sqrt(3 / 4))
     assert model_fit.v3_to_iip3(found, transfer, 50.0) == pytest.approx(iip3)
+
+
+def test_bounded_form_keeps_the_intercept():
+    print("checking the tanh's intercept against the cubic's")
+    v3 = 0.05
+    assert two_tone_iip3(v3, 1e-3, bounded) == pytest.approx(two_tone_iip3(v3, 1e-3), rel=2e-3)
+    assert two_tone_iip3(v3, 1e-3, bounded) == pytest.approx(v3 * math.sqrt(4 / 3), rel=2e-3)
 
 
 def test_settling_constant_is_that_of_1_db():
@@ -293,15 +301,21 @@ PARAMETERS = {"gin_0": 0.024, "cin_0": -1.1e-12, "av_0": 46.0, "fp_0": 222e6, "r
 SOURCE_OHMS = 50.0
 
 
-def run_model(tmp_path, body, control, **changes):
-    if not shutil.which("openvaf") or not shutil.which("ngspice"):
-        pytest.fail("openvaf and ngspice are needed to simulate the model")
-    osdi = tmp_path / "pumice_boost.osdi"
-    subprocess.run(["openvaf", str(model_bench.ROOT / "model" / "pumice_boost.va"), "-o", str(osdi)],
-                   check=True, capture_output=True)
+def compiled_model():
+    """The model that make model compiled, refused when older than its source."""
+    osdi, source = model_bench.OSDI, model_bench.ROOT / "model" / "pumice_boost.va"
+    if not osdi.is_file() or osdi.stat().st_mtime < source.stat().st_mtime:
+        pytest.fail(f"{osdi} is missing or older than {source.name}: run make model")
+    return osdi
+
+
+def run_model(tmp_path, body, control, supply=1.8, **changes):
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is needed to simulate the model")
+    osdi = compiled_model()
     parameters = " ".join(f"{name}={value:.9g}" for name, value in {**PARAMETERS, **changes}.items())
     deck = "\n".join([
-        "* model check", f".model card pumice_boost {parameters}", "vdd vdd 0 1.8", *body,
+        "* model check", f".model card pumice_boost {parameters}", f"vdd vdd 0 {supply:g}", *body,
         ".control", f"pre_osdi {osdi}", "set num_threads=1", *control, ".endc", ".end", ""])
     (tmp_path / "check.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, capture_output=True, text=True)
@@ -367,26 +381,78 @@ def test_model_noise_against_hand_figures(tmp_path):
     assert figures["check_total"] == pytest.approx(math.hypot(voltage, current), rel=1e-3)
 
 
-def test_model_wakes_in_one_time_constant_and_bends_as_a_cubic(tmp_path):
-    print("simulating the model's wake-up and its cubic at DC")
-    body = ["ven en 0 pwl(0 0 1n 1.8)", "vin rfin 0 dc 0.02", "riref iref 0 1meg noisy=0",
-            "ndut vdd 0 rfin rfout en iref card"]
-    figures = run_model(tmp_path, body, [
-        "op", "let check_dc = v(rfout)", "print check_dc",
+PULSE_BENCH = ["vin rfin 0 dc 0", "riref iref 0 1meg noisy=0", "ndut vdd 0 rfin rfout en iref card"]
+
+
+def test_model_wakes_in_one_time_constant(tmp_path):
+    print("simulating the model's wake-up from EN")
+    figures = run_model(tmp_path, ["ven en 0 pwl(0 0 1n 1.8)", *PULSE_BENCH], [
         "tran 1n 0.6u uic",
         "meas tran check_current find i(vdd) at=150.5n",
         "meas tran check_final find i(vdd) at=450.5n"])
     p = PARAMETERS
-    gain = p["av_0"] * (0.02 - 0.02 ** 3 / p["v3_0"] ** 2)
-    assert figures["check_dc"] == pytest.approx(0.0, abs=1e-6)
     off = math.exp(p["lnioff_0"])
     assert -figures["check_current"] == pytest.approx(p["ion_0"] * (1 - math.exp(-1)) + off, rel=0.01)
     assert -figures["check_final"] == pytest.approx(p["ion_0"] * (1 - math.exp(-3)) + off, rel=0.01)
 
-    # at DC with EN high the output is the level plus the bent input
-    body[0] = "ven en 0 1.8"
-    figures = run_model(tmp_path, body, ["op", "let check_dc = v(rfout)", "print check_dc"])
-    assert figures["check_dc"] == pytest.approx(p["vout_0"] + gain, rel=1e-6)
+
+def test_model_falls_within_nanoseconds(tmp_path):
+    print("simulating the model's turn-off after EN falls at 1 us")
+    figures = run_model(tmp_path, ["ven en 0 pwl(0 1.8 1u 1.8 1.001u 0)", *PULSE_BENCH], [
+        "tran 0.1n 1.1u",
+        "meas tran check_on find i(vdd) at=0.99u",
+        "meas tran check_after find i(vdd) at=1.0035u",
+        "meas tran check_off find i(vdd) at=1.05u"])
+    p = PARAMETERS
+    off = math.exp(p["lnioff_0"])
+    print(f"supply current {-figures['check_on'] * 1e3:.4f} mA on, {-figures['check_after'] * 1e3:.4f} mA "
+          f"3 ns after EN falls, {-figures['check_off'] * 1e9:.3f} nA at 50 ns")
+    assert -figures["check_on"] == pytest.approx(p["ion_0"] + off, rel=1e-4)
+    assert -figures["check_after"] == pytest.approx(p["ion_0"] * math.exp(-3) + off, rel=0.02)
+    assert -figures["check_off"] == pytest.approx(off, rel=0.01)
+
+
+def test_model_is_off_without_its_supply(tmp_path):
+    print("operating points with VDD at 0 V and 1 V and EN at 1.8 V")
+    control = ["op", "let check_supply = i(vdd)", "let check_reference = i(viref)", "print check_supply check_reference"]
+    body = ["ven en 0 1.8", "vin rfin 0 dc 0", "viref iref 0 0.7", "ndut vdd 0 rfin rfout en iref card"]
+    for supply, limit in ((0.0, 1e-15), (1.0, 1e-8)):
+        figures = run_model(tmp_path, body, control, supply=supply)
+        print(f"VDD {supply:g} V: {figures['check_supply']:.3g} A from the supply, "
+              f"{figures['check_reference']:.3g} A into IREF")
+        assert abs(figures["check_supply"]) <= limit
+        assert abs(figures["check_reference"]) <= limit
+    figures = run_model(tmp_path, body, control)
+    assert -figures["check_supply"] == pytest.approx(PARAMETERS["ion_0"] + math.exp(PARAMETERS["lnioff_0"]), rel=1e-4)
+
+
+def test_model_enable_follows_the_supply(tmp_path):
+    print("EN at half the supply, and at 0.9 V on 1.62 V")
+    control = ["op", "let check_supply = i(vdd)", "print check_supply"]
+    on = PARAMETERS["ion_0"]
+    off = math.exp(PARAMETERS["lnioff_0"])
+    for supply in (1.8, 1.62):
+        figures = run_model(tmp_path, [f"ven en 0 {supply / 2:g}", *PULSE_BENCH], control, supply=supply)
+        assert -figures["check_supply"] == pytest.approx(on / 2 + off, rel=1e-3)
+    figures = run_model(tmp_path, ["ven en 0 0.9", *PULSE_BENCH], control, supply=1.62)
+    assert -figures["check_supply"] == pytest.approx(on * (1 + math.tanh(0.09 / 0.05)) / 2 + off, rel=1e-3)
+
+
+def bounded(vin, v3):
+    return v3 / math.sqrt(3) * np.tanh(math.sqrt(3) * vin / v3)
+
+
+def test_model_bends_as_a_bounded_tanh(tmp_path):
+    print("simulating the model's nonlinearity at DC")
+    p = PARAMETERS
+    for vin in (0.02, 0.2, -0.2):
+        body = ["ven en 0 1.8", f"vin rfin 0 dc {vin:g}", "riref iref 0 1meg noisy=0",
+                "ndut vdd 0 rfin rfout en iref card"]
+        figures = run_model(tmp_path, body, ["op", "let check_dc = v(rfout)", "print check_dc"])
+        expected = p["vout_0"] + p["av_0"] * bounded(vin, p["v3_0"])
+        print(f"vin {vin:+g} V: RFOUT {figures['check_dc']:.5f} V, expected {expected:.5f} V")
+        assert figures["check_dc"] == pytest.approx(expected, rel=1e-6)
+        assert abs(figures["check_dc"] - p["vout_0"]) <= p["av_0"] * p["v3_0"] / math.sqrt(3)
 
 
 def test_bench_figure_reads_the_measurement_log_first(tmp_path):
@@ -404,3 +470,28 @@ def test_bench_figure_reads_a_command_log(tmp_path):
     (tmp_path / "command.log").write_text("wake: error: the final gains differ\n")
     with pytest.raises(FitError, match="no wake_us"):
         model_fit.bench_figure(tmp_path, "wake_us")
+
+
+def test_model_twin_of_a_plain_testbench(tmp_path):
+    print("writing the model's copy of the EN pulse testbench")
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 27\n.param vdd=1.8\n.param pulse_ns=5\n")
+    text = model_deck.deck_text(model_bench.ROOT / "benches" / "wake_pulse.sp", header, "tt", "pumice_boost_tt")
+    lines = text.splitlines()
+    assert "ndut vdd 0 rfin rfout en iref pumice_boost_tt" in lines
+    assert not any(line.lower().startswith("xdut") or "pumice_boost.spice" in line for line in lines)
+    assert "xdut." not in text.lower()
+    assert lines[lines.index(".control") + 1] == f"pre_osdi {model_bench.OSDI}"
+    assert lines.index(".param pulse_ns=5") > lines.index(".param pulse_ns=20")
+    assert lines[-1] == ".end" and lines.count(".end") == 1
+    assert any(line.startswith("wrdata wake_pulse_bias v(enable_source)") for line in lines)
+
+
+def test_model_twin_needs_the_environment(tmp_path):
+    deck = tmp_path / "bare.sp"
+    deck.write_text("* bare\nv1 a 0 1\n.end\n")
+    (tmp_path / "header.spice").write_text(".temp 27\n")
+    with pytest.raises(NetlistError, match="environment"):
+        model_deck.deck_text(deck, tmp_path / "header.spice", "tt", "pumice_boost_tt")
+    with pytest.raises(NetlistError, match="missing"):
+        model_deck.deck_text(tmp_path / "none.sp", tmp_path / "header.spice", "tt", "pumice_boost_tt")

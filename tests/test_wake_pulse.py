@@ -32,7 +32,7 @@ def gain_back_at(delay):
     return lambda t: np.where((t >= PULSE_START) & (t < PULSE_STOP + delay), 0.0, GAIN)
 
 
-def write_pulse(folder, envelope, stop=RUN_END, width=WIDTH, pre_ns=300.0, clamped=False):
+def write_pulse(folder, envelope, stop=RUN_END, width=WIDTH, pre_ns=300.0, clamped=False, model=False):
     rng = np.random.default_rng(9)
     times = sample_times(stop, rng)
     phase = 2 * np.pi * TONE * times + 0.4
@@ -46,7 +46,8 @@ def write_pulse(folder, envelope, stop=RUN_END, width=WIDTH, pre_ns=300.0, clamp
     pre = np.where((times >= after) & (times < after + pre_ns * 1e-9), SUPPLY, 0.0)
     low = (times >= PULSE_START) & (times < after + 0.1e-6)
     line = np.where(low & clamped, 0.0, LINE)
-    write_wrdata(folder / "wake_pulse_bias", times, enable, pre, line, SUPPLY - line, line)
+    bias = (enable,) if model else (enable, pre, line, SUPPLY - line, line)
+    write_wrdata(folder / "wake_pulse_bias", times, *bias)
     print(f"wrote {folder} ({len(times)} points to {stop * 1e6:.4f} us)")
 
 
@@ -86,6 +87,21 @@ def test_held_bias_without_pre_passes(tmp_path):
     assert figures["pre_ns"] == 0.0
     assert figures["bias_move_mv"] <= 1e-6
     assert figures["recovery_us"] <= 2 * WINDOW_US
+
+
+def test_model_recovery_needs_no_bias_lines(tmp_path):
+    print("a model record with EN alone beside the gain")
+    write_pulse(tmp_path, gain_back_at(0.3e-6), model=True)
+    figures = measure_pulse(tmp_path, progress=print, model=True)
+    assert abs(figures["recovery_us"] - 0.3) <= WINDOW_US
+    assert "pre_ns" not in figures and "bias_move_mv" not in figures
+    with pytest.raises(WaveformError, match="wake_pulse_bias"):
+        measure_pulse(tmp_path)
+
+    # a record of the transistors is refused as a model record
+    write_pulse(tmp_path, gain_back_at(0.3e-6))
+    with pytest.raises(WaveformError, match="wake_pulse_bias"):
+        measure_pulse(tmp_path, model=True)
 
 
 @pytest.mark.parametrize("case, options, message", [
