@@ -11,10 +11,22 @@ from .waveform import MeasurementError
 REFERENCE_OHMS = 50.0
 SCATTERING = ("S_1_1", "S_1_2", "S_2_1", "S_2_2")
 NOISE = ("NFmin", "SOpt", "Rn")
+STANDARD_KELVIN = 290.0
+ZERO_CELSIUS = 273.15
 
 
-def read_sp(path):
-    """Network of an ngspice sp analysis written as an ASCII raw file, with its noise where present."""
+def noise_scale(celsius):
+    """Factor on Fmin - 1 and Rn that refers sp's noise, whose source sits at the circuit's temperature, to 290 K."""
+    if celsius is None:
+        raise MeasurementError("the circuit's temperature is needed to refer the noise parameters to 290 K")
+    return (celsius + ZERO_CELSIUS) / STANDARD_KELVIN
+
+
+def read_sp(path, celsius=None):
+    """Network of an ngspice sp analysis written as an ASCII raw file, with its noise where present.
+
+    The noise parameters are referred to a 290 K source, from a circuit simulated at celsius.
+    """
     try:
         vectors = read_raw(path)
     except SpiceFileError as error:
@@ -35,13 +47,15 @@ def read_sp(path):
     network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=scattering,
                            z0=REFERENCE_OHMS, name=Path(path).stem)
 
-    # noise parameters, which ngspice gives with the sp noise flag
+    # noise parameters, which ngspice gives with the sp noise flag, referred to 290 K
     if all(name.lower() in folded for name in NOISE):
         nfmin_db = folded["nfmin"].real
         if np.any(nfmin_db < 0):
             raise MeasurementError(f"{path}: a minimum noise figure below 0 dB")
-        network.set_noise_a(network.frequency, nfmin_db=nfmin_db, gamma_opt=folded["sopt"],
-                            rn=folded["rn"].real)
+        scale = noise_scale(celsius)
+        nfmin = 1 + (10 ** (nfmin_db / 10) - 1) * scale
+        network.set_noise_a(network.frequency, nfmin_db=10 * np.log10(nfmin), gamma_opt=folded["sopt"],
+                            rn=folded["rn"].real * scale)
     return network
 
 

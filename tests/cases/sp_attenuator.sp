@@ -5,6 +5,7 @@ vport2 p2 0 dc 0 ac 0 portnum 2 z0 50
 rshunt1 p1 0 292.4
 rseries p1 p2 17.61
 rshunt2 p2 0 292.4
+.temp 27
 
 .control
 set num_threads=1
