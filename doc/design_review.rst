@@ -190,3 +190,49 @@ The drawn core was run again on a clean clone and at more crossings, with its su
      - Each finger end adds half the resistance of one licon on poly and one mcon, in series with the distributed gate. The figures are the typical values of the extraction section of the PDK's Magic technology file (152 ohm per licon on poly and 9.3 ohm per mcon).
      - ``make budget`` at tt and ff_hot
      - 0.037 dB at tt and 0.038 dB at ff_hot, against 0.021 and 0.022 dB without the contacts, with R_g of 5.1, 2.1, 1.6 and 6.3 ohm for M1, M2, M3 and M6 (``signoff sim signoff/pumice_boost.toml budget`` read by ``python -m pumice.budget``)
+
+Review of the model and the datasheet
+-------------------------------------
+
+The Verilog-A model with its committed cards, the model testbench, the Touchstone files and the datasheet were run again and read. Every binding row and model row held, but the model went wrong outside small signal and steady enable, the Touchstone noise block was referred to the wrong temperature, and the model rows were held only at points that the fit passes through. The findings DR25 to DR29 continue the numbering. Every figure in the last column compares the model with the extracted lna_core at tt unless the column says otherwise, and the model runs use the committed cards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 14 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Figure
+   * - DR25
+     - The gain term A_v (v_in - v_in^3/V_3^2) had no bound. Its gain fell to zero and changed sign above V_3/sqrt(3) at RFIN, inside the datasheet's two-tone range, so a compression or blocking case on the model gave a wrong answer without a warning.
+     - degrades the model at large signal
+     - The gain term is A_v (V_3/sqrt(3)) tanh(sqrt(3) v_in/V_3), with the same first- and third-order terms, so IIP3 is unchanged and the output saturates. A single-tone sweep (``benches/datasheet/compression.sp``, ``pumice.compression``) gives the input 1 dB compression point, and ``pumice.model_deck`` runs the plain testbenches on the model.
+     - ``compression``, ``compression_model``, ``twotone_levels`` and ``twotone_levels_model`` in ``runs/datasheet.toml``, the datasheet's compression rows, and ``tests/test_model.py`` and ``tests/test_compression.py``
+     - Input 1 dB compression point -27.50 dBm on the core and -27.08 dBm on the model, against -27.73 dBm with the cubic, whose gain fell to -27.8 dB at -18 dBm. At -25 dBm per tone the weaker fundamental is -19.18 dBm on the core, -17.26 dBm on the model and -21.79 dBm with the cubic (``signoff sim runs/datasheet.toml`` of the four testbenches, ``doc/model.rst``)
+   * - DR26
+     - The wake-up state fell as slowly as it rose (tau of 134 ns at tt), so a 5 ns EN low pulse moved the model's gain by 0.3 dB, while the core re-arms its precharge and takes 0.30 us to come back within 1 dB.
+     - degrades the model at a mode change
+     - The state's rate blends 1/tau and 1/tau_fall (1 ns) by a smooth step of the sign of e - w, with no event. ``pumice.wake_pulse --model`` measures the recovery without the PRE and bias-line checks that the model cannot serve.
+     - ``wake_pulse_model`` in ``runs/recorded.toml``, ``make recorded``, and ``tests/test_model.py``
+     - Recovery after a 5 ns pulse 0.30 us on the model (``signoff sim runs/recorded.toml wake_pulse_model --corner tt --at pulse_ns=5``), against 0.30 us on the core (``doc/recorded_runs.rst``) and 0 us before the change
+   * - DR27
+     - The trends were held at 1.62 V below the supply range and EN tripped at a fixed 0.9 V, so the model was fully on at a supply near 0.9 V and drew 1.5 mA with VDD at 0 V and EN high.
+     - degrades the model at power-up
+     - The wake-up target is the EN step at half of V(VDD) times a supply step at 1.35 V (50 mV wide), taken from the core's 10 us ramp, and the off current falls to zero with the supply. ``make test`` compiles the model first.
+     - ``startup_model`` in ``runs/recorded.toml``, ``make recorded``, and ``tests/test_model.py``, which runs the compiled model with VDD at 0 V and 1 V
+     - Settling after a 1 us ramp 0.24 us on the model and 0.57 us on the core, half the final current at 1.53 and 1.47 V, against 0.02 us and 1.09 V before the change (``signoff sim runs/recorded.toml startup`` and ``startup_model --corner tt --at ramp_us=1,10``). No current from VDD or IREF at 0 V
+   * - DR28
+     - ngspice's ``sp`` takes its source at the circuit's temperature, and NFmin and Rn went into the Touchstone files unchanged, so every noise figure read from a file was optimistic above 17 C and pessimistic below it. The attenuator test held NF = loss, which is true only with the source at the circuit's temperature.
+     - degrades the Touchstone files
+     - ``pumice.touchstone.read_sp`` multiplies Fmin - 1 and Rn by T/290 K, with T from the corner header's ``.temp``, keeps Gamma_opt, and refuses noise without a temperature. Each file's header says so. The attenuator is tested at 27 C and 85 C against 1 + (L - 1) T/290.
+     - ``tests/test_touchstone.py``, and ``make touchstone``
+     - The 3 dB pad reads 3.08 dB at 27 C and 3.48 dB at 85 C. From the files, 3.53 dB at tt (3.44 dB before) and 4.60 dB at ff_hot_1v62, against 3.72 and 4.82 dB from ``.noise`` (``make touchstone``)
+   * - DR29
+     - The five corners of the model rows lie on the fit's grid, where each trend passes through its points, so a fit that swings between the grid lines would pass every row.
+     - hides a fault
+     - Nine project rows hold the three model figures at one point between the grid lines for each card: tt at 1.9 V and 60 C, ss_cold's process and passives at 1.7 V and 0 C, and ff_hot's at 1.7 V and 10 C. Each names one corner and moves its supply and temperature with ``at``.
+     - ``model_gain_between_*``, ``model_s11_between_*`` and ``model_nf_between_*`` in ``signoff/pumice_boost.toml``
+     - Gain errors of 0.060, 0.389 and 0.111 dB, reflection errors of 0.0010, 0.0185 and 0.0014 and noise-figure errors of 0.002, 0.194 and 0.010 dB for the tt, ss and ff cards, about 12 s of CPU time a point (``signoff sim signoff/pumice_boost.toml model`` at tt, ss_cold and ff_hot)

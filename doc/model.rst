@@ -22,15 +22,17 @@ The module works on four internal quantities: the input voltage v_in = V(RFIN, V
    * - Input admittance
      - I(RFIN) = G_in v_in + C_in dv_in/dt
    * - Gain with its band shape
-     - v_band (1 + jf/f_p) = w A_v (v_in - v_in^3 / V_3^2)
+     - v_band (1 + jf/f_p) = w A_v (V_3/sqrt(3)) tanh(sqrt(3) v_in / V_3)
    * - Output
      - I(RFOUT) = (V(RFOUT) - w V_out - v_band) / R_out + C_out dV(RFOUT)/dt
    * - Input noise
      - white v_n in series with v_in, white i_n from RFIN to VSS
+   * - Wake-up target
+     - e = (1 + tanh((V(EN) - 0.5 V(VDD))/50 mV))/2 (1 + tanh((V(VDD) - 1.35 V)/50 mV))/2
    * - Wake-up
-     - tau dw/dt = e(EN) - w, with e = (1 + tanh((V(EN) - 0.9 V)/50 mV))/2
+     - dw/dt = (e - w)/tau while e > w, and (e - w)/tau_fall while e < w
    * - Supply
-     - I(VDD to VSS) = I_on w + I_off
+     - I(VDD to VSS) = I_on w + I_off tanh(V(VDD)/0.1 V)
    * - Reference pin
      - I(IREF to VSS) = w V(IREF) / R_iref
 
@@ -38,9 +40,9 @@ Three parts are built differently from how they read, and you should know them b
 
 * A negative C_in, which the fit gives at 25 of the 27 grid points because the boost lags at 403 MHz, would make RFIN unstable in a transient. The susceptance is then drawn by a resistor and inductor in series, with the same admittance at ``f_match`` (403 MHz).
 * v_n is added at the band node after the gain, as w A_v v_n, so that no voltage contribution carries noise.
-* The wake-up state is the voltage of an internal node charged through ``ddt``. The model has no events.
+* The wake-up state is the voltage of an internal node of 1 nF charged through ``ddt``. Its rate blends 1/tau and 1/tau_fall by (1 + tanh((e - w)/0.01))/2, so the state rises with tau and falls within nanoseconds, and the model has no events.
 
-The cubic folds over above V_3/sqrt(3) at RFIN, which is 18 to 25 mV in the committed cards. The two-tone levels of the testbenches stay far below that.
+The tanh has the first- and third-order terms of v_in - v_in^3/V_3^2, so V_3 sets IIP3 as the cubic did, and the output saturates at A_v V_3/sqrt(3) instead of folding over above V_3/sqrt(3) at RFIN. EN trips at half of V(VDD), so that its threshold follows the supply as a CMOS input's does, and below about 1.35 V the model is off whatever EN does. With VDD at 0 V the model draws no current from any pin but RFIN and RFOUT, whose admittances stay.
 
 Supply and temperature
 ----------------------
@@ -91,7 +93,34 @@ The module reads V(VDD, VSS) and ``$temperature`` itself. Each quantity X has ni
      - ln A
      - ``model_supply.ipd_na``
 
-``en_threshold`` (0.9 V), ``en_width`` (50 mV) and ``f_match`` (403 MHz) are fixed.
+The parameters below are fixed in the module. The fit does not write them, so every card takes these values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Meaning
+   * - ``en_fraction``, ``en_width``
+     - 0.5, 50 mV
+     - EN threshold as a share of V(VDD), and the width of its step
+   * - ``supply_on``, ``supply_width``
+     - 1.35 V, 50 mV
+     - supply at which the model turns on, and the width of that step
+   * - ``leak_width``
+     - 0.1 V
+     - supply below which the off current falls away
+   * - ``tau_fall``
+     - 1 ns
+     - time constant of the falling wake-up state
+   * - ``wake_width``
+     - 0.01
+     - width of the blend between the rising and the falling time constant
+   * - ``f_match``
+     - 403 MHz
+     - frequency at which a negative C_in is drawn by a series inductor
+
+``supply_on`` comes from the ``startup`` testbench on the extracted core at tt with a 10 us ramp, in which the supply current passes 10 % of its final value at 1.23 V, half of it at 1.40 V and 90 % at 1.62 V. ``tau_fall`` is short against the 5 ns of the shortest EN pulse in the recorded runs, because the core re-arms its precharge after such a pulse and wakes up again in full.
 
 The noise of the extracted core is correlated at its input, because the channel noise of M1 reaches both RFIN and the drain. The uncorrelated pair of the model cannot follow it at both port resistances. With a 200 ohm port the noise at RFIN asks for a negative current noise at every grid point, so the fit keeps the 50 ohm figure by v_n alone and i_n is zero in every card. A noise figure from the model at another source impedance is therefore not to be trusted.
 
@@ -170,7 +199,29 @@ The ``model`` testbench (``pumice.model_bench``) writes two decks from ``benches
      - ``model_nf``
      - 0.3 dB
 
-The figures at the five corners are from ``signoff sim signoff/pumice_boost.toml model`` on the present design with the committed cards. The three points between the grid lines are from ``signoff sim runs/model_fit.toml model`` on an earlier design (94 units in M4, 36 in M7, no R_F switch) with the cards fitted to it, and were not run again.
+The fit passes each trend through its grid points, so a fit that swings between the grid lines would pass at the five corners. Each card is therefore also held at one point between the grid lines, by nine rows of ``signoff/pumice_boost.toml`` with the same limits. Each row names one corner of the card's process and moves its supply and temperature with ``at``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Card
+     - Corner
+     - Supply and temperature
+     - Rows
+   * - ``pumice_boost_tt``
+     - tt
+     - 1.9 V, 60 C
+     - ``model_gain_between_tt``, ``model_s11_between_tt``, ``model_nf_between_tt``
+   * - ``pumice_boost_ss``
+     - ss_cold (resistors and MIM high)
+     - 1.7 V, 0 C
+     - ``model_gain_between_ss``, ``model_s11_between_ss``, ``model_nf_between_ss``
+   * - ``pumice_boost_ff``
+     - ff_hot (resistors and MIM low)
+     - 1.7 V, 10 C
+     - ``model_gain_between_ff``, ``model_s11_between_ff``, ``model_nf_between_ff``
+
+Each point costs one run of the ``model`` testbench, about 12 s of CPU time. The figures below are from ``signoff sim signoff/pumice_boost.toml model`` at tt, ss_cold, ff_hot, ss_hot and ff_hot_1v62 (``-j 1``, run folders ``build/h-model/model_tt``, ``between_ss_cold``, ``between_ff_hot`` and ``model_rest``) on the present design with the committed cards. Note that ``signoff sim`` runs every ``at`` of the testbench's rows at each corner it is given, so the runs at ss_cold and ff_hot hold the points of those cards, and the point of the tt card comes from the run at tt (``build/h-model/between_tt``). Each run's ``header.spice`` sets the point's ``.temp`` and ``vdd``.
 
 .. list-table::
    :header-rows: 1
@@ -205,24 +256,163 @@ The figures at the five corners are from ``signoff sim signoff/pumice_boost.toml
      - 0.081
      - 0.0003
      - 0.014
-   * - ss, 1.7 V, 0 C, high
-     - 26.36
-     - 0.396
-     - 0.019
-     - 0.198
-   * - tt, 1.9 V, 60 C
-     - 24.55
-     - 0.063
-     - 0.001
+   * - tt card, 1.9 V, 60 C
+     - 24.32
+     - 0.060
+     - 0.0010
      - 0.002
-   * - ff, 1.7 V, 10 C, low
-     - 23.77
-     - 0.118
-     - 0.001
-     - 0.012
+   * - ss card, 1.7 V, 0 C
+     - 26.16
+     - 0.389
+     - 0.0185
+     - 0.194
+   * - ff card, 1.7 V, 10 C
+     - 23.64
+     - 0.111
+     - 0.0014
+     - 0.010
 
-The model also runs in the project's own transient testbenches. On the earlier design, with the ``twotone`` and ``wake`` decks of tt and the ``pumice_boost_tt`` card in place of the core, ``pumice.twotone`` gives an IIP3 of -18.03 dBm against -17.94 dBm from the extracted core, and ``pumice.wake`` gives a wake-up of 0.323 us against 0.323 us and a settled gain of 25.15 dB against 25.22 dB. Each transient took a few seconds.
+The point of the ss card lies next to ss_cold, where the inverter current falls away (design review DR14), and the biquadratic between the grid lines follows that fall only roughly there. It is the closest of the nine rows to its limit, with 0.11 dB of noise figure to spare.
 
-The point at ss, 1.7 V and 0 C lies next to ss_cold, where the inverter current falls away (design review DR14), and the biquadratic between the grid lines follows that fall only roughly there.
+Large signal, pulses and ramps
+------------------------------
+
+The model also runs in the project's plain transient testbenches, through the command ``pumice.model_deck``. It writes the testbench with the model in place of ``xdut`` and the card of the corner's process, leaves out the probes of the transistors' inner nets (``v(xdut.pre)`` and the like), and places the corner's parameters after the deck, as signoff does for a plain deck, so that an ``--at`` value wins over the deck's default. The testbench's own measurement then reads the records as usual. Four such testbenches are configured, and each run takes a few seconds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Configuration
+     - Runs on the model
+     - Measurement
+   * - ``twotone_levels_model``
+     - ``runs/datasheet.toml``
+     - ``benches/datasheet/twotone_levels.sp``
+     - ``pumice.datasheet --levels``
+   * - ``compression_model``
+     - ``runs/datasheet.toml``
+     - ``benches/datasheet/compression.sp``
+     - ``pumice.compression``
+   * - ``wake_pulse_model``
+     - ``runs/recorded.toml``
+     - ``benches/wake_pulse.sp``
+     - ``pumice.wake_pulse --model``, without the PRE and bias-line checks
+   * - ``startup_model``
+     - ``runs/recorded.toml``
+     - ``benches/startup.sp``
+     - ``pumice.startup``
+
+The figures below compare the ``pumice_boost_tt`` card with the extracted core at tt, each from one ``signoff sim`` of the testbench named. The column "model before" is the model's deck of the same run with the module of commit a3bcc3a, before the tanh, the fast fall and the supply factor, compiled apart and run by hand.
+
+The two-tone levels are from ``twotone_levels`` and ``twotone_levels_model`` (run folders ``build/h-model/levels_core`` and ``levels_model``). The output powers are those of the weaker fundamental and the stronger IM3 tone into the 1 kohm load:
+
+.. list-table:: Two-tone output powers at tt (dBm)
+   :header-rows: 1
+
+   * - Per tone
+     - Fundamental, core
+     - Fundamental, model
+     - Fundamental, model before
+     - IM3, core
+     - IM3, model
+     - IM3, model before
+   * - -45 dBm
+     - -33.78
+     - -33.85
+     - -33.85
+     - -88.07
+     - -87.81
+     - -87.70
+   * - -30 dBm
+     - -20.57
+     - -20.21
+     - -20.63
+     - -41.77
+     - -45.84
+     - -42.71
+   * - -25 dBm
+     - -19.18
+     - -17.26
+     - -21.79
+     - -32.11
+     - -35.70
+     - -27.68
+
+The single-tone sweep ``benches/datasheet/compression.sp`` drives a 403 MHz tone at 13 levels from -40 to -10 dBm of available power, each in its own 0.6 us transient, and prints the gain from the source EMF to the baseband load over the last 100 periods. ``pumice.compression`` extrapolates the small-signal gain from the two lowest levels, whose drop it takes as proportional to the input power, and interpolates the level at which the gain has fallen 1 dB below it. The figures are from ``compression`` (15.7 minutes on the extracted core) and ``compression_model`` (run folders ``build/h-model/compression_core`` and ``compression_model``):
+
+.. list-table:: Single-tone gain at tt, source EMF to the baseband load (dB)
+   :header-rows: 1
+
+   * - Available power
+     - Core
+     - Model
+     - Model before
+   * - small signal
+     - 18.28
+     - 18.21
+     - 18.21
+   * - -30 dBm
+     - 17.76
+     - 17.69
+     - 17.64
+   * - -26 dBm
+     - 16.78
+     - 16.98
+     - 16.70
+   * - -22 dBm
+     - 14.16
+     - 15.55
+     - 13.79
+   * - -18 dBm
+     - 10.16
+     - 13.13
+     - -27.77
+   * - -14 dBm
+     - 6.00
+     - 9.84
+     - 16.74
+   * - -10 dBm
+     - 1.96
+     - 6.09
+     - 14.36
+   * - input 1 dB compression point
+     - -27.50 dBm
+     - -27.08 dBm
+     - -27.73 dBm
+
+The model's input 1 dB compression point lies 0.42 dB above the core's, 9.1 and 9.5 dB below the IIP3 of -18.0 dBm that both have at tt. Above the compression point the core compresses harder than the tanh, by 3 dB at -18 dBm and 4 dB at -10 dBm, and at the two-tone level of -25 dBm its IM3 tone is 3.6 dB above the model's. The model is therefore good for blocking and compression cases up to about the 1 dB point, and it is optimistic beyond it. Before the tanh, the gain fell to -27.8 dB at -18 dBm, where the cubic folds over, and rose again above it.
+
+The 5 ns EN pulse is from ``wake_pulse_model`` with ``--at pulse_ns=5`` (run folder ``build/h-model/pulse_model``). The model is back within 1 dB of its final gain 0.30 us after EN returns high, as is the extracted core of the present design at tt (0.30 us, ``doc/recorded_runs.rst``), which re-arms its precharge after the pulse. Before the fast fall, the model's gain never left the 1 dB band. The model's largest window lies 0.003 dB above its final gain, against 0.05 dB for the core.
+
+The supply ramps are from ``startup`` and ``startup_model`` with ``--at ramp_us=1,10`` (run folders ``build/h-model/startup_core`` and ``startup_model``), on the present design:
+
+.. list-table:: Supply ramps at tt
+   :header-rows: 1
+
+   * - Figure
+     - Core
+     - Model
+     - Model before
+   * - Settling after a 1 us ramp (us)
+     - 0.57
+     - 0.24
+     - 0.02
+   * - Supply at half the final current, 1 us ramp (V)
+     - 1.47
+     - 1.53
+     - 1.09
+   * - Supply at half the final current, 10 us ramp (V)
+     - 1.40
+     - 1.37
+     - 0.93
+   * - Final current (mA)
+     - 1.5818
+     - 1.5814
+     - 1.5814
+
+The model now turns on where the core does, within 0.06 V, but it settles sooner after a 1 us ramp. It rises with its one time constant once the supply passes 1.35 V, while the core's bias starts up in several steps. The settling after a 10 us ramp reads 0 for both.
+
+With VDD at 0 V and EN high, the model draws no current from VDD or IREF (``tests/test_model.py``, which runs the compiled model in ngspice at 0 V and 1 V).
 
 The fault ``tests/faults/load_two_squares.patch`` draws R_L with two squares instead of three, in the schematic and in the layout. On the extracted core it lowers the gain by 1.28 dB at tt, and ``gain_error_db`` reads 1.04 to 1.42 dB at the five corners, so ``model_gain`` fails at each of them.

@@ -17,7 +17,7 @@ You make every run with one command from the project's root:
 
    make recorded
 
-The target runs ``signoff sim`` at tt, ss_cold, ff_hot, ss_hot and ff_hot_1v62. Every run uses ``runs/recorded.toml``, which includes ``signoff/pumice_boost.toml``, adds the ``wake_pulse`` and ``wake_hold`` testbenches, so that CI never sees them, and multiplies every time-out by four. The startup runs use ``--at ramp_us=1,100`` and the pulse runs ``--at pulse_ns=5,20,100``, with ``RECORDED_JOBS`` simulations at a time (two unless set). The interval runs use ``--at hold_us=10,1000``. They start in the background when the target starts, with ``RECORDED_HOLD_JOBS`` simulations at a time (one unless set), and their output is kept in ``build/recorded/wake_hold.log`` and printed at the end. Each run keeps its decks, its logs and the log of its measurement under ``build/recorded``. The target fails if any run fails.
+The target runs ``signoff sim`` at tt, ss_cold, ff_hot, ss_hot and ff_hot_1v62. Every run uses ``runs/recorded.toml``, which includes ``signoff/pumice_boost.toml``, adds the ``wake_pulse`` and ``wake_hold`` testbenches, so that CI never sees them, and multiplies every time-out by four. The startup runs use ``--at ramp_us=1,100`` and the pulse runs ``--at pulse_ns=5,20,100``, with ``RECORDED_JOBS`` simulations at a time (two unless set). The interval runs use ``--at hold_us=10,1000``. They start in the background when the target starts, with ``RECORDED_HOLD_JOBS`` simulations at a time (one unless set), and their output is kept in ``build/recorded/wake_hold.log`` and printed at the end. Each run keeps its decks, its logs and the log of its measurement under ``build/recorded``. The target also runs the model in the ramp and pulse testbenches at the same corners (``startup_model`` and ``wake_pulse_model``, a few seconds each), whose comparison with the core is in ``doc/model.rst``. The target fails if any run fails.
 
 On the earlier design, with five at a time on 8 cores, the ten startup runs took a few minutes and the fifteen pulse runs about 110 minutes, 35 to 50 minutes each. An interval run costs about one wake-length transient (see `EN low intervals`_), so the ten interval runs add about two thirds of the pulse runs' work. On 8 cores you give them the three cores that the pulse runs leave free:
 
@@ -61,6 +61,8 @@ The ``startup`` testbench ramps VDD and EN together from 0 V to the corner's sup
      - 0
 
 In every run the final current equals the wake-up current to within 0.05 %. The 10 us ramp is the ``startup`` row itself, whose figures are in the README. The slowest case is the 1 us ramp at ss_cold, with 0.89 us of margin against 2 us. The schematic gave the same settling times within 0.03 us.
+
+On the present design, the 1 us and 10 us ramps were run again at tt alone (``signoff sim runs/recorded.toml startup --corner tt --at ramp_us=1,10 -j 1 --out build/h-model/startup_core``). The 1 us ramp settles in 0.57 us, against 0.33 us on the earlier design, the 10 us ramp reads 0, and the wake-up current is 1.5818 mA. On the 10 us ramp the supply current passes half its final value at 1.40 V. The other corners were not run again on the present design.
 
 EN low pulses
 -------------

@@ -138,7 +138,8 @@ make datasheet
 | `benches/wake_hold.sp` and `benches/wake_return.sp`, run by `pumice/wake_hold_deck.py` | an EN low interval as its own coarse transient with the tone off, then the recovery from its node voltages, by `pumice.wake_hold` (recorded runs only) |
 | `pumice/model_bench.py` | the extracted core and the model side by side at 403 MHz, ac and noise only: gain, reflection and noise-figure errors |
 | `pumice/sparameter_deck.py` | two-port S-parameters with noise parameters from ngspice's `sp`, written as Touchstone through scikit-rf (`make touchstone` only) |
-| `benches/datasheet/` | gain, S11 and noise figure from 300 to 500 MHz, and two-tone levels of -45, -30 and -25 dBm, for the datasheet's plots (`make datasheet` only) |
+| `benches/datasheet/` | gain, S11 and noise figure from 300 to 500 MHz, two-tone levels of -45, -30 and -25 dBm, and the input 1 dB compression point from a single tone at -40 to -10 dBm by `pumice.compression`, for the datasheet (`make datasheet` only) |
+| `pumice/model_deck.py` | a plain testbench with the model in place of the IP, for the model's two-tone, compression, EN pulse and supply ramp comparisons (`make datasheet` and `make recorded` only) |
 | `benches/cells/` | block testbenches of lna_bias, lna_ctrl and lna_power, run by `make cells` |
 
 Every testbench drives RFIN from a 50 ohm port through a 100 pF DC block with 0.2 pF of pad, feeds VDD through 1 ohm and EN through 500 ohm with 1 ns edges, and pushes the 10 uA reference from VDD with 10 Mohm and 1 pF across it. RFOUT drives a 2 pF cap_mim_m3_1 into two nfet_01v8 switches (10/0.15 um, gates at VDD) and a 1 kohm baseband load. Gain is taken from RFIN to that load. These are in `benches/environment.spice`.
@@ -247,9 +248,9 @@ lna_core is drawn by `layout/lna_core.tcl` with the kit's device generators. It 
 
 ## Model
 
-`model/pumice_boost.va` is a Verilog-A model of the whole IP, compiled by `make model` with OpenVAF into `build/model/pumice_boost.osdi`. It has an input admittance, a gain with one pole and a cubic term behind the follower's output impedance, white input noise, a first-order wake-up from EN and the supply current. Its parameters are in `model/pumice_boost_parameters.spice`, one `.model` card for each process corner (`pumice_boost_tt`, `pumice_boost_ss` with high passives, `pumice_boost_ff` with low), and follow the supply and the temperature, which the module reads itself. In a plain ngspice deck you load it with `pre_osdi build/model/pumice_boost.osdi` inside `.control`, include the cards and place `ndut VDD VSS RFIN RFOUT EN IREF pumice_boost_tt`. In signoff, `[spice] osdi` loads it.
+`model/pumice_boost.va` is a Verilog-A model of the whole IP, compiled by `make model` with OpenVAF into `build/model/pumice_boost.osdi`. It has an input admittance, a gain with one pole and a bounded third-order term (a tanh) behind the follower's output impedance, white input noise, a wake-up from EN that rises with its time constant and falls within nanoseconds, a supply factor that turns it off below about 1.35 V, and the supply current. Its parameters are in `model/pumice_boost_parameters.spice`, one `.model` card for each process corner (`pumice_boost_tt`, `pumice_boost_ss` with high passives, `pumice_boost_ff` with low), and follow the supply and the temperature, which the module reads itself. In a plain ngspice deck you load it with `pre_osdi build/model/pumice_boost.osdi` inside `.control`, include the cards and place `ndut VDD VSS RFIN RFOUT EN IREF pumice_boost_tt`. In signoff, `[spice] osdi` loads it.
 
-`make model-fit` fits the cards from runs of the extracted core, outside CI, and the `model` testbench compares the model with the extracted core at every corner without refitting. The largest gain error at the five corners is 0.081 dB (ff_hot_1v62), against 1 dB. `doc/model.rst` gives the equations, the parameters, the fit and the comparison.
+`make model-fit` fits the cards from runs of the extracted core, outside CI, and the `model` testbench compares the model with the extracted core at every corner without refitting. The largest gain error at the five corners is 0.081 dB (ff_hot_1v62), against 1 dB, and at the one point between the fit's grid lines that is held for each card it is 0.39 dB (the ss card at 1.7 V and 0 C). `doc/model.rst` gives the equations, the parameters, the fit and the comparison.
 
 ## Status
 
