@@ -56,19 +56,24 @@ build/model/pumice_boost.osdi: model/pumice_boost.va
 	@test -f $@ || { echo "openvaf wrote no $@"; exit 1; }
 
 # model fit on the extracted core, outside CI: the supply and temperature grid for the small-signal
-# figures and the off current, the five corners for IIP3 and wake-up
+# figures and the off current, the five corners for IIP3 and wake-up, each in the full mode and
+# again with LP high
 model-fit: netlists layout venv model
 	@rm -rf $(MODEL_FIT_DIR)
 	@status=0; \
 	for bench in model_data model_supply; do \
-		echo "== $$bench on the grid"; \
+		echo "== $$bench on the grid, full and low-power"; \
 		signoff sim runs/model_fit.toml $$bench --corner $(MODEL_GRID) --samples 0 -j $(MODEL_FIT_JOBS) \
 			--out $(MODEL_FIT_DIR)/$$bench || status=1; \
+		signoff sim runs/model_fit.toml $$bench --corner $(MODEL_GRID) --samples 0 -j $(MODEL_FIT_JOBS) \
+			--at lp=1 --out $(MODEL_FIT_DIR)/$${bench}_lp || status=1; \
 	done; \
 	for bench in twotone wake; do \
-		echo "== $$bench at $(MODEL_LARGE_CORNERS)"; \
+		echo "== $$bench at $(MODEL_LARGE_CORNERS), full and low-power"; \
 		signoff sim runs/model_fit.toml $$bench --corner $(MODEL_LARGE_CORNERS) --samples 0 -j $(MODEL_FIT_JOBS) \
 			--out $(MODEL_FIT_DIR)/$$bench || status=1; \
+		signoff sim runs/model_fit.toml $$bench --corner $(MODEL_LARGE_CORNERS) --samples 0 -j $(MODEL_FIT_JOBS) \
+			--at lp=1 --out $(MODEL_FIT_DIR)/$${bench}_lp || status=1; \
 	done; \
 	echo "== fit"; \
 	$(PYTHON) -m pumice.model_fit $(MODEL_FIT_DIR) || exit 1; \

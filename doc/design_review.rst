@@ -211,7 +211,7 @@ The Verilog-A model with its committed cards, the model testbench, the Touchston
      - degrades the model at large signal
      - The gain term is A_v (V_3/sqrt(3)) tanh(sqrt(3) v_in/V_3), with the same first- and third-order terms, so IIP3 is unchanged and the output saturates. A single-tone sweep (``benches/datasheet/compression.sp``, ``pumice.compression``) gives the input 1 dB compression point, and ``pumice.model_deck`` runs the plain testbenches on the model.
      - ``compression``, ``compression_model``, ``twotone_levels`` and ``twotone_levels_model`` in ``runs/datasheet.toml``, the datasheet's compression rows, and ``tests/test_model.py`` and ``tests/test_compression.py``
-     - Input 1 dB compression point -27.50 dBm on the core and -27.08 dBm on the model, against -27.73 dBm with the cubic, whose gain fell to -27.8 dB at -18 dBm. At -25 dBm per tone the weaker fundamental is -19.18 dBm on the core, -17.26 dBm on the model and -21.79 dBm with the cubic (``signoff sim runs/datasheet.toml`` of the four testbenches, ``doc/model.rst``)
+     - Input 1 dB compression point -27.50 dBm on the core and -26.97 dBm on the model, against -27.67 dBm with the cubic, whose gain fell to -27.8 dB at -18 dBm. At -25 dBm per tone the weaker fundamental is -19.18 dBm on the core, -17.26 dBm on the model and -21.79 dBm with the cubic (``signoff sim runs/datasheet.toml`` of the four testbenches, ``doc/model.rst``)
    * - DR26
      - The wake-up state fell as slowly as it rose (tau of 134 ns at tt), so a 5 ns EN low pulse moved the model's gain by 0.3 dB, while the core re-arms its precharge and takes 0.30 us to come back within 1 dB.
      - degrades the model at a mode change

@@ -7,18 +7,20 @@ Behavioural model
 
    make model
 
-which writes ``build/model/pumice_boost.osdi``. The fitted parameters are in ``model/pumice_boost_parameters.spice``, one ``.model`` card for each process corner.
+which writes ``build/model/pumice_boost.osdi``. The fitted parameters are in ``model/pumice_boost_parameters.spice``, one ``.model`` card for each process corner, which carries the parameters of both the full mode and the low-power mode.
 
 Equations
 ---------
 
-The module works on four internal quantities: the input voltage v_in = V(RFIN, VSS), the wake-up state w, the band node and the supply and temperature offsets from 1.8 V and 27 C.
+The module works on five internal quantities: the input voltage v_in = V(RFIN, VSS), the wake-up state w, the band node, the share of low power l and the supply and temperature offsets from 1.8 V and 27 C.
 
 .. list-table::
    :header-rows: 1
 
    * - Part
      - Equation
+   * - Mode
+     - l = (1 + tanh((V(LP) - 0.5 V(VDD))/50 mV))/2, and every quantity X = X_full + l (X_lp - X_full)
    * - Input admittance
      - I(RFIN) = G_in v_in + C_in dv_in/dt
    * - Gain with its band shape
@@ -47,7 +49,7 @@ The tanh has the first- and third-order terms of v_in - v_in^3/V_3^2, so V_3 set
 Supply and temperature
 ----------------------
 
-The module reads V(VDD, VSS) and ``$temperature`` itself. Each quantity X has nine coefficients ``x_0``, ``x_v``, ``x_t``, ``x_v2``, ``x_t2``, ``x_vt``, ``x_v2t``, ``x_vt2`` and ``x_v2t2``, and is evaluated as a polynomial in dV = V(VDD, VSS) - 1.8 V and dT = T - 27 C. The fit starts with a line in both and adds the squares, the product and then the rest of the biquadratic only while a point misses by more than 1% (5% for I_off). dV and dT are held to the fitted range of 1.62 to 1.98 V and -20 to 85 C, so outside it the model keeps its values at the edge. I_off is fitted as its natural logarithm, ``lnioff``.
+The module reads V(VDD, VSS) and ``$temperature`` itself. Each quantity X has nine coefficients ``x_0``, ``x_v``, ``x_t``, ``x_v2``, ``x_t2``, ``x_vt``, ``x_v2t``, ``x_vt2`` and ``x_v2t2``, and is evaluated as a polynomial in dV = V(VDD, VSS) - 1.8 V and dT = T - 27 C. The fit starts with a line in both and adds the squares, the product and then the rest of the biquadratic only while a point misses by more than 1% (5% for I_off). dV and dT are held to the fitted range of 1.62 to 1.98 V and -20 to 85 C, so outside it the model keeps its values at the edge. I_off is fitted as its natural logarithm, ``lnioff``. Each coefficient has a low-power twin, named with ``_lp_`` before the coefficient (``gin_lp_0``, ``gin_lp_v`` and so on), which defaults to its full-mode coefficient.
 
 .. list-table::
    :header-rows: 1
@@ -101,6 +103,9 @@ The parameters below are fixed in the module. The fit does not write them, so ev
    * - Parameter
      - Value
      - Meaning
+   * - ``lp_fraction``, ``lp_width``
+     - 0.5, 50 mV
+     - LP threshold as a share of V(VDD), and the width of its step
    * - ``en_fraction``, ``en_width``
      - 0.5, 50 mV
      - EN threshold as a share of V(VDD), and the width of its step
@@ -145,15 +150,19 @@ Choose the card from the process corner and its resistor and MIM corner:
      - ff
      - low
 
-In a plain ngspice deck, you load the compiled model inside ``.control``, include the cards and place an instance with the ``N`` prefix, its ports in the order VDD, VSS, RFIN, RFOUT, EN, IREF::
+In a plain ngspice deck, you load the compiled model inside ``.control``, include the cards and place an instance with the ``N`` prefix, its ports in the order VDD, VSS, RFIN, RFOUT, EN, IREF, LP::
 
    .include "model/pumice_boost_parameters.spice"
-   ndut vdd 0 rfin rfout en iref pumice_boost_tt
+   ndut vdd 0 rfin rfout en iref lp pumice_boost_tt
    .control
    pre_osdi build/model/pumice_boost.osdi
    .endc
 
 In signoff, ``[spice] osdi = ["build/model/pumice_boost.osdi"]`` in the configuration loads it for every simulation, and you include the cards from the deck.
+
+You select the mode with the LP pin, as on the IP: LP at VDD selects the low-power mode and LP at VSS the full mode. The model switches at half of V(VDD), over about 0.2 V, and a level in between blends the two parameter sets. The card is the same in both modes, so you never choose a card by mode. The testbenches drive LP from the parameter ``lp`` (0 or 1) through ``vlp lp_source 0 {lp*vdd}``, and ``signoff sim ... --at lp=1`` runs one in the low-power mode.
+
+The committed cards were fitted before the IP had its LP pin, so they hold no ``_lp_`` twins, and every twin takes its full-mode coefficient. Until the next ``make model-fit`` writes them, the committed cards give the full mode at either LP level, so a low-power run of the ``model`` testbench compares the full-mode model with the low-power transistors. The fixed parameters above stay as they are, and the next fit writes every ``_lp_`` twin of the fourteen fitted quantities.
 
 Fit
 ---
@@ -164,20 +173,20 @@ The fit is run outside CI on the extracted core by one command:
 
    make model-fit
 
-It runs ``signoff sim runs/model_fit.toml`` for four testbenches, ``MODEL_FIT_JOBS`` simulations at a time (two unless set), and keeps the runs under ``build/model_fit``:
+It runs ``signoff sim runs/model_fit.toml`` for four testbenches, each once in the full mode and once with ``--at lp=1``, ``MODEL_FIT_JOBS`` simulations at a time (two unless set), and keeps the runs under ``build/model_fit``, the low-power runs in folders of their own (``model_data_lp`` beside ``model_data``, and so on):
 
 * ``model_data`` (``pumice.model_data``) on the grid of 27 corners in ``runs/model_fit.toml``, which is tt with typical passives, ss with high and ff with low, each at 1.62, 1.8 and 1.98 V and at -20, 27 and 85 C. It writes the operating point, the port and output sweeps and the two noise runs of the transistors.
 * ``model_supply`` on the same grid, for the off current. It is the ``supply`` testbench under another name, so that the power row is not judged at the grid's corners.
 * ``twotone`` and ``wake`` at the five corners of the specification, because the extracted wake-up transient takes 8 to 10 minutes a corner. tau and V_3 are therefore linear in the one axis along which the two ss corners or the two ff corners differ, and constant for tt.
 
-``pumice.model_fit`` then reads every run, fits the trends and writes the parameter file. It prints the residuals, model minus transistors, at every point and refuses a missing, garbled or incomplete run. The small-signal residuals are computed from the fitted quantities in the measured environment, and the ``model`` testbench checks them in simulation. The IIP3 and wake-up residuals are zero by construction at these five corners, since each trend passes through its one or two points.
+``pumice.model_fit`` then reads every run, fits the trends of each mode apart and writes both sets into each card. It takes a run's mode from the name that signoff gives it (``fit_tt_1v8_27_lp_1.0`` for ``--at lp=1``). It prints the residuals, model minus transistors, at every point in both modes, and refuses a missing, garbled or incomplete run, a testbench with no runs in one of the modes, and a corner that was run in one mode only, so it never writes a card with one mode. Note that ``make model-fit`` doubles the testbench time of the fit, most of it in ``wake``. The small-signal residuals are computed from the fitted quantities in the measured environment, and the ``model`` testbench checks them in simulation. The IIP3 and wake-up residuals are zero by construction at these five corners, since each trend passes through its one or two points.
 
 The committed cards come from ``make model-fit MODEL_FIT_JOBS=3`` on the present design (84 units in M4, 34 in M7, the R_F precharge switch), run beside other work. The testbenches took 44 minutes. The fit step then stopped, because it looked for the wake-up figure in a deck's log while ``wake`` had become a command testbench, and after that was mended it was run again alone on the same runs (``python -m pumice.model_fit build/model_fit``). On an earlier design the testbenches took 1.5 minutes for ``model_data``, 6.6 minutes for the supply testbench and 11 minutes for ``twotone``, one simulation at a time, and 8 to 10 minutes a corner for ``wake``. The worst residuals over the grid are 0.049 dB of gain (ff, 1.62 V, -20 C), 0.0019 in the reflection coefficient (ff, 1.62 V, 27 C) and 0.021 dB of noise figure (ff, 1.98 V, -20 C).
 
 Comparison with the transistors
 -------------------------------
 
-The ``model`` testbench (``pumice.model_bench``) writes two decks from ``benches/environment.spice`` at each corner, one with the extracted core and one with the model in place of ``xdut``, and runs both at once. It never fits. Each deck prints the gain from RFIN to the baseband load, the reflection coefficient at the port and the noise figure at 403 MHz, and the testbench prints their differences:
+The ``model`` testbench (``pumice.model_bench``) writes two decks from ``benches/environment.spice`` at each corner, one with the extracted core and one with the model in place of ``xdut``, and runs both at once. It never fits. Both decks drive LP through the environment from ``vlp lp_source 0 {lp*vdd}``. signoff places an ``at`` value of ``lp`` in the corner's header, which comes before the environment, and sets ``SIGNOFF_LP``, so each deck sets ``.param lp`` from ``SIGNOFF_LP`` (0 when unset) after the environment. With an IP that has no LP pin yet, the model's LP is tied to VSS. Each deck prints the gain from RFIN to the baseband load, the reflection coefficient at the port and the noise figure at 403 MHz, and the testbench prints their differences:
 
 .. list-table::
    :header-rows: 1
@@ -378,10 +387,10 @@ The single-tone sweep ``benches/datasheet/compression.sp`` drives a 403 MHz tone
      - 14.36
    * - input 1 dB compression point
      - -27.50 dBm
-     - -27.08 dBm
-     - -27.73 dBm
+     - -26.97 dBm
+     - -27.67 dBm
 
-The model's input 1 dB compression point lies 0.42 dB above the core's, 9.1 and 9.5 dB below the IIP3 of -18.0 dBm that both have at tt. Above the compression point the core compresses harder than the tanh, by 3 dB at -18 dBm and 4 dB at -10 dBm, and at the two-tone level of -25 dBm its IM3 tone is 3.6 dB above the model's. The model is therefore good for blocking and compression cases up to about the 1 dB point, and it is optimistic beyond it. Before the tanh, the gain fell to -27.8 dB at -18 dBm, where the cubic folds over, and rose again above it.
+The model's input 1 dB compression point lies 0.53 dB above the core's, 9.0 and 9.5 dB below the IIP3 of -18.0 dBm that both have at tt. Above the compression point the core compresses harder than the tanh, by 3 dB at -18 dBm and 4 dB at -10 dBm, and at the two-tone level of -25 dBm its IM3 tone is 3.6 dB above the model's. The model is therefore good for blocking and compression cases up to about the 1 dB point, and it is optimistic beyond it. Before the tanh, the gain fell to -27.8 dB at -18 dBm, where the cubic folds over, and rose again above it.
 
 The 5 ns EN pulse is from ``wake_pulse_model`` with ``--at pulse_ns=5`` (run folder ``build/h-model/pulse_model``). The model is back within 1 dB of its final gain 0.30 us after EN returns high, as is the extracted core of the present design at tt (0.30 us, ``doc/recorded_runs.rst``), which re-arms its precharge after the pulse. Before the fast fall, the model's gain never left the 1 dB band. The model's largest window lies 0.003 dB above its final gain, against 0.05 dB for the core.
 

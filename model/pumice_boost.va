@@ -3,9 +3,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module pumice_boost(VDD, VSS, RFIN, RFOUT, EN, IREF);
-    inout VDD, VSS, RFIN, RFOUT, EN, IREF;
-    electrical VDD, VSS, RFIN, RFOUT, EN, IREF;
+module pumice_boost(VDD, VSS, RFIN, RFOUT, EN, IREF, LP);
+    inout VDD, VSS, RFIN, RFOUT, EN, IREF, LP;
+    electrical VDD, VSS, RFIN, RFOUT, EN, IREF, LP;
     electrical band, wake, flux;
 
     // fitted coefficients: value at 1.8 V and 27 C, then per volt and per kelvin, up to a biquadratic
@@ -40,7 +40,52 @@ module pumice_boost(VDD, VSS, RFIN, RFOUT, EN, IREF);
     parameter real lnioff_0 = -21, lnioff_v = 0, lnioff_t = 0, lnioff_v2 = 0, lnioff_t2 = 0;
     parameter real lnioff_vt = 0, lnioff_v2t = 0, lnioff_vt2 = 0, lnioff_v2t2 = 0;
 
-    // enable threshold as a share of the supply, and the supply below which the core does not work
+    // low-power twins, which default to the full mode's coefficients
+    parameter real gin_lp_0 = gin_0, gin_lp_v = gin_v, gin_lp_t = gin_t;
+    parameter real gin_lp_v2 = gin_v2, gin_lp_t2 = gin_t2, gin_lp_vt = gin_vt;
+    parameter real gin_lp_v2t = gin_v2t, gin_lp_vt2 = gin_vt2, gin_lp_v2t2 = gin_v2t2;
+    parameter real cin_lp_0 = cin_0, cin_lp_v = cin_v, cin_lp_t = cin_t;
+    parameter real cin_lp_v2 = cin_v2, cin_lp_t2 = cin_t2, cin_lp_vt = cin_vt;
+    parameter real cin_lp_v2t = cin_v2t, cin_lp_vt2 = cin_vt2, cin_lp_v2t2 = cin_v2t2;
+    parameter real av_lp_0 = av_0, av_lp_v = av_v, av_lp_t = av_t;
+    parameter real av_lp_v2 = av_v2, av_lp_t2 = av_t2, av_lp_vt = av_vt;
+    parameter real av_lp_v2t = av_v2t, av_lp_vt2 = av_vt2, av_lp_v2t2 = av_v2t2;
+    parameter real fp_lp_0 = fp_0, fp_lp_v = fp_v, fp_lp_t = fp_t;
+    parameter real fp_lp_v2 = fp_v2, fp_lp_t2 = fp_t2, fp_lp_vt = fp_vt;
+    parameter real fp_lp_v2t = fp_v2t, fp_lp_vt2 = fp_vt2, fp_lp_v2t2 = fp_v2t2;
+    parameter real rout_lp_0 = rout_0, rout_lp_v = rout_v, rout_lp_t = rout_t;
+    parameter real rout_lp_v2 = rout_v2, rout_lp_t2 = rout_t2, rout_lp_vt = rout_vt;
+    parameter real rout_lp_v2t = rout_v2t, rout_lp_vt2 = rout_vt2, rout_lp_v2t2 = rout_v2t2;
+    parameter real cout_lp_0 = cout_0, cout_lp_v = cout_v, cout_lp_t = cout_t;
+    parameter real cout_lp_v2 = cout_v2, cout_lp_t2 = cout_t2, cout_lp_vt = cout_vt;
+    parameter real cout_lp_v2t = cout_v2t, cout_lp_vt2 = cout_vt2, cout_lp_v2t2 = cout_v2t2;
+    parameter real vout_lp_0 = vout_0, vout_lp_v = vout_v, vout_lp_t = vout_t;
+    parameter real vout_lp_v2 = vout_v2, vout_lp_t2 = vout_t2, vout_lp_vt = vout_vt;
+    parameter real vout_lp_v2t = vout_v2t, vout_lp_vt2 = vout_vt2, vout_lp_v2t2 = vout_v2t2;
+    parameter real v3_lp_0 = v3_0, v3_lp_v = v3_v, v3_lp_t = v3_t;
+    parameter real v3_lp_v2 = v3_v2, v3_lp_t2 = v3_t2, v3_lp_vt = v3_vt;
+    parameter real v3_lp_v2t = v3_v2t, v3_lp_vt2 = v3_vt2, v3_lp_v2t2 = v3_v2t2;
+    parameter real vn_lp_0 = vn_0, vn_lp_v = vn_v, vn_lp_t = vn_t;
+    parameter real vn_lp_v2 = vn_v2, vn_lp_t2 = vn_t2, vn_lp_vt = vn_vt;
+    parameter real vn_lp_v2t = vn_v2t, vn_lp_vt2 = vn_vt2, vn_lp_v2t2 = vn_v2t2;
+    parameter real in_lp_0 = in_0, in_lp_v = in_v, in_lp_t = in_t;
+    parameter real in_lp_v2 = in_v2, in_lp_t2 = in_t2, in_lp_vt = in_vt;
+    parameter real in_lp_v2t = in_v2t, in_lp_vt2 = in_vt2, in_lp_v2t2 = in_v2t2;
+    parameter real tau_lp_0 = tau_0, tau_lp_v = tau_v, tau_lp_t = tau_t;
+    parameter real tau_lp_v2 = tau_v2, tau_lp_t2 = tau_t2, tau_lp_vt = tau_vt;
+    parameter real tau_lp_v2t = tau_v2t, tau_lp_vt2 = tau_vt2, tau_lp_v2t2 = tau_v2t2;
+    parameter real ion_lp_0 = ion_0, ion_lp_v = ion_v, ion_lp_t = ion_t;
+    parameter real ion_lp_v2 = ion_v2, ion_lp_t2 = ion_t2, ion_lp_vt = ion_vt;
+    parameter real ion_lp_v2t = ion_v2t, ion_lp_vt2 = ion_vt2, ion_lp_v2t2 = ion_v2t2;
+    parameter real riref_lp_0 = riref_0, riref_lp_v = riref_v, riref_lp_t = riref_t;
+    parameter real riref_lp_v2 = riref_v2, riref_lp_t2 = riref_t2, riref_lp_vt = riref_vt;
+    parameter real riref_lp_v2t = riref_v2t, riref_lp_vt2 = riref_vt2, riref_lp_v2t2 = riref_v2t2;
+    parameter real lnioff_lp_0 = lnioff_0, lnioff_lp_v = lnioff_v, lnioff_lp_t = lnioff_t;
+    parameter real lnioff_lp_v2 = lnioff_v2, lnioff_lp_t2 = lnioff_t2, lnioff_lp_vt = lnioff_vt;
+    parameter real lnioff_lp_v2t = lnioff_v2t, lnioff_lp_vt2 = lnioff_vt2, lnioff_lp_v2t2 = lnioff_v2t2;
+
+    // LP and enable thresholds as shares of the supply, and the supply below which the core does not work
+    parameter real lp_fraction = 0.5, lp_width = 0.05;
     parameter real en_fraction = 0.5, en_width = 0.05;
     parameter real supply_on = 1.35, supply_width = 0.05, leak_width = 0.1;
 
@@ -53,7 +98,7 @@ module pumice_boost(VDD, VSS, RFIN, RFOUT, EN, IREF);
 
     real supply, dv, dt;
     real gin, cin, av, fp, rout, cout, vout, v3, vn, in, tau, ion, ioff, riref;
-    real vin, enable, powered, target, rising, rate, w;
+    real lowpower, vin, enable, powered, target, rising, rate, w;
     real susceptance, cpar, rseries, lseries;
 
     analog function real trend;
@@ -61,6 +106,18 @@ module pumice_boost(VDD, VSS, RFIN, RFOUT, EN, IREF);
         real c0, cv, ct, cv2, ct2, cvt, cv2t, cvt2, cv2t2, dv, dt;
         trend = c0 + cv * dv + ct * dt + cv2 * dv * dv + ct2 * dt * dt
             + dv * dt * (cvt + cv2t * dv + cvt2 * dt + cv2t2 * dv * dt);
+    endfunction
+
+    // the full mode's trend moved toward the low-power trend by the share of low power
+    analog function real twin;
+        input c0, cv, ct, cv2, ct2, cvt, cv2t, cvt2, cv2t2, l0, lv, lt, lv2, lt2, lvt, lv2t, lvt2, lv2t2;
+        input dv, dt, share;
+        real c0, cv, ct, cv2, ct2, cvt, cv2t, cvt2, cv2t2, l0, lv, lt, lv2, lt2, lvt, lv2t, lvt2, lv2t2;
+        real dv, dt, share, full;
+        begin
+            full = trend(c0, cv, ct, cv2, ct2, cvt, cv2t, cvt2, cv2t2, dv, dt);
+            twin = full + share * (trend(l0, lv, lt, lv2, lt2, lvt, lv2t, lvt2, lv2t2, dv, dt) - full);
+        end
     endfunction
 
     analog begin
@@ -71,35 +128,52 @@ module pumice_boost(VDD, VSS, RFIN, RFOUT, EN, IREF);
         dv = min(max(supply - 1.8, -0.18), 0.18);
         dt = min(max($temperature - 300.15, -47), 58);
 
-        // parameters at this supply and temperature
-        gin = trend(gin_0, gin_v, gin_t, gin_v2, gin_t2,
-            gin_vt, gin_v2t, gin_vt2, gin_v2t2, dv, dt);
-        cin = trend(cin_0, cin_v, cin_t, cin_v2, cin_t2,
-            cin_vt, cin_v2t, cin_vt2, cin_v2t2, dv, dt);
-        av = trend(av_0, av_v, av_t, av_v2, av_t2,
-            av_vt, av_v2t, av_vt2, av_v2t2, dv, dt);
-        fp = trend(fp_0, fp_v, fp_t, fp_v2, fp_t2,
-            fp_vt, fp_v2t, fp_vt2, fp_v2t2, dv, dt);
-        rout = trend(rout_0, rout_v, rout_t, rout_v2, rout_t2,
-            rout_vt, rout_v2t, rout_vt2, rout_v2t2, dv, dt);
-        cout = trend(cout_0, cout_v, cout_t, cout_v2, cout_t2,
-            cout_vt, cout_v2t, cout_vt2, cout_v2t2, dv, dt);
-        vout = trend(vout_0, vout_v, vout_t, vout_v2, vout_t2,
-            vout_vt, vout_v2t, vout_vt2, vout_v2t2, dv, dt);
-        v3 = trend(v3_0, v3_v, v3_t, v3_v2, v3_t2,
-            v3_vt, v3_v2t, v3_vt2, v3_v2t2, dv, dt);
-        vn = trend(vn_0, vn_v, vn_t, vn_v2, vn_t2,
-            vn_vt, vn_v2t, vn_vt2, vn_v2t2, dv, dt);
-        in = trend(in_0, in_v, in_t, in_v2, in_t2,
-            in_vt, in_v2t, in_vt2, in_v2t2, dv, dt);
-        tau = trend(tau_0, tau_v, tau_t, tau_v2, tau_t2,
-            tau_vt, tau_v2t, tau_vt2, tau_v2t2, dv, dt);
-        ion = trend(ion_0, ion_v, ion_t, ion_v2, ion_t2,
-            ion_vt, ion_v2t, ion_vt2, ion_v2t2, dv, dt);
-        riref = trend(riref_0, riref_v, riref_t, riref_v2, riref_t2,
-            riref_vt, riref_v2t, riref_vt2, riref_v2t2, dv, dt);
-        ioff = exp(trend(lnioff_0, lnioff_v, lnioff_t, lnioff_v2, lnioff_t2,
-            lnioff_vt, lnioff_v2t, lnioff_vt2, lnioff_v2t2, dv, dt));
+        // mode from the LP pin
+        lowpower = 0.5 * (1 + tanh((V(LP, VSS) - lp_fraction * supply) / lp_width));
+
+        // parameters at this supply, temperature and mode
+        gin = twin(gin_0, gin_v, gin_t, gin_v2, gin_t2, gin_vt, gin_v2t, gin_vt2, gin_v2t2,
+            gin_lp_0, gin_lp_v, gin_lp_t, gin_lp_v2, gin_lp_t2, gin_lp_vt, gin_lp_v2t, gin_lp_vt2, gin_lp_v2t2,
+            dv, dt, lowpower);
+        cin = twin(cin_0, cin_v, cin_t, cin_v2, cin_t2, cin_vt, cin_v2t, cin_vt2, cin_v2t2,
+            cin_lp_0, cin_lp_v, cin_lp_t, cin_lp_v2, cin_lp_t2, cin_lp_vt, cin_lp_v2t, cin_lp_vt2, cin_lp_v2t2,
+            dv, dt, lowpower);
+        av = twin(av_0, av_v, av_t, av_v2, av_t2, av_vt, av_v2t, av_vt2, av_v2t2,
+            av_lp_0, av_lp_v, av_lp_t, av_lp_v2, av_lp_t2, av_lp_vt, av_lp_v2t, av_lp_vt2, av_lp_v2t2,
+            dv, dt, lowpower);
+        fp = twin(fp_0, fp_v, fp_t, fp_v2, fp_t2, fp_vt, fp_v2t, fp_vt2, fp_v2t2,
+            fp_lp_0, fp_lp_v, fp_lp_t, fp_lp_v2, fp_lp_t2, fp_lp_vt, fp_lp_v2t, fp_lp_vt2, fp_lp_v2t2,
+            dv, dt, lowpower);
+        rout = twin(rout_0, rout_v, rout_t, rout_v2, rout_t2, rout_vt, rout_v2t, rout_vt2, rout_v2t2,
+            rout_lp_0, rout_lp_v, rout_lp_t, rout_lp_v2, rout_lp_t2, rout_lp_vt, rout_lp_v2t, rout_lp_vt2, rout_lp_v2t2,
+            dv, dt, lowpower);
+        cout = twin(cout_0, cout_v, cout_t, cout_v2, cout_t2, cout_vt, cout_v2t, cout_vt2, cout_v2t2,
+            cout_lp_0, cout_lp_v, cout_lp_t, cout_lp_v2, cout_lp_t2, cout_lp_vt, cout_lp_v2t, cout_lp_vt2, cout_lp_v2t2,
+            dv, dt, lowpower);
+        vout = twin(vout_0, vout_v, vout_t, vout_v2, vout_t2, vout_vt, vout_v2t, vout_vt2, vout_v2t2,
+            vout_lp_0, vout_lp_v, vout_lp_t, vout_lp_v2, vout_lp_t2, vout_lp_vt, vout_lp_v2t, vout_lp_vt2, vout_lp_v2t2,
+            dv, dt, lowpower);
+        v3 = twin(v3_0, v3_v, v3_t, v3_v2, v3_t2, v3_vt, v3_v2t, v3_vt2, v3_v2t2,
+            v3_lp_0, v3_lp_v, v3_lp_t, v3_lp_v2, v3_lp_t2, v3_lp_vt, v3_lp_v2t, v3_lp_vt2, v3_lp_v2t2,
+            dv, dt, lowpower);
+        vn = twin(vn_0, vn_v, vn_t, vn_v2, vn_t2, vn_vt, vn_v2t, vn_vt2, vn_v2t2,
+            vn_lp_0, vn_lp_v, vn_lp_t, vn_lp_v2, vn_lp_t2, vn_lp_vt, vn_lp_v2t, vn_lp_vt2, vn_lp_v2t2,
+            dv, dt, lowpower);
+        in = twin(in_0, in_v, in_t, in_v2, in_t2, in_vt, in_v2t, in_vt2, in_v2t2,
+            in_lp_0, in_lp_v, in_lp_t, in_lp_v2, in_lp_t2, in_lp_vt, in_lp_v2t, in_lp_vt2, in_lp_v2t2,
+            dv, dt, lowpower);
+        tau = twin(tau_0, tau_v, tau_t, tau_v2, tau_t2, tau_vt, tau_v2t, tau_vt2, tau_v2t2,
+            tau_lp_0, tau_lp_v, tau_lp_t, tau_lp_v2, tau_lp_t2, tau_lp_vt, tau_lp_v2t, tau_lp_vt2, tau_lp_v2t2,
+            dv, dt, lowpower);
+        ion = twin(ion_0, ion_v, ion_t, ion_v2, ion_t2, ion_vt, ion_v2t, ion_vt2, ion_v2t2,
+            ion_lp_0, ion_lp_v, ion_lp_t, ion_lp_v2, ion_lp_t2, ion_lp_vt, ion_lp_v2t, ion_lp_vt2, ion_lp_v2t2,
+            dv, dt, lowpower);
+        riref = twin(riref_0, riref_v, riref_t, riref_v2, riref_t2, riref_vt, riref_v2t, riref_vt2, riref_v2t2,
+            riref_lp_0, riref_lp_v, riref_lp_t, riref_lp_v2, riref_lp_t2, riref_lp_vt, riref_lp_v2t, riref_lp_vt2, riref_lp_v2t2,
+            dv, dt, lowpower);
+        ioff = exp(twin(lnioff_0, lnioff_v, lnioff_t, lnioff_v2, lnioff_t2, lnioff_vt, lnioff_v2t, lnioff_vt2, lnioff_v2t2,
+            lnioff_lp_0, lnioff_lp_v, lnioff_lp_t, lnioff_lp_v2, lnioff_lp_t2, lnioff_lp_vt, lnioff_lp_v2t, lnioff_lp_vt2, lnioff_lp_v2t2,
+            dv, dt, lowpower));
 
         // wake-up target from EN and the supply
         enable = 0.5 * (1 + tanh((V(EN, VSS) - en_fraction * supply) / en_width));

@@ -73,12 +73,16 @@ def environment_lines(side, card=None, probes=True):
                 continue
 
         # put an ammeter in the IREF pin, and swap the device under test for the model
+        # An IP without its LP pin has the model's LP on VSS, in the full mode.
         elif name == "xdut":
             found["xdut"] += 1
-            if len(words) != 8:
-                raise ModelBenchError(f"{ENVIRONMENT}: xdut should have six ports and a subcircuit: {line}")
-            nodes = ["iref_pin" if probes and word.lower() == "iref" else word for word in words[1:7]]
-            line = " ".join(["ndut", *nodes, card] if side == "model" else ["xdut", *nodes, words[7]])
+            if len(words) not in (8, 9):
+                raise ModelBenchError(f"{ENVIRONMENT}: xdut should have six or seven ports and a subcircuit: {line}")
+            nodes = ["iref_pin" if probes and word.lower() == "iref" else word for word in words[1:-1]]
+            if side == "model":
+                line = " ".join(["ndut", *nodes, *([] if len(nodes) == 7 else nodes[1:2]), card])
+            else:
+                line = " ".join(["xdut", *nodes, words[-1]])
 
         # move the load onto its own node behind an ammeter
         elif probes and name and not name.startswith("*") and "rfout" in [word.lower() for word in words[1:]]:
@@ -90,8 +94,24 @@ def environment_lines(side, card=None, probes=True):
     return lines
 
 
-def deck_text(side, header, corner, netlist=None, card=None):
-    """One deck: operating point, port and output sweeps, and noise with two port resistances."""
+def lp_level(environ=os.environ):
+    """The LP parameter of the run, from SIGNOFF_LP, 0 when unset."""
+    text = environ.get("SIGNOFF_LP", "0")
+    try:
+        level = float(text)
+    except ValueError:
+        raise ModelBenchError(f"SIGNOFF_LP is not a number: {text!r}") from None
+    if level not in (0.0, 1.0):
+        raise ModelBenchError(f"SIGNOFF_LP is {text}, where 0 or 1 is expected")
+    return int(level)
+
+
+def deck_text(side, header, corner, netlist=None, card=None, lp=0):
+    """One deck: operating point, port and output sweeps, and noise with two port resistances.
+
+    signoff places an at value of lp in the header, before the environment, so the deck sets lp
+    again after it.
+    """
     start, stop, points = SWEEP
     lines = [f"* pumice-boost {side} for the model comparison at {corner}", f'.include "{header}"']
     if side == "model":
@@ -100,6 +120,8 @@ def deck_text(side, header, corner, netlist=None, card=None):
         lines.append(f'.include "{netlist}"')
     lines += [
         *environment_lines(side, card),
+        f".param lp={lp}",
+        "vlp lp_source 0 {lp*vdd}",
         "vsupply vdd_source 0 {vdd}",
         "ven enable_source 0 {vdd}",
         "vport port_source 0 dc 0 ac 1",
@@ -239,10 +261,10 @@ def check_model_files():
 def compare(folder, header, netlist, corner, progress):
     """Simulate both sides and print the differences. Returns the failure lines."""
     check_model_files()
-    card = corner_card()
-    progress(f"model card {card}")
-    decks = {"transistors": deck_text("transistors", header, corner, netlist=Path(netlist).resolve()),
-             "model": deck_text("model", header, corner, card=card)}
+    card, lp = corner_card(), lp_level()
+    progress(f"model card {card}, lp {lp}")
+    decks = {"transistors": deck_text("transistors", header, corner, netlist=Path(netlist).resolve(), lp=lp),
+             "model": deck_text("model", header, corner, card=card, lp=lp)}
     failures, logs = run_decks(folder, decks, progress)
     if failures:
         return failures
@@ -254,7 +276,9 @@ def compare(folder, header, netlist, corner, progress):
 
 def collect(folder, header, netlist, corner, progress):
     """Simulate the transistors alone and keep their files for the fit."""
-    decks = {"transistors": deck_text("transistors", header, corner, netlist=Path(netlist).resolve())}
+    lp = lp_level()
+    progress(f"lp {lp}")
+    decks = {"transistors": deck_text("transistors", header, corner, netlist=Path(netlist).resolve(), lp=lp)}
     failures, logs = run_decks(folder, decks, progress)
     if failures:
         return failures

@@ -36,6 +36,13 @@ ABSOLUTE = {"lnioff": 0.05}
 # gain of a first-order rise is within 1 dB of final after this many time constants
 SETTLE_TIME_CONSTANTS = -math.log(1 - 10 ** (-1 / 20))
 
+# LP levels of the runs, and the prefix of each mode's coefficients in a card
+MODES = {0: "full", 1: "low-power"}
+PREFIXES = {0: "", 1: "lp_"}
+
+# signoff names a run with --at lp=1 after its corner, as fit_tt_1v8_27_lp_1.0
+RUN_NAME = re.compile(r"(?P<corner>.+?)(?:_lp_(?P<lp>[-+0-9.eE]+))?")
+
 
 class FitError(Exception):
     pass
@@ -59,6 +66,7 @@ class Point:
     corner: Corner
     values: dict = field(default_factory=dict)
     data: dict = field(default_factory=dict)
+    lp: int = 0
 
 
 def read_corners(config):
@@ -91,17 +99,44 @@ def read_corners(config):
     return corners
 
 
+def run_key(name):
+    """Corner name and LP level of a run folder's name."""
+    match = RUN_NAME.fullmatch(name)
+    if match["lp"] is None:
+        return match["corner"], 0
+    try:
+        level = float(match["lp"])
+    except ValueError:
+        raise FitError(f"run {name}: lp {match['lp']} is not a number") from None
+    if level not in MODES:
+        raise FitError(f"run {name}: lp {match['lp']} is neither 0 nor 1")
+    return match["corner"], int(level)
+
+
 def run_folders(folder, bench):
-    """Each corner's run folder of one bench, from every signoff sim --out folder inside folder."""
+    """Each (corner, lp) run folder of one bench, from every signoff sim --out folder inside folder.
+
+    Both modes must be there, at the same corners.
+    """
     found = {}
     for path in sorted(Path(folder).glob(f"*/spec/{bench}/*")):
         if not path.is_dir():
             continue
-        if path.name in found:
-            raise FitError(f"{bench} at {path.name} was run twice: {found[path.name]} and {path}")
-        found[path.name] = path
+        key = run_key(path.name)
+        if key in found:
+            raise FitError(f"{bench} at {key[0]} in the {MODES[key[1]]} mode was run twice: {found[key]} and {path}")
+        found[key] = path
     if not found:
         raise FitError(f"{folder}: no {bench} runs")
+
+    # refuse a mode that is missing anywhere
+    corners = {lp: {name for name, level in found if level == lp} for lp in MODES}
+    for lp, names in corners.items():
+        if not names:
+            raise FitError(f"{folder}: no {bench} runs in the {MODES[lp]} mode (--at lp={lp})")
+    single = corners[0] ^ corners[1]
+    if single:
+        raise FitError(f"{bench} ran in one mode only at {', '.join(sorted(single))}")
     return found
 
 
@@ -308,8 +343,8 @@ def small_signal(port, output, operating, noises, env, frequency=model_bench.FRE
     return values, data
 
 
-def read_point(folder, corner, env):
-    """One corner's quantities from the files that pumice.model_data left."""
+def read_point(folder, corner, env, lp=0):
+    """One corner's quantities in one mode from the files that pumice.model_data left."""
     side = "transistors"
     try:
         port = read_raw(Path(folder) / model_bench.PORT_SWEEP.format(side=side))
@@ -320,7 +355,7 @@ def read_point(folder, corner, env):
     except SpiceFileError as error:
         raise FitError(str(error)) from None
     values, data = small_signal(port, output, operating, noises, env)
-    return Point(corner, values, data)
+    return Point(corner, values, data, lp)
 
 
 def offsets(corner):
@@ -382,25 +417,30 @@ def v3_to_iip3(v3, input_transfer, port_ohms):
 
 
 def fit(points, large):
-    """Coefficients of every quantity for each process, from the grid points and the large-signal points.
+    """Coefficients of every quantity for each process and mode, from the grid and the large-signal points.
 
-    large maps a quantity (v3, tau, lnioff) to a list of (corner, value).
+    large maps each mode to a map of quantity (v3, tau, lnioff) to a list of (corner, value).
     """
     cards = {}
     for process in PROCESSES:
         cards[process] = {}
-        chosen = [point for point in points if point.corner.process == process]
-        if not chosen:
-            raise FitError(f"no grid point for process {process}")
-        for quantity in QUANTITIES:
-            if quantity in large:
-                samples = [(corner, value) for corner, value in large[quantity] if corner.process == process]
-            else:
-                samples = [(point.corner, point.values[quantity]) for point in chosen]
-            if not samples:
-                raise FitError(f"no {quantity} for process {process}")
-            dv, dt = zip(*(offsets(corner) for corner, _ in samples))
-            cards[process][quantity] = fit_trend(dv, dt, [value for _, value in samples], ABSOLUTE.get(quantity))
+        for lp, mode in MODES.items():
+            chosen = [point for point in points if point.corner.process == process and point.lp == lp]
+            if not chosen:
+                raise FitError(f"no grid point for process {process} in the {mode} mode")
+            if lp not in large:
+                raise FitError(f"no large-signal runs in the {mode} mode")
+            cards[process][lp] = {}
+            for quantity in QUANTITIES:
+                if quantity in large[lp]:
+                    samples = [(corner, value) for corner, value in large[lp][quantity] if corner.process == process]
+                else:
+                    samples = [(point.corner, point.values[quantity]) for point in chosen]
+                if not samples:
+                    raise FitError(f"no {quantity} for process {process} in the {mode} mode")
+                dv, dt = zip(*(offsets(corner) for corner, _ in samples))
+                cards[process][lp][quantity] = fit_trend(dv, dt, [value for _, value in samples],
+                                                         ABSOLUTE.get(quantity))
     return cards
 
 
@@ -441,74 +481,81 @@ def transistor_figures(data, env):
 
 
 def card_text(cards, command):
-    """The parameter file: one .model card per process corner."""
+    """The parameter file: one .model card per process corner, with both modes' coefficients."""
     lines = [
         "* pumice-boost model parameters",
         f"* Generated by {command} from the extracted core; do not edit.",
         f"* Trends are about {NOMINAL_VDD} V and {NOMINAL_TEMP:g} C, per volt and per kelvin.",
+        "* The full mode's coefficients come first, then the low-power mode's (_lp_) twins.",
     ]
-    for process, card in cards.items():
+    for process, modes in cards.items():
+        missing = [mode for lp, mode in MODES.items() if lp not in modes]
+        if missing:
+            raise FitError(f"the card of process {process} has no {', '.join(missing)} mode")
         lines += ["", f"* {process} with {PROCESSES[process]} resistors and MIM",
                   f".model {model_bench.card_name(process, PROCESSES[process])} {model_bench.MODULE}"]
-        for quantity in QUANTITIES:
-            terms = [f"{quantity}_{name}={card[quantity][name]:.7g}" for name in COEFFICIENTS]
-            lines += [f"+ {' '.join(terms[:5])}", f"+ {' '.join(terms[5:])}"]
+        for lp in MODES:
+            for quantity in QUANTITIES:
+                terms = [f"{quantity}_{PREFIXES[lp]}{name}={modes[lp][quantity][name]:.7g}" for name in COEFFICIENTS]
+                lines += [f"+ {' '.join(terms[:5])}", f"+ {' '.join(terms[5:])}"]
     return "\n".join(lines) + "\n"
 
 
 def large_signal(folder, corners, points, env, progress):
-    """IIP3, wake-up time and power-down current from the project's own testbenches."""
-    by_key = {point.corner.key: point for point in points}
-    large = {"v3": [], "tau": [], "lnioff": []}
+    """IIP3, wake-up time and power-down current in both modes from the project's own testbenches."""
+    by_key = {(point.corner.key, point.lp): point for point in points}
+    large = {lp: {"v3": [], "tau": [], "lnioff": []} for lp in MODES}
     measured = {"iip3": [], "wake": []}
     sources = (("twotone", "iip3_dbm", "v3"), ("wake", "wake_us", "tau"), ("model_supply", "ipd_na", "lnioff"))
     for bench, figure, quantity in sources:
-        for name, path in run_folders(folder, bench).items():
+        runs = run_folders(folder, bench)
+        for (name, lp), path in runs.items():
             if name not in corners:
                 raise FitError(f"{path}: corner {name} is not in the configuration")
             corner = corners[name]
             value = bench_figure(path, figure)
             if quantity == "v3":
-                point = by_key.get(corner.key)
+                point = by_key.get((corner.key, lp))
                 if point is None:
-                    raise FitError(f"{name}: no grid point at the same process, supply and temperature")
-                large[quantity].append((corner, iip3_to_v3(value, point.data["input_transfer"], env.port_ohms)))
-                measured["iip3"].append((corner, value, point))
+                    raise FitError(f"{name}: no grid point at the same process, supply, temperature and mode")
+                large[lp][quantity].append((corner, iip3_to_v3(value, point.data["input_transfer"], env.port_ohms)))
+                measured["iip3"].append((corner, lp, value, point))
             elif quantity == "tau":
-                large[quantity].append((corner, value * 1e-6 / SETTLE_TIME_CONSTANTS))
-                measured["wake"].append((corner, value))
+                large[lp][quantity].append((corner, value * 1e-6 / SETTLE_TIME_CONSTANTS))
+                measured["wake"].append((corner, lp, value))
             else:
                 if value <= 0:
                     raise FitError(f"{path}: {figure} = {value} is not a current")
-                large[quantity].append((corner, math.log(value * 1e-9)))
-        progress(f"read {figure} at {len(run_folders(folder, bench))} corners")
+                large[lp][quantity].append((corner, math.log(value * 1e-9)))
+        progress(f"read {figure} at {len(runs)} corners and modes")
     return large, measured
 
 
 def report(cards, points, measured, env):
-    """Residuals, model minus transistors, at every point."""
+    """Residuals, model minus transistors, at every point in both modes."""
     lines = ["", "Small-signal residuals at 403 MHz (model minus transistors)", "",
-             f"{'corner':<18} {'gain dB':>8} {'error':>7} {'S11 dB':>8} {'|dGamma|':>9} {'NF dB':>6} {'error':>7}"]
+             f"{'corner':<18} {'mode':<9} {'gain dB':>8} {'error':>7} {'S11 dB':>8} {'|dGamma|':>9} {'NF dB':>6} "
+             f"{'error':>7}"]
     worst = {"gain": 0.0, "gamma": 0.0, "nf": 0.0}
     for point in points:
-        values = quantities_at(cards[point.corner.process], point.corner)
+        values = quantities_at(cards[point.corner.process][point.lp], point.corner)
         gain_m, gamma_m, nf_m = model_figures(values, point.data, env)
         gain_t, gamma_t, nf_t = transistor_figures(point.data, env)
         errors = (gain_m - gain_t, abs(gamma_m - gamma_t), nf_m - nf_t)
         worst = {key: max(worst[key], abs(error)) for key, error in zip(worst, errors)}
-        lines.append(f"{point.corner.name:<18} {gain_t:8.3f} {errors[0]:+7.3f} {20 * math.log10(abs(gamma_t)):8.2f} "
-                     f"{errors[1]:9.4f} {nf_t:6.3f} {errors[2]:+7.3f}")
+        lines.append(f"{point.corner.name:<18} {MODES[point.lp]:<9} {gain_t:8.3f} {errors[0]:+7.3f} "
+                     f"{20 * math.log10(abs(gamma_t)):8.2f} {errors[1]:9.4f} {nf_t:6.3f} {errors[2]:+7.3f}")
     lines += ["", f"worst: gain {worst['gain']:.3f} dB, reflection {worst['gamma']:.4f}, noise figure "
               f"{worst['nf']:.3f} dB", "", "Large-signal residuals (model minus transistors)", "",
-              f"{'corner':<18} {'IIP3 dBm':>9} {'error':>7}"]
-    for corner, value, point in measured["iip3"]:
-        v3 = quantities_at(cards[corner.process], corner)["v3"]
-        lines.append(f"{corner.name:<18} {value:9.2f} "
+              f"{'corner':<18} {'mode':<9} {'IIP3 dBm':>9} {'error':>7}"]
+    for corner, lp, value, point in measured["iip3"]:
+        v3 = quantities_at(cards[corner.process][lp], corner)["v3"]
+        lines.append(f"{corner.name:<18} {MODES[lp]:<9} {value:9.2f} "
                      f"{v3_to_iip3(v3, point.data['input_transfer'], env.port_ohms) - value:+7.3f}")
-    lines += ["", f"{'corner':<18} {'wake us':>9} {'error':>7}"]
-    for corner, value in measured["wake"]:
-        tau = quantities_at(cards[corner.process], corner)["tau"]
-        lines.append(f"{corner.name:<18} {value:9.3f} {tau * SETTLE_TIME_CONSTANTS * 1e6 - value:+7.3f}")
+    lines += ["", f"{'corner':<18} {'mode':<9} {'wake us':>9} {'error':>7}"]
+    for corner, lp, value in measured["wake"]:
+        tau = quantities_at(cards[corner.process][lp], corner)["tau"]
+        lines.append(f"{corner.name:<18} {MODES[lp]:<9} {value:9.3f} {tau * SETTLE_TIME_CONSTANTS * 1e6 - value:+7.3f}")
     return "\n".join(lines)
 
 
@@ -526,13 +573,13 @@ def main(argv=None):
         env = environment()
         corners = read_corners(arguments.config)
 
-        # read the grid
+        # read the grid in both modes
         points = []
-        for name, path in run_folders(arguments.folder, "model_data").items():
+        for (name, lp), path in run_folders(arguments.folder, "model_data").items():
             if name not in corners:
                 raise FitError(f"{path}: corner {name} is not in the configuration")
-            points.append(read_point(path, corners[name], env))
-        progress(f"read {len(points)} grid points")
+            points.append(read_point(path, corners[name], env, lp))
+        progress(f"read {len(points)} grid points in both modes")
 
         # fit and report
         large, measured = large_signal(arguments.folder, corners, points, env, progress)

@@ -7,7 +7,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from pumice import model_bench, model_deck, model_fit
+from pumice import loop_deck, model_bench, model_deck, model_fit
 from pumice.model_fit import Corner, Environment, FitError
 from pumice.netlist import NetlistError
 
@@ -162,25 +162,88 @@ def test_trend_of_nothing_fails():
         model_fit.fit_trend([0.0], [0.0], [float("nan")])
 
 
-def point(process, vdd, temp, scale=1.0):
+def point(process, vdd, temp, scale=1.0, lp=0):
     corner = Corner(f"{process}_{vdd}_{temp}", process, vdd, temp, model_fit.PROCESSES[process])
     values = {name: scale * value for name, value in KNOWN.items()}
-    return model_fit.Point(corner, values, {})
+    return model_fit.Point(corner, values, {}, lp)
+
+
+def both_modes(points):
+    """The points again in the low-power mode, with their values scaled by 0.6."""
+    return points + [model_fit.Point(p.corner, {name: 0.6 * value for name, value in p.values.items()}, {}, 1)
+                     for p in points]
+
+
+def large_of(points, v3=0.03, tau=1.4e-7, lnioff=-21.0):
+    return {lp: {"v3": [(p.corner, v3) for p in points if p.lp == lp],
+                 "tau": [(p.corner, tau) for p in points if p.lp == lp],
+                 "lnioff": [(p.corner, lnioff) for p in points if p.lp == lp]} for lp in model_fit.MODES}
 
 
 def test_fit_without_a_process_fails():
-    points = [point("tt", 1.8, 27), point("ss", 1.8, 27)]
-    large = {name: [(p.corner, 1.0) for p in points] for name in ("v3", "tau", "lnioff")}
+    points = both_modes([point("tt", 1.8, 27), point("ss", 1.8, 27)])
     with pytest.raises(FitError, match="process ff"):
-        model_fit.fit(points, large)
+        model_fit.fit(points, large_of(points))
 
 
 def test_fit_without_a_wake_point_fails():
-    points = [point(process, 1.8, 27) for process in model_fit.PROCESSES]
-    large = {"v3": [(p.corner, 0.03) for p in points], "lnioff": [(p.corner, -21.0) for p in points],
-             "tau": [(points[0].corner, 1.4e-7)]}
-    with pytest.raises(FitError, match="tau"):
+    points = both_modes([point(process, 1.8, 27) for process in model_fit.PROCESSES])
+    large = large_of(points)
+    large[1]["tau"] = [(points[0].corner, 1.4e-7)]
+    with pytest.raises(FitError, match="tau for process ss in the low-power mode"):
         model_fit.fit(points, large)
+
+
+def test_fit_without_the_low_power_mode_fails():
+    print("fitting grid points of the full mode alone")
+    points = [point(process, 1.8, 27) for process in model_fit.PROCESSES]
+    with pytest.raises(FitError, match="low-power mode"):
+        model_fit.fit(points, large_of(points))
+    with pytest.raises(FitError, match="low-power mode"):
+        model_fit.fit(both_modes(points), {0: large_of(points)[0]})
+
+
+def test_fit_keeps_the_modes_apart():
+    points = both_modes([point(process, 1.8, 27) for process in model_fit.PROCESSES])
+    cards = model_fit.fit(points, large_of(points))
+    for process in model_fit.PROCESSES:
+        assert cards[process][0]["av"]["0"] == pytest.approx(KNOWN["av"])
+        assert cards[process][1]["av"]["0"] == pytest.approx(0.6 * KNOWN["av"])
+        assert cards[process][1]["ion"]["0"] == pytest.approx(0.6 * KNOWN["ion"])
+
+
+def test_card_text_carries_both_modes_and_refuses_one():
+    points = both_modes([point(process, 1.8, 27) for process in model_fit.PROCESSES])
+    cards = model_fit.fit(points, large_of(points))
+    text = model_fit.card_text(cards, "a test")
+    for quantity in model_fit.QUANTITIES:
+        assert text.count(f" {quantity}_0=") == 3 and text.count(f" {quantity}_lp_0=") == 3
+    assert text.index("av_lp_0=") > text.index("av_0=")
+    del cards["ff"][1]
+    with pytest.raises(FitError, match="ff has no low-power mode"):
+        model_fit.card_text(cards, "a test")
+
+
+def test_fitted_card_follows_the_lp_pin(tmp_path):
+    print("simulating a card written by the fit in both modes")
+    points = both_modes([point(process, 1.8, 27) for process in model_fit.PROCESSES])
+    cards = model_fit.fit(points, large_of(points))
+    (tmp_path / "cards.spice").write_text(model_fit.card_text(cards, "a test"))
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is needed to simulate the model")
+    found = {}
+    for lp in (0.0, 1.8):
+        deck = "\n".join(["* card check", f'.include "{tmp_path / "cards.spice"}"', "vdd vdd 0 1.8", f"vlp lp 0 {lp:g}",
+                          "ven en 0 1.8", "vin rfin 0 dc 0", "riref iref 0 1meg noisy=0",
+                          "ndut vdd 0 rfin rfout en iref lp pumice_boost_tt", ".control", f"pre_osdi {compiled_model()}",
+                          "set num_threads=1", "op", "let check_supply = i(vdd)", "print check_supply", ".endc", ".end", ""])
+        (tmp_path / "card.sp").write_text(deck)
+        done = subprocess.run(["ngspice", "-b", "card.sp"], cwd=tmp_path, capture_output=True, text=True)
+        assert done.returncode == 0, done.stdout + done.stderr
+        found[lp] = -float(next(line.split("=")[1] for line in done.stdout.splitlines() if "check_supply" in line))
+    print(f"supply current {found[0.0] * 1e3:.4f} mA in the full mode, {found[1.8] * 1e3:.4f} mA in low power")
+    assert found[0.0] == pytest.approx(KNOWN["ion"] + math.exp(-21.0), rel=1e-5)
+    assert found[1.8] == pytest.approx(0.6 * KNOWN["ion"] + math.exp(-21.0), rel=1e-5)
 
 
 def two_tone_iip3(v3, amplitude, bend=lambda drive, v3: drive - drive ** 3 / v3 ** 2):
@@ -241,11 +304,43 @@ def test_printed_figures_must_be_numbers(tmp_path):
         model_fit.printed_figure(tmp_path / "none.log", "wake_us")
 
 
+def runs(folder, names, out="full", bench="wake"):
+    for name in names:
+        (folder / out / "spec" / bench / name).mkdir(parents=True)
+
+
 def test_a_corner_run_twice_fails(tmp_path):
     for out in ("first", "second"):
-        (tmp_path / out / "spec" / "wake" / "tt").mkdir(parents=True)
+        runs(tmp_path, ["tt", "tt_lp_1.0"], out)
     with pytest.raises(FitError, match="twice"):
         model_fit.run_folders(tmp_path, "wake")
+
+
+def test_run_folders_pair_the_modes(tmp_path):
+    print("reading full and low-power run folders")
+    runs(tmp_path, ["tt", "ss_cold"], "wake")
+    runs(tmp_path, ["tt_lp_1.0", "ss_cold_lp_1.0"], "wake_lp")
+    found = model_fit.run_folders(tmp_path, "wake")
+    assert set(found) == {("tt", 0), ("ss_cold", 0), ("tt", 1), ("ss_cold", 1)}
+    assert found[("tt", 1)].name == "tt_lp_1.0"
+
+
+def test_run_folders_refuse_a_missing_mode(tmp_path):
+    runs(tmp_path, ["tt", "ss_cold"])
+    with pytest.raises(FitError, match="low-power mode"):
+        model_fit.run_folders(tmp_path, "wake")
+    runs(tmp_path, ["tt_lp_1.0"], "wake_lp")
+    with pytest.raises(FitError, match="one mode only at ss_cold"):
+        model_fit.run_folders(tmp_path, "wake")
+
+
+def test_run_key_reads_the_lp_level():
+    assert model_fit.run_key("fit_tt_1v8_27") == ("fit_tt_1v8_27", 0)
+    assert model_fit.run_key("fit_tt_1v8_27_lp_1.0") == ("fit_tt_1v8_27", 1)
+    assert model_fit.run_key("ss_cold_lp_0") == ("ss_cold", 0)
+    for name in ("tt_lp_0.5", "tt_lp_2"):
+        with pytest.raises(FitError, match="neither 0 nor 1"):
+            model_fit.run_key(name)
 
 
 def test_environment_load_is_found_by_its_nets():
@@ -267,7 +362,7 @@ def test_cards_follow_process_and_passives():
 def test_model_deck_puts_the_instance_in_place_of_xdut():
     lines = model_bench.environment_lines("model", "pumice_boost_tt")
     assert not any(line.lower().startswith("xdut") for line in lines)
-    assert "ndut vdd 0 rfin rfout en iref_pin pumice_boost_tt" in lines
+    assert "ndut vdd 0 rfin rfout en iref_pin 0 pumice_boost_tt" in lines
     assert not any("pumice_boost.spice" in line for line in lines)
     transistors = model_bench.environment_lines("transistors")
     assert "xdut vdd 0 rfin rfout en iref_pin pumice_boost" in transistors
@@ -309,13 +404,13 @@ def compiled_model():
     return osdi
 
 
-def run_model(tmp_path, body, control, supply=1.8, **changes):
+def run_model(tmp_path, body, control, supply=1.8, lp=0.0, **changes):
     if not shutil.which("ngspice"):
         pytest.fail("ngspice is needed to simulate the model")
     osdi = compiled_model()
     parameters = " ".join(f"{name}={value:.9g}" for name, value in {**PARAMETERS, **changes}.items())
     deck = "\n".join([
-        "* model check", f".model card pumice_boost {parameters}", f"vdd vdd 0 {supply:g}", *body,
+        "* model check", f".model card pumice_boost {parameters}", f"vdd vdd 0 {supply:g}", f"vlp lp 0 {lp:g}", *body,
         ".control", f"pre_osdi {osdi}", "set num_threads=1", *control, ".endc", ".end", ""])
     (tmp_path / "check.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, capture_output=True, text=True)
@@ -329,7 +424,7 @@ def run_model(tmp_path, body, control, supply=1.8, **changes):
 
 
 AC_BENCH = ["ven en 0 1.8", "vsource source 0 dc 0 ac 1", f"rsource source rfin {SOURCE_OHMS:g} noisy=0",
-            "rload rfout 0 1k noisy=0", "riref iref 0 1meg noisy=0", "ndut vdd 0 rfin rfout en iref card"]
+            "rload rfout 0 1k noisy=0", "riref iref 0 1meg noisy=0", "ndut vdd 0 rfin rfout en iref lp card"]
 
 
 ADMITTANCE = ["let admittance = (1 - v(rfin))/50/v(rfin)", "let check_g = real(admittance)",
@@ -381,7 +476,7 @@ def test_model_noise_against_hand_figures(tmp_path):
     assert figures["check_total"] == pytest.approx(math.hypot(voltage, current), rel=1e-3)
 
 
-PULSE_BENCH = ["vin rfin 0 dc 0", "riref iref 0 1meg noisy=0", "ndut vdd 0 rfin rfout en iref card"]
+PULSE_BENCH = ["vin rfin 0 dc 0", "riref iref 0 1meg noisy=0", "ndut vdd 0 rfin rfout en iref lp card"]
 
 
 def test_model_wakes_in_one_time_constant(tmp_path):
@@ -415,7 +510,7 @@ def test_model_falls_within_nanoseconds(tmp_path):
 def test_model_is_off_without_its_supply(tmp_path):
     print("operating points with VDD at 0 V and 1 V and EN at 1.8 V")
     control = ["op", "let check_supply = i(vdd)", "let check_reference = i(viref)", "print check_supply check_reference"]
-    body = ["ven en 0 1.8", "vin rfin 0 dc 0", "viref iref 0 0.7", "ndut vdd 0 rfin rfout en iref card"]
+    body = ["ven en 0 1.8", "vin rfin 0 dc 0", "viref iref 0 0.7", "ndut vdd 0 rfin rfout en iref lp card"]
     for supply, limit in ((0.0, 1e-15), (1.0, 1e-8)):
         figures = run_model(tmp_path, body, control, supply=supply)
         print(f"VDD {supply:g} V: {figures['check_supply']:.3g} A from the supply, "
@@ -438,6 +533,32 @@ def test_model_enable_follows_the_supply(tmp_path):
     assert -figures["check_supply"] == pytest.approx(on * (1 + math.tanh(0.09 / 0.05)) / 2 + off, rel=1e-3)
 
 
+LOW_POWER = {"ion_lp_0": 0.9e-3, "av_lp_0": 20.0}
+
+
+def test_model_follows_its_lp_pin(tmp_path):
+    print("supply current and gain with LP at 0, half the supply and the supply")
+    control = ["op", "let check_supply = i(vdd)", "print check_supply",
+               "ac lin 1 403e6 403e6", "let check_gain = abs(v(rfout)/v(rfin))", "print check_gain"]
+    off = math.exp(PARAMETERS["lnioff_0"])
+    found = {}
+    for lp in (0.0, 0.9, 1.8):
+        figures = run_model(tmp_path, ["ven en 0 1.8", *AC_BENCH[1:]], control, lp=lp, **LOW_POWER)
+        found[lp] = (-figures["check_supply"] - off, figures["check_gain"])
+        print(f"LP {lp:g} V: {found[lp][0] * 1e3:.4f} mA, gain {found[lp][1]:.3f}")
+    full, low = abs(hand_figures()[1]), abs(hand_figures(av_0=LOW_POWER["av_lp_0"])[1])
+    assert found[0.0] == (pytest.approx(PARAMETERS["ion_0"], rel=1e-5), pytest.approx(full, rel=1e-4))
+    assert found[1.8] == (pytest.approx(LOW_POWER["ion_lp_0"], rel=1e-5), pytest.approx(low, rel=1e-4))
+    assert found[0.9][0] == pytest.approx((PARAMETERS["ion_0"] + LOW_POWER["ion_lp_0"]) / 2, rel=1e-5)
+
+
+def test_card_without_low_power_twins_keeps_the_full_mode(tmp_path):
+    control = ["op", "let check_supply = i(vdd)", "print check_supply"]
+    figures = run_model(tmp_path, ["ven en 0 1.8", *PULSE_BENCH], control, lp=1.8)
+    assert -figures["check_supply"] == pytest.approx(PARAMETERS["ion_0"] + math.exp(PARAMETERS["lnioff_0"]),
+                                                     rel=1e-5)
+
+
 def bounded(vin, v3):
     return v3 / math.sqrt(3) * np.tanh(math.sqrt(3) * vin / v3)
 
@@ -447,7 +568,7 @@ def test_model_bends_as_a_bounded_tanh(tmp_path):
     p = PARAMETERS
     for vin in (0.02, 0.2, -0.2):
         body = ["ven en 0 1.8", f"vin rfin 0 dc {vin:g}", "riref iref 0 1meg noisy=0",
-                "ndut vdd 0 rfin rfout en iref card"]
+                "ndut vdd 0 rfin rfout en iref lp card"]
         figures = run_model(tmp_path, body, ["op", "let check_dc = v(rfout)", "print check_dc"])
         expected = p["vout_0"] + p["av_0"] * bounded(vin, p["v3_0"])
         print(f"vin {vin:+g} V: RFOUT {figures['check_dc']:.5f} V, expected {expected:.5f} V")
@@ -478,7 +599,7 @@ def test_model_twin_of_a_plain_testbench(tmp_path):
     header.write_text("* tt\n.temp 27\n.param vdd=1.8\n.param pulse_ns=5\n")
     text = model_deck.deck_text(model_bench.ROOT / "benches" / "wake_pulse.sp", header, "tt", "pumice_boost_tt")
     lines = text.splitlines()
-    assert "ndut vdd 0 rfin rfout en iref pumice_boost_tt" in lines
+    assert "ndut vdd 0 rfin rfout en iref 0 pumice_boost_tt" in lines
     assert not any(line.lower().startswith("xdut") or "pumice_boost.spice" in line for line in lines)
     assert "xdut." not in text.lower()
     assert lines[lines.index(".control") + 1] == f"pre_osdi {model_bench.OSDI}"
@@ -495,3 +616,54 @@ def test_model_twin_needs_the_environment(tmp_path):
         model_deck.deck_text(deck, tmp_path / "header.spice", "tt", "pumice_boost_tt")
     with pytest.raises(NetlistError, match="missing"):
         model_deck.deck_text(tmp_path / "none.sp", tmp_path / "header.spice", "tt", "pumice_boost_tt")
+
+
+@pytest.fixture
+def lp_environment(tmp_path, monkeypatch):
+    """The testbench environment with the IP's LP pin driven through 500 ohm from lp_source."""
+    text = model_bench.ENVIRONMENT.read_text()
+    if "rlowpower" not in text:
+        text = text.replace("xdut vdd 0 rfin rfout en iref pumice_boost",
+                            "rlowpower lp_source lp 500\nxdut vdd 0 rfin rfout en iref lp pumice_boost")
+    path = tmp_path / "environment.spice"
+    path.write_text(text)
+    monkeypatch.setattr(loop_deck, "ENVIRONMENT", path)
+    return path
+
+
+def test_lp_level_comes_from_signoff(monkeypatch):
+    assert model_bench.lp_level({}) == 0
+    assert model_bench.lp_level({"SIGNOFF_LP": "1.0"}) == 1
+    assert model_bench.lp_level({"SIGNOFF_LP": "0"}) == 0
+    for text in ("0.5", "high", ""):
+        with pytest.raises(model_bench.ModelBenchError, match="SIGNOFF_LP"):
+            model_bench.lp_level({"SIGNOFF_LP": text})
+
+
+@pytest.mark.parametrize("lp", [0, 1])
+def test_model_bench_decks_drive_the_lp_pin(lp_environment, tmp_path, lp):
+    print(f"writing both sides of the model testbench with lp {lp}")
+    header = tmp_path / "header.spice"
+    header.write_text(f".temp 27\n.param vdd=1.8\n.param lp={1 - lp}.0\n")
+    decks = {"transistors": model_bench.deck_text("transistors", header, "tt", netlist=tmp_path / "cells.spice",
+                                                  lp=lp),
+             "model": model_bench.deck_text("model", header, "tt", card="pumice_boost_tt", lp=lp)}
+    instances = {"transistors": "xdut vdd 0 rfin rfout en iref_pin lp pumice_boost",
+                 "model": "ndut vdd 0 rfin rfout en iref_pin lp pumice_boost_tt"}
+    for side, text in decks.items():
+        lines = text.splitlines()
+        assert instances[side] in lines
+        assert lines.count(f".param lp={lp}") == 1
+        assert lines.count("vlp lp_source 0 {lp*vdd}") == 1
+        assert lines.index(f".param lp={lp}") > max(lines.index(instances[side]), lines.index("rlowpower lp_source lp 500"))
+        assert lines.index(f".param lp={lp}") > lines.index(f'.include "{header}"')
+
+
+def test_model_twin_drives_the_lp_pin(lp_environment, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.8\n.param lp=1.0\n")
+    deck = tmp_path / "bench.sp"
+    deck.write_text("* bench\n.include benches/environment.spice\n.param lp=0\nvlp lp_source 0 {lp*vdd}\n.end\n")
+    lines = model_deck.deck_text(deck, header, "tt", "pumice_boost_tt").splitlines()
+    assert "ndut vdd 0 rfin rfout en iref lp pumice_boost_tt" in lines
+    assert lines.index(".param lp=1.0") > lines.index(".param lp=0")

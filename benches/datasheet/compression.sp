@@ -3,6 +3,8 @@
 .include benches/environment.spice
 vsupply vdd_source 0 {vdd}
 ven enable_source 0 {vdd}
+.param lp=0
+vlp lp_source 0 {lp*vdd}
 .param tone_emf=6.325m
 vport port_source 0 sin(0 {tone_emf} 403e6)
 

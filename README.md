@@ -248,7 +248,7 @@ lna_core is drawn by `layout/lna_core.tcl` with the kit's device generators. It 
 
 ## Model
 
-`model/pumice_boost.va` is a Verilog-A model of the whole IP, compiled by `make model` with OpenVAF into `build/model/pumice_boost.osdi`. It has an input admittance, a gain with one pole and a bounded third-order term (a tanh) behind the follower's output impedance, white input noise, a wake-up from EN that rises with its time constant and falls within nanoseconds, a supply factor that turns it off below about 1.35 V, and the supply current. Its parameters are in `model/pumice_boost_parameters.spice`, one `.model` card for each process corner (`pumice_boost_tt`, `pumice_boost_ss` with high passives, `pumice_boost_ff` with low), and follow the supply and the temperature, which the module reads itself. In a plain ngspice deck you load it with `pre_osdi build/model/pumice_boost.osdi` inside `.control`, include the cards and place `ndut VDD VSS RFIN RFOUT EN IREF pumice_boost_tt`. In signoff, `[spice] osdi` loads it.
+`model/pumice_boost.va` is a Verilog-A model of the whole IP, compiled by `make model` with OpenVAF into `build/model/pumice_boost.osdi`. It has an input admittance, a gain with one pole and a bounded third-order term (a tanh) behind the follower's output impedance, white input noise, a wake-up from EN that rises with its time constant and falls within nanoseconds, a supply factor that turns it off below about 1.35 V, and the supply current. Its parameters are in `model/pumice_boost_parameters.spice`, one `.model` card for each process corner (`pumice_boost_tt`, `pumice_boost_ss` with high passives, `pumice_boost_ff` with low) with the parameters of both modes, and follow the supply and the temperature, which the module reads itself, and the LP pin. In a plain ngspice deck you load it with `pre_osdi build/model/pumice_boost.osdi` inside `.control`, include the cards and place `ndut VDD VSS RFIN RFOUT EN IREF LP pumice_boost_tt`. The committed cards were fitted before the LP pin and give the full mode at either LP level until the next `make model-fit`. In signoff, `[spice] osdi` loads it.
 
 `make model-fit` fits the cards from runs of the extracted core, outside CI, and the `model` testbench compares the model with the extracted core at every corner without refitting. The largest gain error at the five corners is 0.081 dB (ff_hot_1v62), against 1 dB, and at the one point between the fit's grid lines that is held for each card it is 0.39 dB (the ss card at 1.7 V and 0 C). `doc/model.rst` gives the equations, the parameters, the fit and the comparison.
 
