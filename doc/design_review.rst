@@ -235,4 +235,4 @@ The Verilog-A model with its committed cards, the model testbench, the Touchston
      - hides a fault
      - Nine project rows hold the three model figures at one point between the grid lines for each card: tt at 1.9 V and 60 C, ss_cold's process and passives at 1.7 V and 0 C, and ff_hot's at 1.7 V and 10 C. Each names one corner and moves its supply and temperature with ``at``.
      - ``model_gain_between_*``, ``model_s11_between_*`` and ``model_nf_between_*`` in ``signoff/pumice_boost.toml``
-     - Gain errors of 0.060, 0.389 and 0.111 dB, reflection errors of 0.0010, 0.0185 and 0.0014 and noise-figure errors of 0.002, 0.194 and 0.010 dB for the tt, ss and ff cards, about 12 s of CPU time a point (``signoff sim signoff/pumice_boost.toml model`` at tt, ss_cold and ff_hot)
+     - Gain errors of 0.060, 0.389 and 0.111 dB, reflection errors of 0.0010, 0.0185 and 0.0014 and noise-figure errors of 0.002, 0.194 and 0.010 dB for the tt, ss and ff cards, 9 to 12 s of CPU time a point (``signoff sim signoff/pumice_boost.toml model`` at tt, ss_cold and ff_hot)

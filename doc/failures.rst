@@ -226,3 +226,8 @@ Correlated input noise
 ----------------------
 
 The fit splits the input noise into v_n and i_n from ``.noise`` with 50 and 200 ohm ports. The extracted core's noise referred to RFIN is lower with the 200 ohm port at every grid point, which an uncorrelated pair can only give with a negative current noise, because the channel noise of M1 reaches both RFIN and the drain. The fit keeps the noise figure with the 50 ohm port exact by v_n alone, and i_n is zero in every card.
+
+Model compression beyond its 1 dB point
+---------------------------------------
+
+The model's cubic gain term folded over above V_3/sqrt(3) at RFIN, and the gain of a single tone at tt fell to -27.8 dB at -18 dBm (design review DR25). A tanh with the cubic's first- and third-order terms replaced it. Its input 1 dB compression point lies 0.53 dB above the extracted core's (-26.97 against -27.50 dBm), but beyond that point the core compresses harder: 3 dB more at -18 dBm and 4 dB more at -10 dBm, and its IM3 tone at -25 dBm per tone is 3.6 dB above the model's. One bounded term whose scale IIP3 fixes cannot follow both, and the fit has no large-signal figure beyond IIP3 to set a second one. ``doc/model.rst`` states the model's range of use as up to about the 1 dB point.

@@ -230,7 +230,7 @@ The fit passes each trend through its grid points, so a fit that swings between 
      - 1.7 V, 10 C
      - ``model_gain_between_ff``, ``model_s11_between_ff``, ``model_nf_between_ff``
 
-Each point costs one run of the ``model`` testbench, about 12 s of CPU time. The figures below are from ``signoff sim signoff/pumice_boost.toml model`` at tt, ss_cold, ff_hot, ss_hot and ff_hot_1v62 (``-j 1``, run folders ``build/h-model/model_tt``, ``between_ss_cold``, ``between_ff_hot`` and ``model_rest``) on the present design with the committed cards. Note that ``signoff sim`` runs every ``at`` of the testbench's rows at each corner it is given, so the runs at ss_cold and ff_hot hold the points of those cards, and the point of the tt card comes from the run at tt (``build/h-model/between_tt``). Each run's ``header.spice`` sets the point's ``.temp`` and ``vdd``.
+Each point costs one run of the ``model`` testbench, 9 to 12 s of CPU time, both sides together. The figures below are from ``signoff sim signoff/pumice_boost.toml model`` at tt, ss_cold, ff_hot, ss_hot and ff_hot_1v62 (``-j 1``, run folders ``build/h-model/between_tt``, ``between_ss_cold``, ``between_ff_hot`` and ``model_rest``) on the present design with the committed cards. Note that ``signoff sim`` runs every ``at`` of the testbench's rows at each corner it is given, so the point of each card is taken from the run at that card's corner. Each run's ``header.spice`` sets the point's ``.temp`` and ``vdd``.
 
 .. list-table::
    :header-rows: 1

@@ -163,6 +163,8 @@ The overshoot after the 5 ns pulse has shrunk. At ss_hot, where the earlier desi
 
 The windows are 24.8 ns long, so a recovery time is good to about one window.
 
+The model with the ``pumice_boost_tt`` card recovers from the same 5 ns pulse at tt in 0.30 us, as the core does, because its wake-up state falls within nanoseconds and rises again with its time constant (``signoff sim runs/recorded.toml wake_pulse_model --corner tt --at pulse_ns=5 --out build/h-model/pulse_model``, ``doc/model.rst``).
+
 EN low intervals
 ----------------
 
