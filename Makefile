@@ -56,19 +56,24 @@ build/model/pumice_boost.osdi: model/pumice_boost.va
 	@test -f $@ || { echo "openvaf wrote no $@"; exit 1; }
 
 # model fit on the extracted core, outside CI: the supply and temperature grid for the small-signal
-# figures and the off current, the five corners for IIP3 and wake-up
+# figures and the off current, the five corners for IIP3 and wake-up, each in the full mode and
+# again with LP high
 model-fit: netlists layout venv model
 	@rm -rf $(MODEL_FIT_DIR)
 	@status=0; \
 	for bench in model_data model_supply; do \
-		echo "== $$bench on the grid"; \
+		echo "== $$bench on the grid, full and low-power"; \
 		signoff sim runs/model_fit.toml $$bench --corner $(MODEL_GRID) --samples 0 -j $(MODEL_FIT_JOBS) \
 			--out $(MODEL_FIT_DIR)/$$bench || status=1; \
+		signoff sim runs/model_fit.toml $$bench --corner $(MODEL_GRID) --samples 0 -j $(MODEL_FIT_JOBS) \
+			--at lp=1 --out $(MODEL_FIT_DIR)/$${bench}_lp || status=1; \
 	done; \
 	for bench in twotone wake; do \
-		echo "== $$bench at $(MODEL_LARGE_CORNERS)"; \
+		echo "== $$bench at $(MODEL_LARGE_CORNERS), full and low-power"; \
 		signoff sim runs/model_fit.toml $$bench --corner $(MODEL_LARGE_CORNERS) --samples 0 -j $(MODEL_FIT_JOBS) \
 			--out $(MODEL_FIT_DIR)/$$bench || status=1; \
+		signoff sim runs/model_fit.toml $$bench --corner $(MODEL_LARGE_CORNERS) --samples 0 -j $(MODEL_FIT_JOBS) \
+			--at lp=1 --out $(MODEL_FIT_DIR)/$${bench}_lp || status=1; \
 	done; \
 	echo "== fit"; \
 	$(PYTHON) -m pumice.model_fit $(MODEL_FIT_DIR) || exit 1; \
@@ -97,7 +102,7 @@ cells: netlists layout model
 	done
 
 # measurement and budget tests
-test: venv
+test: venv model
 	$(PYTHON) -m pytest
 
 # noise budget beside .noise at tt and ff_hot, on the extracted core
@@ -134,6 +139,11 @@ recorded: netlists layout venv model
 	echo "== wake_pulse with 5, 20 and 100 ns EN low pulses"; \
 	signoff sim runs/recorded.toml wake_pulse --corner $(RECORDED_CORNERS) --at pulse_ns=5,20,100 -j $(RECORDED_JOBS) \
 		--out build/recorded/wake_pulse || status=1; \
+	echo "== the model in the same ramps and pulses"; \
+	signoff sim runs/recorded.toml startup_model --corner $(RECORDED_CORNERS) --at ramp_us=1,100 -j 1 \
+		--out build/recorded/startup_model || status=1; \
+	signoff sim runs/recorded.toml wake_pulse_model --corner $(RECORDED_CORNERS) --at pulse_ns=5,20,100 -j 1 \
+		--out build/recorded/wake_pulse_model || status=1; \
 	wait $$hold || status=1; \
 	cat build/recorded/wake_hold.log; \
 	exit $$status
@@ -157,6 +167,10 @@ datasheet: touchstone
 	$(DATASHEET) sweep --corner $(RECORDED_CORNERS) --samples 0 -j 2 --out build/datasheet/sweep || status=1; \
 	$(DATASHEET) twotone --corner tt --samples 0 --out build/datasheet/twotone || status=1; \
 	$(DATASHEET) twotone_levels --corner tt --samples 0 --out build/datasheet/twotone_levels || status=1; \
+	$(DATASHEET) compression --corner tt --samples 0 --out build/datasheet/compression || status=1; \
+	for bench in twotone_levels_model compression_model; do \
+		$(DATASHEET) $$bench --corner tt --out build/datasheet/$$bench || status=1; \
+	done; \
 	$(DATASHEET) supply --corner tt --samples 30 -j 2 --out build/datasheet/supply || status=1; \
 	wait $$wake || status=1; \
 	cat build/datasheet/wake.log; \

@@ -142,6 +142,24 @@ The source column names the testbench and the run. *signoff sim* is one ``signof
      - dBm
      - twotone, make model-fit
      - met
+   * - Input 1 dB compression point
+     - single tone at 403 MHz, tt, available power
+     - 
+     - -27.50
+     - 
+     - 
+     - dBm
+     - compression, runs/datasheet.toml
+     - information
+   * - Input 1 dB compression point, model
+     - the same sweep on the ``pumice_boost_tt`` card
+     - 
+     - -26.97
+     - 
+     - 
+     - dBm
+     - compression_model, runs/datasheet.toml
+     - information
    * - Wake-up time
      - EN rising until the gain stays within 1 dB, slower of two start states
      - 0.27
@@ -304,6 +322,15 @@ The source column names the testbench and the run. *signoff sim* is one ``signof
      - dB
      - sparameters, make touchstone
      - information
+   * - Noise figure, two-port file
+     - 403 MHz, 50 ohm source at 290 K, 50 ohm at port 2
+     - 3.53
+     - 3.53
+     - 4.60
+     - 
+     - dB
+     - sparameters, make touchstone
+     - information
    * - IREF pin voltage
      - 10 uA pushed in
      - 0.68
@@ -343,6 +370,8 @@ The source column names the testbench and the run. *signoff sim* is one ``signof
 
 The same ``signoff sim`` of ``ac`` and ``noise`` also drew 30 mismatch samples at each of the other four corners. The worst noise figure of those 150 samples is 4.92 dB, at ff_hot_1v62, and the gain and S11 rows hold in every sample. The mismatch rows of the specification apply at tt.
 
+The two compression rows are from one ``signoff sim runs/datasheet.toml compression --corner tt`` on the extracted core and one of ``compression_model``, the testbenches that ``make datasheet`` runs at tt.
+
 The active power row applies at tt. At 1.98 V the active power is 3.25 mW at ff_hot and 3.21 mW at tt (``make model-fit``, supply testbench on its grid).
 
 Typical curves
@@ -379,20 +408,22 @@ Typical curves
 S-parameters
 ------------
 
-``make touchstone`` writes ``build/touchstone/pumice_boost_CORNER.s2p`` at each corner from ngspice's ``sp`` analysis through scikit-rf, 300 to 500 MHz in 1 MHz steps, with a noise block. Port 1 is on the 50 ohm side of the 100 pF input DC block and port 2 behind a 100 pF block at RFOUT, both referred to 50 ohm, with the mixer load removed. S21 is therefore the gain into 50 ohm, not into the mixer. ngspice takes the noise parameters of ``sp`` at the circuit's temperature, so the noise figure from the Touchstone file reads lower than the ``.noise`` figure of the table (3.44 dB against 3.72 dB at tt). Use the table for the noise figure.
+``make touchstone`` writes ``build/touchstone/pumice_boost_CORNER.s2p`` at each corner from ngspice's ``sp`` analysis through scikit-rf, 300 to 500 MHz in 1 MHz steps, with a noise block. Port 1 is on the 50 ohm side of the 100 pF input DC block and port 2 behind a 100 pF block at RFOUT, both referred to 50 ohm, with the mixer load removed. S21 is therefore the gain into 50 ohm, not into the mixer. ngspice's ``sp`` takes its source at the circuit's temperature, so the noise parameters are referred to a 290 K source before they are written: Fmin - 1 and Rn are multiplied by T/290 K, Gamma_opt is kept, and each file's header says so. The noise figure with a 50 ohm source then reads 3.53 dB at tt and 4.60 dB at ff_hot_1v62 from the files, against 3.72 and 4.82 dB from ``.noise`` in the table, because port 2 loads RFOUT with 50 ohm in place of the mixer and its 1 kohm load. Use the table for the noise figure.
+
+The rows from the Touchstone files come from one ``make touchstone`` on the present design. S21 and S22 are the same as before the noise block was referred to 290 K, and the noise figure from the files at tt rose from 3.44 to 3.53 dB.
 
 Model
 -----
 
-``model/pumice_boost.va`` is a Verilog-A model of the whole IP with the same pins. Build it with ``make model`` (OpenVAF), which writes ``build/model/pumice_boost.osdi``. Its parameters are in ``model/pumice_boost_parameters.spice``, one card for each process corner: ``pumice_boost_tt`` (typical passives), ``pumice_boost_ss`` (resistors and MIM high) and ``pumice_boost_ff`` (low). The module reads the supply and the temperature itself, so one card serves from 1.62 to 1.98 V and from -20 to 85 C. In a plain ngspice deck you load and place it like this::
+``model/pumice_boost.va`` is a Verilog-A model of the whole IP with the same pins and the LP pin, whose two modes share one card. Build it with ``make model`` (OpenVAF), which writes ``build/model/pumice_boost.osdi``. Its parameters are in ``model/pumice_boost_parameters.spice``, one card for each process corner: ``pumice_boost_tt`` (typical passives), ``pumice_boost_ss`` (resistors and MIM high) and ``pumice_boost_ff`` (low). The module reads the supply and the temperature itself, so one card serves from 1.62 to 1.98 V and from -20 to 85 C. In a plain ngspice deck you load and place it like this::
 
    .include "model/pumice_boost_parameters.spice"
-   ndut vdd 0 rfin rfout en iref pumice_boost_tt
+   ndut vdd 0 rfin rfout en iref lp pumice_boost_tt
    .control
    pre_osdi build/model/pumice_boost.osdi
    .endc
 
-The model contains an input admittance, a gain with one pole and a cubic term behind the follower's output impedance, white input noise, a first-order wake-up from EN built on an internal node, and the supply current on and off. ``doc/model.rst`` gives its equations and parameters. The cards are generated by ``make model-fit`` from runs of the extracted core on a grid of 1.62, 1.8 and 1.98 V and -20, 27 and 85 C at each process corner, with IIP3 and wake-up at the five corners. The fit's residuals, model minus transistors, were at most 0.049 dB of gain, 0.0019 in the reflection coefficient and 0.021 dB of noise figure over the grid, and zero for IIP3 and wake-up at their five corners, through which the trends pass. Note that the model's input noise current is zero, so its noise figure holds for a 50 ohm source only.
+The model contains an input admittance, a gain with one pole and a bounded third-order term (a tanh with the cubic's intercept) behind the follower's output impedance, white input noise, a wake-up from EN built on an internal node, which rises with its time constant and falls within nanoseconds, and the supply current on and off. It turns off below a supply of about 1.35 V, and its EN threshold is half of VDD. Its input 1 dB compression point at tt is 0.53 dB above the core's, and above that point it compresses less than the core (``doc/model.rst``). ``doc/model.rst`` gives its equations and parameters. The cards are generated by ``make model-fit`` from runs of the extracted core on a grid of 1.62, 1.8 and 1.98 V and -20, 27 and 85 C at each process corner, with IIP3 and wake-up at the five corners. The fit's residuals, model minus transistors, were at most 0.049 dB of gain, 0.0019 in the reflection coefficient and 0.021 dB of noise figure over the grid, and zero for IIP3 and wake-up at their five corners, through which the trends pass. Note that the model's input noise current is zero, so its noise figure holds for a 50 ohm source only.
 
 Out of reach
 ------------

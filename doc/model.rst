@@ -7,30 +7,34 @@ Behavioural model
 
    make model
 
-which writes ``build/model/pumice_boost.osdi``. The fitted parameters are in ``model/pumice_boost_parameters.spice``, one ``.model`` card for each process corner.
+which writes ``build/model/pumice_boost.osdi``. The fitted parameters are in ``model/pumice_boost_parameters.spice``, one ``.model`` card for each process corner, which carries the parameters of both the full mode and the low-power mode.
 
 Equations
 ---------
 
-The module works on four internal quantities: the input voltage v_in = V(RFIN, VSS), the wake-up state w, the band node and the supply and temperature offsets from 1.8 V and 27 C.
+The module works on five internal quantities: the input voltage v_in = V(RFIN, VSS), the wake-up state w, the band node, the share of low power l and the supply and temperature offsets from 1.8 V and 27 C.
 
 .. list-table::
    :header-rows: 1
 
    * - Part
      - Equation
+   * - Mode
+     - l = (1 + tanh((V(LP) - 0.5 V(VDD))/50 mV))/2, and every quantity X = X_full + l (X_lp - X_full)
    * - Input admittance
      - I(RFIN) = G_in v_in + C_in dv_in/dt
    * - Gain with its band shape
-     - v_band (1 + jf/f_p) = w A_v (v_in - v_in^3 / V_3^2)
+     - v_band (1 + jf/f_p) = w A_v (V_3/sqrt(3)) tanh(sqrt(3) v_in / V_3)
    * - Output
      - I(RFOUT) = (V(RFOUT) - w V_out - v_band) / R_out + C_out dV(RFOUT)/dt
    * - Input noise
      - white v_n in series with v_in, white i_n from RFIN to VSS
+   * - Wake-up target
+     - e = (1 + tanh((V(EN) - 0.5 V(VDD))/50 mV))/2 (1 + tanh((V(VDD) - 1.35 V)/50 mV))/2
    * - Wake-up
-     - tau dw/dt = e(EN) - w, with e = (1 + tanh((V(EN) - 0.9 V)/50 mV))/2
+     - dw/dt = (e - w)/tau while e > w, and (e - w)/tau_fall while e < w
    * - Supply
-     - I(VDD to VSS) = I_on w + I_off
+     - I(VDD to VSS) = I_on w + I_off tanh(V(VDD)/0.1 V)
    * - Reference pin
      - I(IREF to VSS) = w V(IREF) / R_iref
 
@@ -38,14 +42,14 @@ Three parts are built differently from how they read, and you should know them b
 
 * A negative C_in, which the fit gives at 25 of the 27 grid points because the boost lags at 403 MHz, would make RFIN unstable in a transient. The susceptance is then drawn by a resistor and inductor in series, with the same admittance at ``f_match`` (403 MHz).
 * v_n is added at the band node after the gain, as w A_v v_n, so that no voltage contribution carries noise.
-* The wake-up state is the voltage of an internal node charged through ``ddt``. The model has no events.
+* The wake-up state is the voltage of an internal node of 1 nF charged through ``ddt``. Its rate blends 1/tau and 1/tau_fall by (1 + tanh((e - w)/0.01))/2, so the state rises with tau and falls within nanoseconds, and the model has no events.
 
-The cubic folds over above V_3/sqrt(3) at RFIN, which is 18 to 25 mV in the committed cards. The two-tone levels of the testbenches stay far below that.
+The tanh has the first- and third-order terms of v_in - v_in^3/V_3^2, so V_3 sets IIP3 as the cubic did, and the output saturates at A_v V_3/sqrt(3) instead of folding over above V_3/sqrt(3) at RFIN. EN trips at half of V(VDD), so that its threshold follows the supply as a CMOS input's does, and below about 1.35 V the model is off whatever EN does. With VDD at 0 V the model draws no current from any pin but RFIN and RFOUT, whose admittances stay.
 
 Supply and temperature
 ----------------------
 
-The module reads V(VDD, VSS) and ``$temperature`` itself. Each quantity X has nine coefficients ``x_0``, ``x_v``, ``x_t``, ``x_v2``, ``x_t2``, ``x_vt``, ``x_v2t``, ``x_vt2`` and ``x_v2t2``, and is evaluated as a polynomial in dV = V(VDD, VSS) - 1.8 V and dT = T - 27 C. The fit starts with a line in both and adds the squares, the product and then the rest of the biquadratic only while a point misses by more than 1% (5% for I_off). dV and dT are held to the fitted range of 1.62 to 1.98 V and -20 to 85 C, so outside it the model keeps its values at the edge. I_off is fitted as its natural logarithm, ``lnioff``.
+The module reads V(VDD, VSS) and ``$temperature`` itself. Each quantity X has nine coefficients ``x_0``, ``x_v``, ``x_t``, ``x_v2``, ``x_t2``, ``x_vt``, ``x_v2t``, ``x_vt2`` and ``x_v2t2``, and is evaluated as a polynomial in dV = V(VDD, VSS) - 1.8 V and dT = T - 27 C. The fit starts with a line in both and adds the squares, the product and then the rest of the biquadratic only while a point misses by more than 1% (5% for I_off). dV and dT are held to the fitted range of 1.62 to 1.98 V and -20 to 85 C, so outside it the model keeps its values at the edge. I_off is fitted as its natural logarithm, ``lnioff``. Each coefficient has a low-power twin, named with ``_lp_`` before the coefficient (``gin_lp_0``, ``gin_lp_v`` and so on), which defaults to its full-mode coefficient.
 
 .. list-table::
    :header-rows: 1
@@ -91,7 +95,37 @@ The module reads V(VDD, VSS) and ``$temperature`` itself. Each quantity X has ni
      - ln A
      - ``model_supply.ipd_na``
 
-``en_threshold`` (0.9 V), ``en_width`` (50 mV) and ``f_match`` (403 MHz) are fixed.
+The parameters below are fixed in the module. The fit does not write them, so every card takes these values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Meaning
+   * - ``lp_fraction``, ``lp_width``
+     - 0.5, 50 mV
+     - LP threshold as a share of V(VDD), and the width of its step
+   * - ``en_fraction``, ``en_width``
+     - 0.5, 50 mV
+     - EN threshold as a share of V(VDD), and the width of its step
+   * - ``supply_on``, ``supply_width``
+     - 1.35 V, 50 mV
+     - supply at which the model turns on, and the width of that step
+   * - ``leak_width``
+     - 0.1 V
+     - supply below which the off current falls away
+   * - ``tau_fall``
+     - 1 ns
+     - time constant of the falling wake-up state
+   * - ``wake_width``
+     - 0.01
+     - width of the blend between the rising and the falling time constant
+   * - ``f_match``
+     - 403 MHz
+     - frequency at which a negative C_in is drawn by a series inductor
+
+``supply_on`` comes from the ``startup`` testbench on the extracted core at tt with a 10 us ramp, in which the supply current passes 10 % of its final value at 1.23 V, half of it at 1.40 V and 90 % at 1.62 V. ``tau_fall`` is short against the 5 ns of the shortest EN pulse in the recorded runs, because the core re-arms its precharge after such a pulse and wakes up again in full.
 
 The noise of the extracted core is correlated at its input, because the channel noise of M1 reaches both RFIN and the drain. The uncorrelated pair of the model cannot follow it at both port resistances. With a 200 ohm port the noise at RFIN asks for a negative current noise at every grid point, so the fit keeps the 50 ohm figure by v_n alone and i_n is zero in every card. A noise figure from the model at another source impedance is therefore not to be trusted.
 
@@ -116,15 +150,19 @@ Choose the card from the process corner and its resistor and MIM corner:
      - ff
      - low
 
-In a plain ngspice deck, you load the compiled model inside ``.control``, include the cards and place an instance with the ``N`` prefix, its ports in the order VDD, VSS, RFIN, RFOUT, EN, IREF::
+In a plain ngspice deck, you load the compiled model inside ``.control``, include the cards and place an instance with the ``N`` prefix, its ports in the order VDD, VSS, RFIN, RFOUT, EN, IREF, LP::
 
    .include "model/pumice_boost_parameters.spice"
-   ndut vdd 0 rfin rfout en iref pumice_boost_tt
+   ndut vdd 0 rfin rfout en iref lp pumice_boost_tt
    .control
    pre_osdi build/model/pumice_boost.osdi
    .endc
 
 In signoff, ``[spice] osdi = ["build/model/pumice_boost.osdi"]`` in the configuration loads it for every simulation, and you include the cards from the deck.
+
+You select the mode with the LP pin, as on the IP: LP at VDD selects the low-power mode and LP at VSS the full mode. The model switches at half of V(VDD), over about 0.2 V, and a level in between blends the two parameter sets. The card is the same in both modes, so you never choose a card by mode. The testbenches drive LP from the parameter ``lp`` (0 or 1) through ``vlp lp_source 0 {lp*vdd}``, and ``signoff sim ... --at lp=1`` runs one in the low-power mode.
+
+The committed cards were fitted before the IP had its LP pin, so they hold no ``_lp_`` twins, and every twin takes its full-mode coefficient. Until the next ``make model-fit`` writes them, the committed cards give the full mode at either LP level, so a low-power run of the ``model`` testbench compares the full-mode model with the low-power transistors. The fixed parameters above stay as they are, and the next fit writes every ``_lp_`` twin of the fourteen fitted quantities.
 
 Fit
 ---
@@ -135,20 +173,20 @@ The fit is run outside CI on the extracted core by one command:
 
    make model-fit
 
-It runs ``signoff sim runs/model_fit.toml`` for four testbenches, ``MODEL_FIT_JOBS`` simulations at a time (two unless set), and keeps the runs under ``build/model_fit``:
+It runs ``signoff sim runs/model_fit.toml`` for four testbenches, each once in the full mode and once with ``--at lp=1``, ``MODEL_FIT_JOBS`` simulations at a time (two unless set), and keeps the runs under ``build/model_fit``, the low-power runs in folders of their own (``model_data_lp`` beside ``model_data``, and so on):
 
 * ``model_data`` (``pumice.model_data``) on the grid of 27 corners in ``runs/model_fit.toml``, which is tt with typical passives, ss with high and ff with low, each at 1.62, 1.8 and 1.98 V and at -20, 27 and 85 C. It writes the operating point, the port and output sweeps and the two noise runs of the transistors.
 * ``model_supply`` on the same grid, for the off current. It is the ``supply`` testbench under another name, so that the power row is not judged at the grid's corners.
 * ``twotone`` and ``wake`` at the five corners of the specification, because the extracted wake-up transient takes 8 to 10 minutes a corner. tau and V_3 are therefore linear in the one axis along which the two ss corners or the two ff corners differ, and constant for tt.
 
-``pumice.model_fit`` then reads every run, fits the trends and writes the parameter file. It prints the residuals, model minus transistors, at every point and refuses a missing, garbled or incomplete run. The small-signal residuals are computed from the fitted quantities in the measured environment, and the ``model`` testbench checks them in simulation. The IIP3 and wake-up residuals are zero by construction at these five corners, since each trend passes through its one or two points.
+``pumice.model_fit`` then reads every run, fits the trends of each mode apart and writes both sets into each card. It takes a run's mode from the name that signoff gives it (``fit_tt_1v8_27_lp_1.0`` for ``--at lp=1``). It prints the residuals, model minus transistors, at every point in both modes, and refuses a missing, garbled or incomplete run, a testbench with no runs in one of the modes, and a corner that was run in one mode only, so it never writes a card with one mode. Note that ``make model-fit`` doubles the testbench time of the fit, most of it in ``wake``. The small-signal residuals are computed from the fitted quantities in the measured environment, and the ``model`` testbench checks them in simulation. The IIP3 and wake-up residuals are zero by construction at these five corners, since each trend passes through its one or two points.
 
 The committed cards come from ``make model-fit MODEL_FIT_JOBS=3`` on the present design (84 units in M4, 34 in M7, the R_F precharge switch), run beside other work. The testbenches took 44 minutes. The fit step then stopped, because it looked for the wake-up figure in a deck's log while ``wake`` had become a command testbench, and after that was mended it was run again alone on the same runs (``python -m pumice.model_fit build/model_fit``). On an earlier design the testbenches took 1.5 minutes for ``model_data``, 6.6 minutes for the supply testbench and 11 minutes for ``twotone``, one simulation at a time, and 8 to 10 minutes a corner for ``wake``. The worst residuals over the grid are 0.049 dB of gain (ff, 1.62 V, -20 C), 0.0019 in the reflection coefficient (ff, 1.62 V, 27 C) and 0.021 dB of noise figure (ff, 1.98 V, -20 C).
 
 Comparison with the transistors
 -------------------------------
 
-The ``model`` testbench (``pumice.model_bench``) writes two decks from ``benches/environment.spice`` at each corner, one with the extracted core and one with the model in place of ``xdut``, and runs both at once. It never fits. Each deck prints the gain from RFIN to the baseband load, the reflection coefficient at the port and the noise figure at 403 MHz, and the testbench prints their differences:
+The ``model`` testbench (``pumice.model_bench``) writes two decks from ``benches/environment.spice`` at each corner, one with the extracted core and one with the model in place of ``xdut``, and runs both at once. It never fits. Both decks drive LP through the environment from ``vlp lp_source 0 {lp*vdd}``. signoff places an ``at`` value of ``lp`` in the corner's header, which comes before the environment, and sets ``SIGNOFF_LP``, so each deck sets ``.param lp`` from ``SIGNOFF_LP`` (0 when unset) after the environment. With an IP that has no LP pin yet, the model's LP is tied to VSS. Each deck prints the gain from RFIN to the baseband load, the reflection coefficient at the port and the noise figure at 403 MHz, and the testbench prints their differences:
 
 .. list-table::
    :header-rows: 1
@@ -170,7 +208,29 @@ The ``model`` testbench (``pumice.model_bench``) writes two decks from ``benches
      - ``model_nf``
      - 0.3 dB
 
-The figures at the five corners are from ``signoff sim signoff/pumice_boost.toml model`` on the present design with the committed cards. The three points between the grid lines are from ``signoff sim runs/model_fit.toml model`` on an earlier design (94 units in M4, 36 in M7, no R_F switch) with the cards fitted to it, and were not run again.
+The fit passes each trend through its grid points, so a fit that swings between the grid lines would pass at the five corners. Each card is therefore also held at one point between the grid lines, by nine rows of ``signoff/pumice_boost.toml`` with the same limits. Each row names one corner of the card's process and moves its supply and temperature with ``at``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Card
+     - Corner
+     - Supply and temperature
+     - Rows
+   * - ``pumice_boost_tt``
+     - tt
+     - 1.9 V, 60 C
+     - ``model_gain_between_tt``, ``model_s11_between_tt``, ``model_nf_between_tt``
+   * - ``pumice_boost_ss``
+     - ss_cold (resistors and MIM high)
+     - 1.7 V, 0 C
+     - ``model_gain_between_ss``, ``model_s11_between_ss``, ``model_nf_between_ss``
+   * - ``pumice_boost_ff``
+     - ff_hot (resistors and MIM low)
+     - 1.7 V, 10 C
+     - ``model_gain_between_ff``, ``model_s11_between_ff``, ``model_nf_between_ff``
+
+Each point costs one run of the ``model`` testbench, 9 to 12 s of CPU time, both sides together. The figures below are from ``signoff sim signoff/pumice_boost.toml model`` at tt, ss_cold, ff_hot, ss_hot and ff_hot_1v62 (``-j 1``, run folders ``build/h-model/between_tt``, ``between_ss_cold``, ``between_ff_hot`` and ``model_rest``) on the present design with the committed cards. Note that ``signoff sim`` runs every ``at`` of the testbench's rows at each corner it is given, so the point of each card is taken from the run at that card's corner. Each run's ``header.spice`` sets the point's ``.temp`` and ``vdd``.
 
 .. list-table::
    :header-rows: 1
@@ -205,24 +265,163 @@ The figures at the five corners are from ``signoff sim signoff/pumice_boost.toml
      - 0.081
      - 0.0003
      - 0.014
-   * - ss, 1.7 V, 0 C, high
-     - 26.36
-     - 0.396
-     - 0.019
-     - 0.198
-   * - tt, 1.9 V, 60 C
-     - 24.55
-     - 0.063
-     - 0.001
+   * - tt card, 1.9 V, 60 C
+     - 24.32
+     - 0.060
+     - 0.0010
      - 0.002
-   * - ff, 1.7 V, 10 C, low
-     - 23.77
-     - 0.118
-     - 0.001
-     - 0.012
+   * - ss card, 1.7 V, 0 C
+     - 26.16
+     - 0.389
+     - 0.0185
+     - 0.194
+   * - ff card, 1.7 V, 10 C
+     - 23.64
+     - 0.111
+     - 0.0014
+     - 0.010
 
-The model also runs in the project's own transient testbenches. On the earlier design, with the ``twotone`` and ``wake`` decks of tt and the ``pumice_boost_tt`` card in place of the core, ``pumice.twotone`` gives an IIP3 of -18.03 dBm against -17.94 dBm from the extracted core, and ``pumice.wake`` gives a wake-up of 0.323 us against 0.323 us and a settled gain of 25.15 dB against 25.22 dB. Each transient took a few seconds.
+The point of the ss card lies next to ss_cold, where the inverter current falls away (design review DR14), and the biquadratic between the grid lines follows that fall only roughly there. It is the closest of the nine rows to its limit, with 0.11 dB of noise figure to spare.
 
-The point at ss, 1.7 V and 0 C lies next to ss_cold, where the inverter current falls away (design review DR14), and the biquadratic between the grid lines follows that fall only roughly there.
+Large signal, pulses and ramps
+------------------------------
+
+The model also runs in the project's plain transient testbenches, through the command ``pumice.model_deck``. It writes the testbench with the model in place of ``xdut`` and the card of the corner's process, leaves out the probes of the transistors' inner nets (``v(xdut.pre)`` and the like), and places the corner's parameters after the deck, as signoff does for a plain deck, so that an ``--at`` value wins over the deck's default. The testbench's own measurement then reads the records as usual. Four such testbenches are configured, and each run takes a few seconds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Configuration
+     - Runs on the model
+     - Measurement
+   * - ``twotone_levels_model``
+     - ``runs/datasheet.toml``
+     - ``benches/datasheet/twotone_levels.sp``
+     - ``pumice.datasheet --levels``
+   * - ``compression_model``
+     - ``runs/datasheet.toml``
+     - ``benches/datasheet/compression.sp``
+     - ``pumice.compression``
+   * - ``wake_pulse_model``
+     - ``runs/recorded.toml``
+     - ``benches/wake_pulse.sp``
+     - ``pumice.wake_pulse --model``, without the PRE and bias-line checks
+   * - ``startup_model``
+     - ``runs/recorded.toml``
+     - ``benches/startup.sp``
+     - ``pumice.startup``
+
+The figures below compare the ``pumice_boost_tt`` card with the extracted core at tt, each from one ``signoff sim`` of the testbench named. The column "model before" is the model's deck of the same run with the module of commit a3bcc3a, before the tanh, the fast fall and the supply factor, compiled apart and run by hand.
+
+The two-tone levels are from ``twotone_levels`` and ``twotone_levels_model`` (run folders ``build/h-model/levels_core`` and ``levels_model``). The output powers are those of the weaker fundamental and the stronger IM3 tone into the 1 kohm load:
+
+.. list-table:: Two-tone output powers at tt (dBm)
+   :header-rows: 1
+
+   * - Per tone
+     - Fundamental, core
+     - Fundamental, model
+     - Fundamental, model before
+     - IM3, core
+     - IM3, model
+     - IM3, model before
+   * - -45 dBm
+     - -33.78
+     - -33.85
+     - -33.85
+     - -88.07
+     - -87.81
+     - -87.70
+   * - -30 dBm
+     - -20.57
+     - -20.21
+     - -20.63
+     - -41.77
+     - -45.84
+     - -42.71
+   * - -25 dBm
+     - -19.18
+     - -17.26
+     - -21.79
+     - -32.11
+     - -35.70
+     - -27.68
+
+The single-tone sweep ``benches/datasheet/compression.sp`` drives a 403 MHz tone at 13 levels from -40 to -10 dBm of available power, each in its own 0.6 us transient, and prints the gain from the source EMF to the baseband load over the last 100 periods. ``pumice.compression`` extrapolates the small-signal gain from the two lowest levels, whose drop it takes as proportional to the input power, and interpolates the level at which the gain has fallen 1 dB below it. The figures are from ``compression`` (15.7 minutes on the extracted core) and ``compression_model`` (run folders ``build/h-model/compression_core`` and ``compression_model``):
+
+.. list-table:: Single-tone gain at tt, source EMF to the baseband load (dB)
+   :header-rows: 1
+
+   * - Available power
+     - Core
+     - Model
+     - Model before
+   * - small signal
+     - 18.28
+     - 18.21
+     - 18.21
+   * - -30 dBm
+     - 17.76
+     - 17.69
+     - 17.64
+   * - -26 dBm
+     - 16.78
+     - 16.98
+     - 16.70
+   * - -22 dBm
+     - 14.16
+     - 15.55
+     - 13.79
+   * - -18 dBm
+     - 10.16
+     - 13.13
+     - -27.77
+   * - -14 dBm
+     - 6.00
+     - 9.84
+     - 16.74
+   * - -10 dBm
+     - 1.96
+     - 6.09
+     - 14.36
+   * - input 1 dB compression point
+     - -27.50 dBm
+     - -26.97 dBm
+     - -27.67 dBm
+
+The model's input 1 dB compression point lies 0.53 dB above the core's, 9.0 and 9.5 dB below the IIP3 of -18.0 dBm that both have at tt. Above the compression point the core compresses harder than the tanh, by 3 dB at -18 dBm and 4 dB at -10 dBm, and at the two-tone level of -25 dBm its IM3 tone is 3.6 dB above the model's. The model is therefore good for blocking and compression cases up to about the 1 dB point, and it is optimistic beyond it. Before the tanh, the gain fell to -27.8 dB at -18 dBm, where the cubic folds over, and rose again above it.
+
+The 5 ns EN pulse is from ``wake_pulse_model`` with ``--at pulse_ns=5`` (run folder ``build/h-model/pulse_model``). The model is back within 1 dB of its final gain 0.30 us after EN returns high, as is the extracted core of the present design at tt (0.30 us, ``doc/recorded_runs.rst``), which re-arms its precharge after the pulse. Before the fast fall, the model's gain never left the 1 dB band. The model's largest window lies 0.003 dB above its final gain, against 0.05 dB for the core.
+
+The supply ramps are from ``startup`` and ``startup_model`` with ``--at ramp_us=1,10`` (run folders ``build/h-model/startup_core`` and ``startup_model``), on the present design:
+
+.. list-table:: Supply ramps at tt
+   :header-rows: 1
+
+   * - Figure
+     - Core
+     - Model
+     - Model before
+   * - Settling after a 1 us ramp (us)
+     - 0.57
+     - 0.24
+     - 0.02
+   * - Supply at half the final current, 1 us ramp (V)
+     - 1.47
+     - 1.53
+     - 1.09
+   * - Supply at half the final current, 10 us ramp (V)
+     - 1.40
+     - 1.37
+     - 0.93
+   * - Final current (mA)
+     - 1.5818
+     - 1.5814
+     - 1.5814
+
+The model now turns on where the core does, within 0.06 V, but it settles sooner after a 1 us ramp. It rises with its one time constant once the supply passes 1.35 V, while the core's bias starts up in several steps. The settling after a 10 us ramp reads 0 for both.
+
+With VDD at 0 V and EN high, the model draws no current from VDD or IREF (``tests/test_model.py``, which runs the compiled model in ngspice at 0 V and 1 V).
 
 The fault ``tests/faults/load_two_squares.patch`` draws R_L with two squares instead of three, in the schematic and in the layout. On the extracted core it lowers the gain by 1.28 dB at tt, and ``gain_error_db`` reads 1.04 to 1.42 dB at the five corners, so ``model_gain`` fails at each of them.

@@ -13,13 +13,13 @@ class SettingError(Exception):
     """A signoff setting that a command bench cannot use."""
 
 
-def low_power():
+def low_power(environ=os.environ):
     """The deck parameter lp from SIGNOFF_LP, 0 where signoff sets none.
 
     signoff writes an at-parameter into $SIGNOFF_HEADER, which a deck includes before the
     environment and the deck's own default, so the command bench must set it again after them.
     """
-    value = os.environ.get("SIGNOFF_LP", "0").strip()
+    value = environ.get("SIGNOFF_LP", "0").strip()
     try:
         number = float(value)
     except ValueError:

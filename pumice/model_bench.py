@@ -55,8 +55,11 @@ def card_name(process, passives):
     return f"{MODULE}_{CARDS[key]}"
 
 
-def environment_lines(side, card=None):
-    """The common environment with a load ammeter at RFOUT and, for the model, the instance in place of xdut."""
+def environment_lines(side, card=None, probes=True):
+    """The common environment with, for the model, the instance in place of xdut.
+
+    With probes, the IREF pin and the load at RFOUT are moved behind ammeters, which the deck places.
+    """
     lines = []
     found = {"xdut": 0, "load": 0}
     for line in loop_deck.environment_lines():
@@ -74,21 +77,25 @@ def environment_lines(side, card=None):
             found["xdut"] += 1
             if len(words) != 9:
                 raise ModelBenchError(f"{ENVIRONMENT}: xdut should have seven ports and a subcircuit: {line}")
-            nodes = ["iref_pin" if word.lower() == "iref" else word for word in words[1:8]]
+            nodes = ["iref_pin" if probes and word.lower() == "iref" else word for word in words[1:8]]
             line = " ".join(["ndut", *nodes, card] if side == "model" else ["xdut", *nodes, words[8]])
 
         # move the load onto its own node behind an ammeter
-        elif name and not name.startswith("*") and "rfout" in [word.lower() for word in words[1:]]:
+        elif probes and name and not name.startswith("*") and "rfout" in [word.lower() for word in words[1:]]:
             found["load"] += 1
             line = " ".join([words[0], *["rfout_load" if word.lower() == "rfout" else word for word in words[1:]]])
         lines.append(line)
-    if found != {"xdut": 1, "load": 1}:
+    if found != {"xdut": 1, "load": 1 if probes else 0}:
         raise ModelBenchError(f"{ENVIRONMENT}: expected one xdut and one load on rfout, found {found}")
     return lines
 
 
-def deck_text(side, header, corner, netlist=None, card=None):
-    """One deck: operating point, port and output sweeps, and noise with two port resistances."""
+def deck_text(side, header, corner, netlist=None, card=None, lp=0):
+    """One deck: operating point, port and output sweeps, and noise with two port resistances.
+
+    signoff places an at value of lp in the header, before the environment, so the deck sets lp
+    again after it.
+    """
     start, stop, points = SWEEP
     lines = [f"* pumice-boost {side} for the model comparison at {corner}", f'.include "{header}"']
     if side == "model":
@@ -97,9 +104,10 @@ def deck_text(side, header, corner, netlist=None, card=None):
         lines.append(f'.include "{netlist}"')
     lines += [
         *environment_lines(side, card),
+        f".param lp={lp}",
+        command_bench.LOW_POWER_SOURCE,
         "vsupply vdd_source 0 {vdd}",
         "ven enable_source 0 {vdd}",
-        *command_bench.low_power_lines(),
         "vport port_source 0 dc 0 ac 1",
         "vload rfout rfout_load dc 0",
         "viref iref iref_pin dc 0",
@@ -228,15 +236,19 @@ def corner_card():
     return card_name(process, os.environ.get("SIGNOFF_RES"))
 
 
-def compare(folder, header, netlist, corner, progress):
-    """Simulate both sides and print the differences. Returns the failure lines."""
+def check_model_files():
     for path, what in ((OSDI, "the compiled model (make model)"), (PARAMETERS, "the parameter file")):
         if not path.is_file():
             raise ModelBenchError(f"{path}: missing, {what}")
-    card = corner_card()
-    progress(f"model card {card}")
-    decks = {"transistors": deck_text("transistors", header, corner, netlist=Path(netlist).resolve()),
-             "model": deck_text("model", header, corner, card=card)}
+
+
+def compare(folder, header, netlist, corner, progress):
+    """Simulate both sides and print the differences. Returns the failure lines."""
+    check_model_files()
+    card, lp = corner_card(), command_bench.low_power()
+    progress(f"model card {card}, lp {lp}")
+    decks = {"transistors": deck_text("transistors", header, corner, netlist=Path(netlist).resolve(), lp=lp),
+             "model": deck_text("model", header, corner, card=card, lp=lp)}
     failures, logs = run_decks(folder, decks, progress)
     if failures:
         return failures
@@ -248,7 +260,9 @@ def compare(folder, header, netlist, corner, progress):
 
 def collect(folder, header, netlist, corner, progress):
     """Simulate the transistors alone and keep their files for the fit."""
-    decks = {"transistors": deck_text("transistors", header, corner, netlist=Path(netlist).resolve())}
+    lp = command_bench.low_power()
+    progress(f"lp {lp}")
+    decks = {"transistors": deck_text("transistors", header, corner, netlist=Path(netlist).resolve(), lp=lp)}
     failures, logs = run_decks(folder, decks, progress)
     if failures:
         return failures
