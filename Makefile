@@ -136,6 +136,9 @@ recorded: netlists layout venv model
 	echo "== startup with 1 us and 100 us ramps"; \
 	signoff sim runs/recorded.toml startup --corner $(RECORDED_CORNERS) --at ramp_us=1,100 -j $(RECORDED_JOBS) \
 		--out build/recorded/startup || status=1; \
+	echo "== supply with LP held at half the supply"; \
+	signoff sim runs/recorded.toml supply --corner $(RECORDED_CORNERS) --samples 0 --at lp=0.5 -j $(RECORDED_JOBS) \
+		--out build/recorded/supply_lp_half || status=1; \
 	echo "== wake_pulse with 5, 20 and 100 ns EN low pulses"; \
 	signoff sim runs/recorded.toml wake_pulse --corner $(RECORDED_CORNERS) --at pulse_ns=5,20,100 -j $(RECORDED_JOBS) \
 		--out build/recorded/wake_pulse || status=1; \

@@ -14,7 +14,8 @@ set num_threads=1
 save v(rfin) v(baseband) i(vsupply)
 
 * -50 dBm available, 4 us after each edge
-tran 40p 8.2u 0 40p
+* A step of 80 ps still gives 31 points a period of the tone, and halves the run.
+tran 80p 8.2u 0 80p
 wrdata mode_switch v(rfin) v(baseband)
 
 * supply current over the last microsecond of each mode, the mode's witness

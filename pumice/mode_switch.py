@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .wake import BAND_DB, FINAL_SPAN, GUARD_SPAN, settled_gain, window_gains
+from .wake import BAND_DB, GUARD_SPAN, settled_gain, window_gains
 from .waveform import MeasurementError, command_line, read_wrdata
 
 FILE = "mode_switch"

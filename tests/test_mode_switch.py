@@ -55,8 +55,19 @@ def test_step_inside_the_band_is_no_crossing(tmp_path):
 
 
 def test_late_crossing_is_refused(tmp_path):
-    write_switch(tmp_path, steps(0.3e-6, 2.5e-6))
+    settled = steps(0.3e-6, 0.3e-6)
+
+    def blip(t):
+        late = (t >= FULL_EDGE + 2.3e-6) & (t < FULL_EDGE + 2.3e-6 + 30e-9)
+        return np.where(late, settled(t) * 10 ** (1.3 / 20), settled(t))
+    write_switch(tmp_path, blip)
     with pytest.raises(MeasurementError, match="within the last"):
+        measure_switch(tmp_path, progress=print)
+
+
+def test_span_still_moving_is_refused(tmp_path):
+    write_switch(tmp_path, steps(0.3e-6, 3.2e-6))
+    with pytest.raises(MeasurementError, match="drifts"):
         measure_switch(tmp_path, progress=print)
 
 
@@ -67,7 +78,7 @@ def test_dead_pin_is_refused(tmp_path):
 
 
 def test_short_record_is_refused(tmp_path):
-    write_switch(tmp_path, steps(0.3e-6, 0.3e-6), stop=6e-6)
+    write_switch(tmp_path, steps(0.3e-6, 0.3e-6), stop=7e-6)
     with pytest.raises(MeasurementError, match="record spans"):
         measure_switch(tmp_path, progress=print)
 
