@@ -18,8 +18,8 @@ vport port_source 0 sin(0 2m 403e6)
 set num_threads=1
 save v(rfin) v(baseband)
 
-* -50 dBm available, enable at 0.1 us, 6 us after it
-tran 40p 6.1u 0 40p
+* -50 dBm available, enable at 0.1 us, 4 us after it
+tran 40p 4.1u 0 40p
 wrdata wake v(rfin) v(baseband)
 .endc
 .end

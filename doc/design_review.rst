@@ -57,7 +57,7 @@ Severity is *blocks* where a binding row fails as planned, *degrades* where a ma
    * - DR9
      - The wake, startup and two-tone figures read short or wrong on a run that has not settled.
      - blocks wake, function, startup
-     - Runs end 6 us after EN, the final gain is the mean of the last 1 us, and nothing is printed when it drifts by more than 0.1 dB or the crossing lies in the last 2 us. IIP3 needs an IM3 slope of 3 +/- 0.3.
+     - The wake runs end 4 us after EN and the startup runs 6 us after the ramp, the final gain is the mean of the last 1 us, and nothing is printed when it drifts by more than 0.1 dB or the crossing lies in the last 2 us. IIP3 needs an IM3 slope of 3 +/- 0.3.
      - ``tests/test_wake.py``, ``tests/test_twotone.py`` and ``tests/test_startup.py``, with a still-settling envelope, an off-slope pair and a drifting supply current that must fail.
    * - DR10
      - A broken loop measurement prints a phase margin of 180 and passes.

@@ -167,7 +167,7 @@ EN low intervals
 An EN low interval of 10 us or 1 ms cannot run at the 40 ps step of the pulse runs, and ngspice keeps one maximum step for the whole transient. The ``wake_hold`` testbench therefore runs two transients in one run folder, from the command ``pumice.wake_hold_deck``:
 
 1. ``benches/wake_hold.sp`` raises EN at 0.1 us, pulls it low at 2.1 us and stops 0.1 us before the end of the interval (``hold_us``). The tone is off and the maximum step is 20 ns. Its last act is ``wrnodev``, which writes every node voltage as an ``.ic`` line to ``wake_hold.ic``.
-2. ``benches/wake_return.sp`` includes that file, starts with EN low and the tone on, raises EN at 0.1 us and runs for 6 us after it at 40 ps, like the ``wake`` testbench. Without ``uic`` the ``.ic`` nodes are held through the operating point and released at time 0, so the run starts from the state at the end of the interval.
+2. ``benches/wake_return.sp`` includes that file, starts with EN low and the tone on, raises EN at 0.1 us and runs for 6 us after it at the 40 ps step of the ``wake`` testbench. Without ``uic`` the ``.ic`` nodes are held through the operating point and released at time 0, so the run starts from the state at the end of the interval.
 
 ``pumice.wake_hold`` joins the two bias records on one time axis and measures the recovery with the window gains, the 1 dB band, the drift check and the PRE rule of ``pumice.wake_pulse``. It fails if any recorded line (EN, PRE, VBN, VBP, VB1, XIN, TOP and VDDI) moves by more than 5 mV in the first 2 ns of the recovery run from its value at the end of the interval (``carry_mv``). The tone moves XIN by about 2 mV there. ``hold_us`` is the EN low time between the 50 % points of the two runs. It must be longer than 0.101 us, because the interval run stops 0.1 us before the end of the interval and EN takes 1 ns to fall.
 

@@ -19,7 +19,7 @@ TONE = 403e6
 WINDOW = 10 / TONE
 WINDOW_US = WINDOW * 1e6
 ENABLE = 0.1e-6
-RUN_END = 6.1e-6
+RUN_END = 4.1e-6
 AMPLITUDE = available_amplitude(-50.0)
 GAIN = 10.0
 GAIN_DB = 20.0
@@ -56,7 +56,7 @@ def boundary(windows):
     return ENABLE + windows * WINDOW
 
 
-@pytest.mark.parametrize("tau", [0.1e-6, 0.3e-6, 0.8e-6])
+@pytest.mark.parametrize("tau", [0.1e-6, 0.3e-6, 0.6e-6])
 def test_first_order_rise(tmp_path, tau):
     write_wake(tmp_path, first_order(tau))
     figures = measure_wake(tmp_path, progress=print)
@@ -106,9 +106,9 @@ def test_record_within_1_ns_of_the_end_is_measured(tmp_path):
 
 
 @pytest.mark.parametrize("case, options, message", [
-    ("still settling", {"envelope": first_order(1.8e-6)}, "drifts by"),
-    ("late crossing", {"envelope": piecewise((4.5e-6, GAIN))}, "within the last 2 us"),
-    ("early end", {"envelope": first_order(0.3e-6), "stop": 5.5e-6}, "before the 6.1 us run end"),
+    ("still settling", {"envelope": first_order(1.0e-6)}, "drifts by"),
+    ("late crossing", {"envelope": piecewise((2.5e-6, GAIN))}, "within the last 2 us"),
+    ("early end", {"envelope": first_order(0.3e-6), "stop": 3.5e-6}, "before the 4.1 us run end"),
     ("late start", {"envelope": first_order(0.3e-6), "start": 0.2e-6}, "after EN rises"),
     ("no input", {"envelope": first_order(0.3e-6), "source": 0.0}, "input amplitude"),
     ("output off", {"envelope": piecewise()}, "output vanishes"),
@@ -215,7 +215,7 @@ def test_command_line(tmp_path):
     bad.mkdir()
     write_starts(good, (0.3e-6, 0.5e-6))
     write_starts(bad, (0.3e-6, 0.3e-6))
-    write_wake(bad / STARTS[1], first_order(0.3e-6), stop=5.5e-6)
+    write_wake(bad / STARTS[1], first_order(0.3e-6), stop=3.5e-6)
 
     result = run_command(good)
     print(result.stdout, end="")

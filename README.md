@@ -110,7 +110,7 @@ The tests build everything, run the Python tests, print the noise budget at tt a
 make check
 ```
 
-`make check` is what CI runs, through `.ci/run`. The layout is drawn first by `make layout`, and the model is compiled by `make model`. The extracted core has one transistor per finger, so the `wake` testbench is the longest. Its two start states run as two ngspice processes at once, and one corner takes about 9 minutes on two cores. On a clean clone of commit 3710e46, with an empty HOME, `.ci/run` took 19 min 11 s on 8 cores, most of it in the `wake` testbench.
+`make check` is what CI runs, through `.ci/run`. The layout is drawn first by `make layout`, and the model is compiled by `make model`. The extracted core has one transistor per finger, so the `wake` testbench is the longest. It runs to 4 us after EN, and its two start states run as two ngspice processes at once. At tt one corner took 7 min 44 s on two cores and 14.8 CPU-minutes, against 10 min 35 s and 21.0 CPU-minutes when the run went on to 6 us after EN, with the same wake-up time and a settled gain 0.001 dB lower (`/usr/bin/time signoff sim signoff/pumice_boost.toml wake --corner tt`). On a clean clone of commit 3710e46, with an empty HOME, `.ci/run` took 19 min 11 s on 8 cores, most of it in the `wake` testbench.
 
 The recorded runs (supply ramps of 1 us and 100 us, EN low pulses of 5, 20 and 100 ns after a wake-up, and EN low intervals of 10 us and 1 ms), the crossings of the corners, the model's fit and the datasheet's runs are not part of CI. You make them with the commands below. Their figures are kept in `doc/recorded_runs.rst`, `doc/crossings.rst`, `doc/model.rst` and `doc/datasheet.rst`:
 
