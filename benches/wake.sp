@@ -18,10 +18,16 @@ vport port_source 0 sin(0 2m 403e6)
 
 .control
 set num_threads=1
-save v(rfin) v(baseband)
+save v(rfin) v(baseband) i(vsupply)
 
 * -50 dBm available, enable at 0.1 us, 4 us after it
 tran 40p 4.1u 0 40p
 wrdata wake v(rfin) v(baseband)
+
+* supply current over the final microsecond, the witness of the mode
+let supply_ma = -1
+meas tran supply_final avg i(vsupply) from=3.1u to=4.1u
+let supply_ma = -supply_final * 1e3
+print supply_ma > wake_supply
 .endc
 .end

@@ -236,3 +236,23 @@ Model compression beyond its 1 dB point
 ---------------------------------------
 
 The model's cubic gain term folded over above V_3/sqrt(3) at RFIN, and the gain of a single tone at tt fell to -27.8 dB at -18 dBm (design review DR25). A tanh with the cubic's first- and third-order terms replaced it. Its input 1 dB compression point lies 0.53 dB above the extracted core's (-26.97 against -27.50 dBm), but beyond that point the core compresses harder: 3 dB more at -18 dBm and 4 dB more at -10 dBm, and its IM3 tone at -25 dBm per tone is 3.6 dB above the model's. One bounded term whose scale IIP3 fixes cannot follow both, and the fit has no large-signal figure beyond IIP3 to set a second one. ``doc/model.rst`` states the model's range of use as up to about the 1 dB point.
+
+Leakage of the LP logic at ff_hot
+---------------------------------
+
+The first cut of the LP input, its one-shots and the break-before-make gates in lna_ctrl used minimum-length devices throughout. With EN low, ``supply`` on the schematic gave 385 nA of power-down current at ff_hot and 189 nA at ff_hot_1v62, against 1.6 nA before, while tt read 2.1 nA. A ``show`` of the drain currents at the operating point found about 97 nA in each of four 2/0.15 um pfets that sit off with the full supply across them. Every device that is off in power-down with the supply across it is now a pfet of L = 0.5 um or a stack of two, as the rest of lna_ctrl already was, and ff_hot reads 2.1 nA.
+
+LP pull-down outside its model bin
+----------------------------------
+
+The weak pull-down on LP was first one nfet of 0.42/20 um. At the ss corners ngspice stopped on a BSIM4 parameter check of that bin (Pclm negative), so every testbench failed its operating point at ss_cold and ss_hot while tt and ff ran. It is now two nfets of 0.42/10 um in series, which draw 2.0 to 4.0 uA with LP held high over the process and temperature corners.
+
+Pulse width of the LP one-shots
+-------------------------------
+
+The falling-edge one-shot first sensed its delay node with a 4/0.5 um pfet, because that node sat at VDD in power-down, and its pulse was 127 ns at tt against 174 ns for the rising edge. The width then spread from 146 ns at ff_hot_1v62 to 228 ns at ss_hot. The falling one-shot is now driven from full_n, the NAND of not-LP and EN, whose delay node is low in power-down, so both one-shots use the 2/0.15 um sense pfet of the EN one-shot and give the same width. That pfet's threshold follows the process in the direction that offsets the resistor, and the width is 151 to 206 ns over the five corners (``ctrl_mode``). Its resistor and MIM corners alone move the RC product by about 30 %, which is why ss_hot lies 6 ns above 200 ns.
+
+Noise figure of the low-power mode on the extraction
+----------------------------------------------------
+
+The plan's trial on the schematic put the extraction's cost at 0.22 dB, as in the full mode. On copies of the extracted core with units turned off, the cost was 0.33 to 0.45 dB, because the boost A falls from 3.4 to 2.7 with the drawn core's XOUT capacitance at half the inverter current, which raises M1's term from 0.23 to 0.35 of F - 1 and the follower's from 0.16 to 0.23. Trimming M1's sink to 25 of 31 units gave more noise figure for its power than M4 or M7 did, and the low-power mode now turns off 44 units of M4, 6 of M5 and 19 of M7. The row is missed by 0.18 dB at 1.58 mW (three records in ``doc/attempts``).

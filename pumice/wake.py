@@ -27,6 +27,10 @@ MIN_INPUT_RATIO = 0.1
 STARTS = ("vddi_low", "vddi_high")
 AGREEMENT_DB = 0.1
 
+# settled supply current that the deck prints, and how closely the start states must agree on it
+SUPPLY_FILE = "wake_supply"
+SUPPLY_AGREEMENT = 0.02
+
 
 def window_gains(wave, start=ENABLE_TIME, end=None):
     """Gain in dB of every whole 10-cycle window from start (EN rising) to end (the record's end)."""
@@ -117,7 +121,24 @@ def measure_wake(folder, progress=None):
     if progress and not len(outside):
         progress(f"every window after EN is within {BAND_DB:g} dB of the final gain")
 
-    return {"wake_us": float(crossing - ENABLE_TIME) * 1e6, "gain_db": final_gain}
+    return {"wake_us": float(crossing - ENABLE_TIME) * 1e6, "gain_db": final_gain,
+            "supply_ma": settled_supply(Path(folder) / SUPPLY_FILE)}
+
+
+def settled_supply(path):
+    """Supply current in mA over the final microsecond, as the deck printed it."""
+    if not path.is_file():
+        raise MeasurementError(f"{path}: missing, so the deck measured no supply current")
+    words = path.read_text().split()
+    if len(words) != 3 or words[:2] != ["supply_ma", "="]:
+        raise MeasurementError(f"{path}: expected 'supply_ma = value', found {' '.join(words)[:60]!r}")
+    try:
+        value = float(words[2])
+    except ValueError:
+        raise MeasurementError(f"{path}: the supply current {words[2]!r} is not a number") from None
+    if not value > 0:
+        raise MeasurementError(f"{path}: the supply current is {value:g} mA, so its measurement failed")
+    return value
 
 
 def slower_start(figures, progress=None):
@@ -142,7 +163,13 @@ def slower_start(figures, progress=None):
         raise MeasurementError(
             f"the final gains of the start states differ by {spread:.3f} dB ({listed}), more than "
             f"{AGREEMENT_DB:g} dB, so the runs did not reach one operating point")
-    return {"wake_us": figures[slowest]["wake_us"], "gain_db": min(gains)}
+    currents = [figures[start]["supply_ma"] for start in STARTS]
+    if max(currents) - min(currents) > SUPPLY_AGREEMENT * max(currents):
+        listed = ", ".join(f"{start} {figures[start]['supply_ma']:.4f} mA" for start in STARTS)
+        raise MeasurementError(
+            f"the settled supply currents of the start states differ by more than "
+            f"{SUPPLY_AGREEMENT:.0%} ({listed}), so the runs did not reach one operating point")
+    return {"wake_us": figures[slowest]["wake_us"], "gain_db": min(gains), "supply_ma": max(currents)}
 
 
 def measure_starts(folder, progress=None):

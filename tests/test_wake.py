@@ -28,7 +28,8 @@ GAIN_DB = 20.0
 CROSSING_TAUS = -math.log(1.0 - 10 ** (-1 / 20))
 
 
-def write_wake(folder, envelope, stop=RUN_END, start=0.0, source=AMPLITUDE, drift=(0.0, 0.0)):
+def write_wake(folder, envelope, stop=RUN_END, start=0.0, source=AMPLITUDE, drift=(0.0, 0.0), supply_ma=1.58):
+    (folder / "wake_supply").write_text(f"supply_ma = {supply_ma:e}\n")
     rng = np.random.default_rng(5)
     times = sample_times(stop, rng, start=start)
     phase = 2 * np.pi * TONE * times + 0.4
@@ -140,11 +141,11 @@ def test_bad_file_fails(tmp_path, kind):
     print(f"{kind} file: refused with: {failure.value}")
 
 
-def write_starts(folder, taus, gains=(GAIN, GAIN)):
+def write_starts(folder, taus, gains=(GAIN, GAIN), supplies=(1.58, 1.58)):
     """One wake record in the folder of each start state."""
-    for start, tau, gain in zip(STARTS, taus, gains):
+    for start, tau, gain, supply in zip(STARTS, taus, gains, supplies):
         (folder / start).mkdir()
-        write_wake(folder / start, first_order(tau, gain))
+        write_wake(folder / start, first_order(tau, gain), supply_ma=supply)
 
 
 @pytest.mark.parametrize("taus", [(0.2e-6, 0.6e-6), (0.6e-6, 0.2e-6)])
@@ -160,11 +161,38 @@ def test_slower_start_is_taken(tmp_path, taus):
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_slower_start_figures(order):
-    values = [{"wake_us": 0.4, "gain_db": 25.03}, {"wake_us": 0.9, "gain_db": 24.98}]
+    values = [{"wake_us": 0.4, "gain_db": 25.03, "supply_ma": 0.880}, {"wake_us": 0.9, "gain_db": 24.98, "supply_ma": 0.885}]
     figures = slower_start({STARTS[index]: values[position] for position, index in enumerate(order)},
                            progress=print)
     print(f"order {order}: {figures}")
-    assert figures == {"wake_us": 0.9, "gain_db": 24.98}
+    assert figures == {"wake_us": 0.9, "gain_db": 24.98, "supply_ma": 0.885}
+
+
+@pytest.mark.parametrize("supplies", [(0.87, 0.88), (0.88, 0.87)])
+def test_higher_supply_is_taken(tmp_path, supplies):
+    write_starts(tmp_path, (0.3e-6, 0.3e-6), supplies=supplies)
+    figures = measure_starts(tmp_path, progress=print)
+    assert figures["supply_ma"] == pytest.approx(0.88)
+
+
+def test_supplies_that_disagree_fail(tmp_path):
+    write_starts(tmp_path, (0.3e-6, 0.3e-6), supplies=(0.88, 1.58))
+    with pytest.raises(MeasurementError, match="supply currents"):
+        measure_starts(tmp_path)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "missing"), ("supply_ma 0.88\n", "expected"), ("supply_ma = fast\n", "not a number"),
+    ("supply_ma = -1.000000e+00\n", "measurement failed")])
+def test_bad_supply_record_fails(tmp_path, text, message):
+    write_wake(tmp_path, first_order(0.3e-6))
+    path = tmp_path / "wake_supply"
+    if text is None:
+        path.unlink()
+    else:
+        path.write_text(text)
+    with pytest.raises(MeasurementError, match=message):
+        measure_wake(tmp_path)
 
 
 def test_lower_gain_is_taken(tmp_path):
@@ -183,7 +211,7 @@ def test_start_states_that_disagree_fail(tmp_path):
 
 def test_missing_start_figures_fail():
     with pytest.raises(MeasurementError, match=STARTS[1]) as failure:
-        slower_start({STARTS[0]: {"wake_us": 0.4, "gain_db": 25.0}})
+        slower_start({STARTS[0]: {"wake_us": 0.4, "gain_db": 25.0, "supply_ma": 0.88}})
     print(f"one start state: refused with: {failure.value}")
 
 
@@ -222,7 +250,8 @@ def test_command_line(tmp_path):
     assert result.returncode == 0, result.stderr
     figures = dict(re.fullmatch(r"(\w+) = (-?\d+\.\d+)", line).groups()
                    for line in result.stdout.splitlines())
-    assert set(figures) == {"wake_us", "gain_db"}
+    assert set(figures) == {"wake_us", "gain_db", "supply_ma"}
+    assert float(figures["supply_ma"]) == pytest.approx(1.58)
     assert abs(float(figures["wake_us"]) - CROSSING_TAUS * 0.5) <= WINDOW_US
     assert abs(float(figures["gain_db"]) - GAIN_DB) <= 0.05
 
