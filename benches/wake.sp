@@ -21,7 +21,9 @@ set num_threads=1
 save v(rfin) v(baseband) i(vsupply)
 
 * -50 dBm available, enable at 0.1 us, 4 us after it
-tran 40p 4.1u 0 40p
+* A step of 80 ps still gives 31 points a period of the tone and halves the run; at tt it moved the
+* wake-up time by nothing and the settled gain by 0.015 dB against 40 ps.
+tran 80p 4.1u 0 80p
 wrdata wake v(rfin) v(baseband)
 
 * supply current over the final microsecond, the witness of the mode
