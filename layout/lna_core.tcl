@@ -42,13 +42,20 @@ proc pin {cell name layer x1 x2 y} {
 
 # Transistor row with guard ring and straps.  Drains go to an upper M3 bar
 # that leaves on the left, sources to a lower M3 bar that leaves on the
-# right, and the gate is an M2 frame round the fingers.
+# right, and the gate is an M2 frame round the fingers.  With dummies, nf
+# counts them too, and every dummy has its gate and both sides on the source.
 proc fet {cell model w l nf {dummies 0}} {
     fresh $cell
     set pfet [string match *pfet* $model]
     set g2p [expr {$pfet ? 0.32 : 0.275}]
+
+    # An odd number of units ends on a drain.  Its dummies then get their own
+    # diffusion, because a dummy sharing the drain strip would sit on the
+    # drain net, and Magic books that whole net's junction on such a device.
+    set apart [expr {$dummies && $nf % 2}]
+    set core [expr {$apart ? $nf - 2 : $nf}]
     set p [dict merge [sky130::${model}_defaults] [dict create \
-        w $w l $l nf $nf topc 1 botc 1 guard 1 viagt 100 viagb 100 \
+        w $w l $l nf $core topc 1 botc 1 guard 1 viagt 100 viagb 100 \
         set_x_to_guard 1.6 set_y_to_guard 1.3]]
     set g2d 0.145
     set effl 0.185
@@ -61,71 +68,97 @@ proc fet {cell model w l nf {dummies 0}} {
         dict set p min_effl $effl
         dict set p min_allc 0
     }
-    set he [expr {$nf > 1 && $l < $effl ? $effl / 2.0 : $l / 2.0}]
+    set he [expr {$core > 1 && $l < $effl ? $effl / 2.0 : $l / 2.0}]
     set pitch [expr {2 * ($he + $g2d)}]
-    sky130::${model}_draw $p
 
     set hw [expr {$w / 2.0}]
-    set xl [expr {-$nf / 2.0 * $pitch}]
-    set xr [expr {$nf / 2.0 * $pitch}]
+    set xl [expr {-$core / 2.0 * $pitch}]
+    set xr [expr {$core / 2.0 * $pitch}]
+    set xo $xr
     set padx [expr {max($l - 0.16, 0.17) / 2.0 + 0.06}]
     set ypad [expr {$hw + $g2p}]
-    set xring [expr {$xr + 0.145 + 1.6}]
+
+    # strips {x drain} and dummy ties {strip gate}
+    set strips {}
+    for {set j 0} {$j <= $core} {incr j} {
+        set drain [expr {$j % 2 == 0}]
+        if {$dummies && !$apart && ($j == 0 || $j == $core)} { set drain 0 }
+        lappend strips [list [expr {$xl + $j * $pitch}] $drain]
+    }
+    set ties {}
+    if {$dummies && !$apart} {
+        lappend ties [list $xl [expr {$xl + $pitch / 2.0}]] [list $xr [expr {$xr - $pitch / 2.0}]]
+    }
+
+    # separate dummies, 0.3 um of bare substrate from the row
+    if {$apart} {
+        set reach [expr {$l / 2.0 + $g2d}]
+        set xd [expr {$xr + 0.145 + 0.3 + $reach + 0.145}]
+        set xo [expr {$xd + $reach}]
+        set dummy [dict merge $p [dict create nf 1 guard 0]]
+        foreach side {-1 1} {
+            sky130::${model}_draw $dummy
+            box values [g [expr {-$reach - 0.5}]]um [g [expr {-$hw - 1.5}]]um \
+                [g [expr {$reach + 0.5}]]um [g [expr {$hw + 1.5}]]um
+            select area
+            move [expr {$side > 0 ? "e" : "w"}] [g $xd]um
+            select clear
+            lappend strips [list [expr {$side * ($xd - $reach)}] 0] [list [expr {$side * $xo}] 0]
+            lappend ties [list [expr {$side * $xo}] [expr {$side * $xd}]]
+        }
+        dict set p set_x_to_guard [expr {1.6 + $xo - $xr}]
+    }
+    sky130::${model}_draw $p
+    set xring [expr {$xo + 0.145 + 1.6}]
     set yring [expr {$ypad + 0.165 + 1.3}]
 
     # source and drain straps
     set split 0.2
-    for {set j 0} {$j <= $nf} {incr j} {
-        set x [expr {$xl + $j * $pitch}]
-        set drain [expr {$j % 2 == 0}]
-        if {$dummies && $j == 0} { set drain 0 }
-        if {$dummies && $j == $nf} { set drain [expr {$nf % 2}] }
+    foreach strip $strips {
+        lassign $strip x drain
         if {$drain} {
             via 1 [expr {$x - 0.13}] $split [expr {$x + 0.13}] [expr {$hw - 0.1}]
         } else {
             via 1 [expr {$x - 0.13}] [expr {0.1 - $hw}] [expr {$x + 0.13}] -$split
         }
     }
-    rect m2 [expr {$xl - 0.18}] $split [expr {$xr + 0.18}] [expr {$hw - 0.05}]
-    rect m2 [expr {$xl - 0.18}] [expr {0.05 - $hw}] [expr {$xr + 0.18}] -$split
-    via 2 [expr {$xl - 0.1}] [expr {$split + 0.1}] [expr {$xr + 0.1}] [expr {$hw - 0.15}]
-    via 2 [expr {$xl - 0.1}] [expr {0.15 - $hw}] [expr {$xr + 0.1}] [expr {-$split - 0.1}]
-    rect m3 [expr {-$xring - 2.3}] [expr {$split + 0.05}] [expr {$xr + 0.15}] [expr {$hw - 0.05}]
-    rect m3 [expr {$xl - 0.15}] [expr {0.05 - $hw}] [expr {$xring + 2.3}] [expr {-$split - 0.05}]
+    rect m2 [expr {-$xo - 0.18}] $split [expr {$xo + 0.18}] [expr {$hw - 0.05}]
+    rect m2 [expr {-$xo - 0.18}] [expr {0.05 - $hw}] [expr {$xo + 0.18}] -$split
+    via 2 [expr {-$xo - 0.1}] [expr {$split + 0.1}] [expr {$xo + 0.1}] [expr {$hw - 0.15}]
+    via 2 [expr {-$xo - 0.1}] [expr {0.15 - $hw}] [expr {$xo + 0.1}] [expr {-$split - 0.1}]
+    rect m3 [expr {-$xring - 2.3}] [expr {$split + 0.05}] [expr {$xo + 0.15}] [expr {$hw - 0.05}]
+    rect m3 [expr {-$xo - 0.15}] [expr {0.05 - $hw}] [expr {$xring + 2.3}] [expr {-$split - 0.05}]
 
     # gate frame
-    set first [expr {$dummies ? 1 : 0}]
-    set last [expr {$dummies ? $nf - 2 : $nf - 1}]
+    set first [expr {$dummies && !$apart ? 1 : 0}]
+    set last [expr {$core - 1 - $first}]
     set x0 [expr {$xl + ($first + 0.5) * $pitch - $padx}]
     set x1 [expr {$xl + ($last + 0.5) * $pitch + $padx}]
     foreach s {1 -1} {
         rect m1 $x0 [expr {$s * ($ypad - 0.115)}] $x1 [expr {$s * ($ypad + 0.5)}]
         via 1 $x0 [expr {$s * ($ypad + 0.05)}] $x1 [expr {$s * ($ypad + 0.45)}]
-        rect m2 [expr {$xl - 1.1}] [expr {$s * ($hw + 0.3)}] [expr {$xr + 1.1}] [expr {$s * ($ypad + 0.5)}]
+        rect m2 [expr {-$xo - 1.1}] [expr {$s * ($hw + 0.3)}] [expr {$xo + 1.1}] [expr {$s * ($ypad + 0.5)}]
     }
     set ytop [expr {$ypad + 0.5}]
-    rect m2 [expr {$xl - 1.1}] -$ytop [expr {$xl - 0.5}] $ytop
-    rect m2 [expr {$xr + 0.5}] -$ytop [expr {$xr + 1.1}] $ytop
+    rect m2 [expr {-$xo - 1.1}] -$ytop [expr {-$xo - 0.5}] $ytop
+    rect m2 [expr {$xo + 0.5}] -$ytop [expr {$xo + 1.1}] $ytop
 
     # dummies, gate tied to the outer strip
-    if {$dummies} {
-        foreach k [list 0 [expr {$nf - 1}]] j [list 0 $nf] {
-            set xs [expr {$xl + $j * $pitch}]
-            set xg [expr {$xl + ($k + 0.5) * $pitch}]
-            foreach s {1 -1} {
-                rect m1 [expr {min($xs, $xg) - 0.115}] [expr {$s * ($hw - 0.3)}] \
-                    [expr {max($xs, $xg) + 0.115}] [expr {$s * ($ypad + 0.115)}]
-            }
+    foreach tie $ties {
+        lassign $tie xs xg
+        foreach s {1 -1} {
+            rect m1 [expr {min($xs, $xg) - 0.115}] [expr {$s * ($hw - 0.3)}] \
+                [expr {max($xs, $xg) + 0.115}] [expr {$s * ($ypad + 0.115)}]
         }
     }
 
     # ring tap
-    via 1 [expr {$xr + 1.5}] [expr {$yring - 0.13}] [expr {$xr + 2.1}] [expr {$yring + 0.13}]
+    via 1 [expr {$xo + 1.5}] [expr {$yring - 0.13}] [expr {$xo + 2.1}] [expr {$yring + 0.13}]
 
     pin $cell D m3 [expr {-$xring - 2.3}] [expr {-$xring - 0.6}] [expr {$split + 0.05}]
     pin $cell S m3 [expr {$xring + 1.0}] [expr {$xring + 2.3}] [expr {0.05 - $hw}]
     pin $cell G m2 -0.5 0.5 [expr {$hw + 0.3}]
-    pin $cell B m2 [expr {$xr + 1.5}] [expr {$xr + 2.1}] [expr {$yring - 0.13}]
+    pin $cell B m2 [expr {$xo + 1.5}] [expr {$xo + 2.1}] [expr {$yring - 0.13}]
     finish $cell
 }
 
