@@ -100,6 +100,32 @@ Top plates of the MIM columns left open
 
 The first extraction found 13 cap_mim_m3_1 groups against 5 in the schematic, and the nets of M2, M3 and M1's gate were not joined to any MIM. The script had taken the generator's row pitch of a MIM array as 32.8 um, while it is 31.6 um (the 30.4 um unit and 1.2 um of spacing), so the M4 bar that joins a column's top plates started 1.6 um above the generator's last plate connection. The column height is now computed from the 31.6 um pitch, and ``signoff extract signoff/lna_core.toml lna_core`` matches.
 
+Whole RFOUT junction on one dummy of M7
+---------------------------------------
+
+After M7 was split into rows of 7, 9, 10 and 8 units, IIP3 on the extracted core fell from -18.02 to -18.65 dBm at tt and from -18.64 to -19.38 dBm at ss_hot, while the schematic moved only from -17.59 to -17.67 dBm. The rows of 7 and 9 units end on a drain, and their end dummies shared that strip, so each had its gate and both diffusions on RFOUT. Magic gives the first device whose source and drain are on one net the diffusion of that whole net as its source junction, so one dummy carried as = 46.6 um2 and ps = 303 um on RFOUT. That is the net's own junction a second time, and the sum over the device terminals on RFOUT rose from 43.1 to 90.9 um2 (278 to 589 um). The dummies of those two rows now stand on their own diffusion 0.3 um from the row, with gate and both sides on VSSI, and every row end that is not a drain is a source on VSSI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extracted core
+     - Before
+     - After
+   * - RFOUT junction (um2, um)
+     - 90.9, 589
+     - 44.3, 286
+   * - IIP3 at tt (dBm)
+     - -18.65
+     - -18.22
+   * - IIP3 at ss_hot (dBm)
+     - -19.38
+     - -18.80
+   * - IIP3 in low power at tt (dBm)
+     - -21.84
+     - -21.14
+
+The junctions are read from ``build/extracted/lna_core.spice`` of ``signoff extract signoff/lna_core.toml lna_core``, and IIP3 from ``signoff sim signoff/pumice_boost.toml twotone --corner tt,ss_hot --samples 0``, with ``--at lp=1`` for low power. RFIN and TOP keep 38.4 and 191.0 um2. The same rule still books the whole VSSI diffusion (47.3 um2) on one VSSI dummy, which sits across the footer switch and was there before the split too.
+
 Noise budget on the extracted core
 ----------------------------------
 

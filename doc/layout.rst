@@ -9,7 +9,7 @@ The core of pumice-boost is drawn by ``layout/lna_core.tcl``, a Magic script tha
 Devices
 -------
 
-Each transistor row has its own guard ring. Drains are strapped on an M3 bar over the upper half of the fingers and sources on an M3 bar over the lower half, each fed from every diffusion strip through M2. The gate has an M1 bar on both ends of the fingers, joined by an M2 frame. Dummies at the ends of the unit rows have their gate and both diffusions on one net, so LVS drops them. That net is the source, except at one end of a row with an odd number of units, where the end strip is a drain and the dummy sits on the drain net (two such dummies are on RFOUT).
+Each transistor row has its own guard ring. Drains are strapped on an M3 bar over the upper half of the fingers and sources on an M3 bar over the lower half, each fed from every diffusion strip through M2. The gate has an M1 bar on both ends of the fingers, joined by an M2 frame. Dummies at the ends of the unit rows have their gate and both diffusions on the source net, so LVS drops them. A row with an even number of units has a source strip at both ends, which its dummies share. A row with an odd number of units ends on a drain, so its two dummies are drawn on their own diffusion, 0.3 um clear of the row. Only the units' own drains then touch the drain net. This matters because Magic books the junction of a whole net on one device whose diffusions are both on that net (see ``doc/failures.rst``).
 
 M4, M5 and M7 each have units on their main bias line, which are on in both modes, and units on a switched line, which are off in low power. Their ratio sets the low-power current, so the two groups are interleaved:
 
@@ -35,7 +35,7 @@ M4, M5 and M7 each have units on their main bias line, which are on in both mode
      - pfet_01v8 units of 8/0.75 um in four rows of 20, 22, 22 and 20 units (VBP, VBPS, VBPS, VBP), each with a dummy at both ends
      - VDD
    * - M7, M7S
-     - nfet_01v8 units of 4/1 um in four rows of 7, 9, 10 and 8 units (VBF, VBFS, VBFS, VBF), each with a dummy at both ends
+     - nfet_01v8 units of 4/1 um in four rows of 7, 9, 10 and 8 units (VBF, VBFS, VBFS, VBF), each with a dummy at both ends, which stands on its own diffusion in the rows of 7 and 9
      - VSS
    * - M5, M5S
      - nfet_01v8, a column of 31 units of 1/2 um with a dummy at each end, and two gate straps. Units 4, 9, 14, 18, 23 and 28 from the bottom dummy are on VBNS, the rest on VBN
@@ -53,7 +53,7 @@ M4, M5 and M7 each have units on their main bias line, which are on in both mode
      - 15, 8, 11, 3 and 6 cap_mim_m3_1 units of 30 x 30 um
      -
 
-The rows of M4 are an exact common centroid. M7's groups have odd sizes, so the centroid of its VBFS units lies 2.4 um from that of its VBF units over an 86 um span. The six VBNS units of M5 are placed symmetrically about the middle of its column.
+The rows of M4 are an exact common centroid. M7's groups have odd sizes, so the centroid of its VBFS units lies 1.8 um from that of its VBF units, and its four rows span 93 um. The six VBNS units of M5 are placed symmetrically about the middle of its column.
 
 Fingers at L = 0.15 um are drawn at a 0.54 um pitch, which leaves room for a poly contact at both ends of every finger (see ``doc/failures.rst``). Only VSS taps the substrate. VSSI reaches only the sources of M5 and M7.
 
@@ -172,7 +172,31 @@ The wiring capacitance of the RF nets is the sum of every capacitor that Magic e
    * - TOP
      - 1478
 
-XIN and RFIN carry the bottom-plate capacitance of C_IN, and TOP that of C_TOP. Splitting M4 and M7 into four rows each added 16 fF on RFOUT and 14 fF on TOP and changed the other nets by less than 1 %, and the inverter gain by less than 0.1 %. The core has 5,705 fF of wiring in all.
+XIN and RFIN carry the bottom-plate capacitance of C_IN, and TOP that of C_TOP. Splitting M4 and M7 into four rows each added 16 fF on RFOUT and 14 fF on TOP and changed the other nets by less than 1 %, and the inverter gain by less than 0.1 %. The core has 5,709 fF of wiring in all.
+
+The junction of a net is the sum of ``ad`` and ``as`` (area) and of ``pd`` and ``ps`` (perimeter) over every device terminal on that net in the same netlist. The nets of the three split devices carry:
+
+.. list-table:: Extracted junctions
+   :header-rows: 1
+
+   * - Net
+     - Devices
+     - Area (um2)
+     - Perimeter (um)
+   * - RFOUT
+     - M7 drains, M6 sources
+     - 44.3
+     - 286
+   * - RFIN
+     - M5 drains, M1 sources
+     - 38.4
+     - 247
+   * - TOP
+     - M4 drains, M3 sources
+     - 191.0
+     - 1223
+
+Before the split, RFOUT carried 43.1 um2 and 278 um. The two odd rows of M7 each end on a drain, so together they have one drain strip (1.16 um2) more than a single row of 34 units. RFIN and TOP are unchanged by the split.
 
 The figures of the whole circuit below were taken on earlier versions of the core, before M4, M5 and M7 were split for the low-power mode, and have not been repeated on the present one. The extracted figures come from ``signoff sim signoff/pumice_boost.toml BENCH --corner tt --samples 0`` and the schematic ones from the same command with ``--schematic``. The schematic has no estimated wire loads in the core.
 
