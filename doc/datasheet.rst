@@ -144,12 +144,12 @@ The source column names the testbench and the run. *signoff sim* is one ``signof
      - met
    * - Wake-up time
      - EN rising until the gain stays within 1 dB, slower of two start states
-     - 0.27
+     - 0.25
      - 0.30
      - 0.37
      - at most 2
      - us
-     - wake, make datasheet
+     - wake, signoff sim
      - met
    * - Gain after wake-up
      - -50 dBm tone at 403 MHz, settled

@@ -181,9 +181,9 @@ The drawn core was run again on a clean clone and at more crossings, with its su
    * - DR23
      - The wake testbench started from the operating point with EN low, which gmin sets at the cold end. From discharged nodes the gain reached its final value on a slow tail (1.19 us at ss_cold) and overshot it by 0.86 dB. Every change of RFIN after PRE recharged C_IN through R_F, which offset XOUT and reached M1's gate through C_C.
      - degrades wake
-     - ``wake`` runs from two held states (every floating net of lna_core discharged, VDDI at VSS and at VDD) side by side and takes the slower. An nfet MFN (4/0.15 um) shorts R_F while PRE is high, so XOUT is at its final level when PRE ends. The recorded runs add EN-low intervals of 10 us and 1 ms.
+     - ``wake`` runs from two held states (every floating net of lna_core discharged, VDDI at VSS and at VDD) side by side and takes the slower. An nfet MFN (4/0.15 um) shorts R_F while PRE is high, so XOUT is at its final level when PRE ends. The recorded runs add EN-low intervals of 10 us and 1 ms. Every precharge copy in lna_bias is a scaled replica of the branch it precharges, fed from that branch's gate node, so each line is precharged to its settled level at every corner.
      - ``wake`` at every corner from both states, and ``make recorded``
-     - 0.27 to 0.37 us at the five corners from both states, which agree (``wake`` in ``make model-fit``), against 1.19 us at ss_cold from the discharged state before the switch. After a 5 ns EN pulse the gain rises at most 0.05, 0.39, 0.22 and 0.67 dB above its final value at tt, ss_cold, ss_hot and ff_hot, against 1.05 dB before. After EN intervals of 10 us and 1 ms the gain is back within 1 dB in 0.30 us at tt and ss_cold (``doc/recorded_runs.rst``). The step of 0.67 dB at ff_hot when PRE ends is not traced.
+     - 0.27 to 0.37 us at the five corners from both states, which agree (``wake`` in ``make model-fit``), against 1.19 us at ss_cold from the discharged state before the switch. After a 5 ns EN pulse the gain rises at most 0.05, 0.39, 0.22 and 0.67 dB above its final value at tt, ss_cold, ss_hot and ff_hot, against 1.05 dB before. After EN intervals of 10 us and 1 ms the gain is back within 1 dB in 0.30 us at tt and ss_cold (``doc/recorded_runs.rst``). The step of 0.67 dB at ff_hot when PRE ends came from the precharge copies, which left VBN 28 mV high, so M1 carried 11 % more current (``doc/failures.rst``). With replica copies the 5 ns pulse leaves at most 0.08 dB above the final gain at ff_hot and 0.004 dB at tt, with the same 0.30 us recovery, and ``wake`` gives 0.30 us at tt and 0.32 us at ff_hot, where the window that holds the end of PRE no longer rides on the step (``signoff sim`` of ``wake_pulse`` with ``pulse_ns=5`` and of ``wake``).
    * - DR24
      - The gate-resistance term took the poly sheet alone and left out the poly contacts at each finger end, so every printed noise figure of the budget was 0.02 to 0.04 dB optimistic.
      - degrades nf

@@ -160,7 +160,7 @@ The gain reached its final value on a slow tail after PRE ended, and then oversh
 
 An nfet switch MFN (4/0.15 um) now shorts R_F while PRE is high. The inverter is then diode-connected at its trip point, C_IN follows RFIN through the switch, and XOUT is at its final level when PRE ends. An nfet alone is enough because XIN sits near 0.7 V. On the schematic at ss_cold, the ``wake`` testbench gives 0.30 us from both start states, and the largest overshoot falls to 0.15 dB at 1.4 us (``signoff sim signoff/pumice_boost.toml wake --corner ss_cold --schematic``). The overshoot that is left comes from VB1, which PRE leaves about 75 mV below its final level at ss_cold.
 
-The ``wake`` testbench on the extracted core (``signoff sim signoff/pumice_boost.toml wake --corner C``) gives the figures below without and with the switch. Both start states gave the same wake-up time and final gain at every corner. Without the switch the discharged XIN slews up through R_F, and at ss_cold the gain is still 2.7 dB low 1 us after EN rises. With the switch the slow tail is gone, but a smaller step remains when PRE ends, when the gain rises 0.3 to 0.5 dB above its final value at tt and ss_hot and sinks back within about 1 us. It is not the R_F path, and it was not traced further. The overshoot is the largest 10-cycle window gain above the final gain once the gain has first come within 1 dB of it.
+The ``wake`` testbench on the extracted core (``signoff sim signoff/pumice_boost.toml wake --corner C``) gives the figures below without and with the switch. Both start states gave the same wake-up time and final gain at every corner. Without the switch the discharged XIN slews up through R_F, and at ss_cold the gain is still 2.7 dB low 1 us after EN rises. With the switch the slow tail is gone, but a smaller step remains when PRE ends, when the gain rises 0.3 to 0.5 dB above its final value at tt and ss_hot and sinks back within about 1 us. It is not the R_F path. The next note traces it. The overshoot is the largest 10-cycle window gain above the final gain once the gain has first come within 1 dB of it.
 
 .. list-table:: Wake-up on the extracted core from both start states
    :header-rows: 1
@@ -211,6 +211,78 @@ A first placement of the switch, as an nfet and pfet pair to the right of the li
      - -20.65
      - -19.66
      - -19.50
+
+Gain step when PRE ends
+-----------------------
+
+At ff_hot the gain stood 0.67 dB above its final value for 75 ns as PRE ended and took about 0.4 us to sink back, after a 5 ns EN low pulse and after a normal wake-up alike. At tt the same step was 0.05 dB. Every figure in this note is from the extracted lna_core.
+
+The cause was the precharge levels of lna_bias. Each level was made by copies whose shape differed from the branch they stand in for. In the check of lna_bias alone described below, the ten MNC copies (7/1 um) of the 16/4 um R unit carried 10.79 uA at ff_hot and 9.12 uA at ss_cold where the R unit carried 10.11 and 9.81 uA. The VBP precharge diode and the copies for VBN, VBF and VB1 were single P units, while the VBP diode MPD and the mirror outputs MPBN, MPF and MPB1 are stacks. A trace of the 5 ns pulse at ff_hot and tt, started from the enabled operating point and run outside the project with the bias lines, the core nodes and one device of each branch saved, shows the result 20 ns after PRE ends:
+
+.. list-table:: Lines and branch currents 20 ns after PRE ends, against their settled values
+   :header-rows: 1
+
+   * - Corner
+     - VBN (mV)
+     - VBP (mV)
+     - VBF (mV)
+     - VB1 (mV)
+     - M5 and M1
+     - M4
+     - M7
+     - Gain (dB)
+   * - ff_hot
+     - +33
+     - -1
+     - +21
+     - +41
+     - +11 %
+     - +1 %
+     - +17 %
+     - +0.65
+   * - tt
+     - +11
+     - +5
+     - +10
+     - -5
+     - +4 %
+     - -5 %
+     - +9 %
+     - +0.04
+
+VSSI still stood 6 mV high at that time, and CBN and M5 sit on VSSI, so VBN stood 28 mV above its settled V_GS at ff_hot. M5 and therefore M1 carried 11 % more current, and the gain stayed high until RBN and CBN let VBN relax. At tt the VBN error raised M1 by 4 % while the VBP error lowered M4 by 5 %, and the two nearly cancelled in the gain. Checked alone (an operating point of lna_bias with its lines settled beside one with PRE held high and VSSI 35 mV higher, as the trace shows during PRE), the precharge missed VBN by -9 to +24 mV and VBP by +0.5 to +13 mV over the five corners.
+
+Each precharge copy is now a scaled replica of the branch it precharges, fed from that branch's own gate node:
+
+- the VBN and VBF copies are five and three stacks of two over two P units on pgate, like MPBN and MPF, into five N unit and three F unit diodes, and a wide pfet in each drain stops them after PRE;
+- the VBP precharge diode is 20 over 20 P units, five copies of MPD, and its ten N copies (MNC) are F units that mirror two F unit diodes;
+- those diodes are fed by a precharge reference, in which an R unit copy of MREF, switched by PRE like the old MNC, drives a two over two P diode whose copies carry 20 uA into the F units;
+- the VB1 copies are 16 stacks of two over two P units on vbppre, like MPB1 on VBP, into 16 replica units whose resistors equal RR.
+
+lna_bias goes from 231 to 259 devices, and the precharge draws about half of its former current. Checked alone in the same way, with VSSI 15 mV higher during PRE as the new traces show, the levels now miss VBN by +1.7 to +3.4 mV, VBP by -1.8 to +5.0 mV and VB1 by -32 to +11 mV over the five corners. What remains of the VBP error comes from the V_DS of MNC, which follows vbppre while its F diodes sit at their own V_GS. The 5 ns pulse of ``benches/wake_pulse.sp`` gives:
+
+.. list-table:: 5 ns EN low pulse before and after the mend, extracted core
+   :header-rows: 1
+
+   * - Corner
+     - Largest window above the final gain, before (dB)
+     - After (dB)
+     - Lowest window after PRE, after (dB)
+     - Recovery before and after (us)
+   * - ff_hot
+     - 0.67
+     - 0.08
+     - -0.03
+     - 0.30 and 0.30
+   * - tt
+     - 0.05
+     - 0.004
+     - -0.04
+     - 0.30 and 0.30
+
+After a normal wake-up from the held state with VDDI at VSS, traced the same way, the largest window after PRE lies 0.08 dB above the final gain at ff_hot (0.67 dB before) and the lowest 0.13 dB below it at tt (0.04 dB before).
+
+The ``wake`` testbench gives 0.30 us at tt as before and 0.32 us at ff_hot, one window later than the 0.30 us of the earlier precharge (``signoff sim signoff/pumice_boost.toml wake --corner C``). The window that holds the end of PRE (0.398 to 0.423 us) read -0.65 dB at ff_hot only because the gain after PRE stood 0.67 dB high, and reads -1.04 dB now. At ss_cold the wake-up time fell from 0.30 to 0.25 us, and at ss_hot and ff_hot_1v62 it stayed at 0.37 and 0.27 us. The VBN and VBF copies add 32 P unit gates to pgate, and the ``startup`` row at ss_cold went from 1.11 to 1.17 us after the 10 us ramp. ``ac``, ``noise`` and ``supply`` at tt and ff_hot, mismatch samples included, gave the same figures as before to the digits of the README, except the power-down current (0.45 and 1.57 nA against 0.48 and 1.63 nA) and the highest S11 of the mismatch samples (-20.21 against -20.16 dB).
 
 Negative input capacitance of the model
 ---------------------------------------

@@ -3,9 +3,10 @@ Recorded runs
 
 pumice-boost clamps its bias lines while EN is low and precharges them with the PRE one-shot of lna_ctrl when EN rises, while PRE also closes the switch MFN across R_F. The ``startup`` row holds the supply current to 2 us after a 10 us supply ramp, and the ``wake`` row holds the gain to 2 us after EN rises from power-down. The runs below cover the cases around those rows: faster and slower supply ramps, and EN pulled low for a few nanoseconds up to 1 ms once the LNA is awake. No row of the specification judges them, and CI does not run them.
 
-Every figure here comes from the extracted lna_core (Magic's extraction of ``layout/lna_core.tcl`` with its capacitances) and the xschem netlists of lna_bias, lna_ctrl and lna_power. Two designs appear, and each table says which one it comes from:
+Every figure here comes from the extracted lna_core (Magic's extraction of ``layout/lna_core.tcl`` with its capacitances) and the xschem netlists of lna_bias, lna_ctrl and lna_power. Three designs appear, and each table says which one it comes from:
 
-- The present design, with 84 units in M4, 34 in M7, the VBP diode and its pfet mirror outputs as two-high stacks of M4 units, and the switch MFN across R_F. The 5 ns pulses at tt and ss_cold and the 10 us and 1 ms intervals were run on it, each with ``signoff sim`` into the run folder named beside its figures.
+- The present design, whose precharge copies in lna_bias are scaled replicas of the branches they precharge (*Design failures*, section *Gain step when PRE ends*). Only the 5 ns pulses at tt and ff_hot were run on it, and each table says so.
+- The design with the R_F switch, with 84 units in M4, 34 in M7, the VBP diode and its pfet mirror outputs as two-high stacks of M4 units, the switch MFN across R_F and the earlier precharge copies. The other 5 ns pulses and the 10 us and 1 ms intervals were run on it, each with ``signoff sim`` into the run folder named beside its figures.
 - The earlier design, with 94 units in M4, a VBP diode of two units and no switch across R_F. The supply ramps and every other pulse figure come from it, from one ``make recorded RECORDED_JOBS=5`` on a clean clone of the commit that added the job count (df78069). They were not rerun on the present design.
 
 Making the runs
@@ -105,7 +106,7 @@ On the earlier design PRE fires after every pulse, at every corner. The 5 ns pul
 
 On the earlier design the 5 ns pulse recovers more slowly than the 20 ns pulse at ff_hot and ss_hot. Read window by window (``pumice.wake.window_gains`` on the runs' records), the gain after the 5 ns pulse is within 1 dB of its final value 0.15 us (ff_hot) and 0.18 us (ss_hot) after EN returns high. When PRE ends, 0.3 to 0.4 us after the pulse, the gain steps up and then sinks slowly. After the 20 ns pulse the step peaks 0.93 and 0.96 dB above the final gain; after the 5 ns pulse, which moved the lines only part of the way, it peaks 1.07 and 1.05 dB above it for three windows (75 ns), and the recovery time is taken at the end of those windows. Why the step ends higher after a shorter pulse was not examined further. The recovery stays below a quarter of the 2 us of the ``wake`` row. On the schematic the 5 ns pulse recovered in 0.10 us at ff_hot and 0.15 us at ss_hot.
 
-``pumice.wake_pulse`` now also prints ``overshoot_db``, the largest window gain above the final gain among the windows that begin after EN returns high. The 5 ns pulse was run again on the present design at tt, ss_cold, ss_hot and ff_hot:
+``pumice.wake_pulse`` now also prints ``overshoot_db``, the largest window gain above the final gain among the windows that begin after EN returns high. The 5 ns pulse was run again on the design with the R_F switch at tt, ss_cold, ss_hot and ff_hot:
 
 .. code-block:: sh
 
@@ -113,7 +114,7 @@ On the earlier design the 5 ns pulse recovers more slowly than the 20 ns pulse a
    signoff sim runs/recorded.toml wake_pulse --corner ss_hot --at pulse_ns=5 --out /work/runs/recorded/pulse5_ss_hot
    signoff sim runs/recorded.toml wake_pulse --corner ff_hot --at pulse_ns=5 --out /work/runs/recorded/pulse5_ff_hot
 
-.. list-table:: 5 ns EN low pulse, extracted core of the present design
+.. list-table:: 5 ns EN low pulse, extracted core of the design with the R_F switch
    :header-rows: 1
 
    * - Corner
@@ -159,6 +160,43 @@ On the earlier design the 5 ns pulse recovers more slowly than the 20 ns pulse a
 
 The overshoot after the 5 ns pulse has shrunk. At ss_hot, where the earlier design stayed 1.05 dB above its final gain for 75 ns, the largest window now lies 0.22 dB above it. At ff_hot, where it was 1.07 dB, the gain now peaks 0.67 dB above its final value as PRE ends, stays above 0.5 dB for three windows (75 ns) and then sinks slowly. At tt and ss_cold the largest window lies 0.05 and 0.39 dB above the final gain. Read window by window, the gain at tt, ss_hot and ff_hot stays 0.4 to 2.9 dB below its final value while PRE holds MFN closed across R_F, and stays within 1 dB of it only once PRE ends. The recovery after the pulse is therefore set by PRE: 0.30 us at tt and ff_hot against 0.15 and 0.38 us on the earlier design, and 0.38 us at ss_hot against 0.45 us. At ss_cold the gain is back within 1 dB 0.23 us after EN returns high, before PRE ends, and its largest window comes as PRE ends.
 
+The step at ff_hot came from the precharge levels, which missed VBN by 28 mV there, so M1 carried 11 % more current when PRE ended (*Design failures*, section *Gain step when PRE ends*). With the precharge copies replaced by replicas of their branches, the 5 ns pulse was run at ff_hot and tt:
+
+.. code-block:: sh
+
+   signoff sim runs/recorded.toml wake_pulse --corner ff_hot --at pulse_ns=5 --out build/h-trace/pulse5_mended_ff_hot
+   signoff sim runs/recorded.toml wake_pulse --corner tt --at pulse_ns=5 --out build/h-trace/pulse5_mended_tt
+
+.. list-table:: 5 ns EN low pulse, extracted core of the present design
+   :header-rows: 1
+
+   * - Corner
+     - Recovery (us)
+     - Overshoot (dB)
+     - Lowest window after PRE (dB)
+     - Final gain (dB)
+     - Gain before the pulse (dB)
+     - PRE high (ns)
+     - Largest line move (mV)
+   * - tt
+     - 0.30
+     - 0.004
+     - -0.04
+     - 25.03
+     - 25.03
+     - 294
+     - 537
+   * - ff_hot
+     - 0.30
+     - 0.08
+     - -0.03
+     - 21.85
+     - 21.83
+     - 305
+     - 565
+
+The lowest window is the lowest 10-cycle window gain below the final gain among the windows that begin after PRE ends, read with ``pumice.wake.window_gains`` on the runs' records. The recovery is still set by PRE.
+
 The windows are 24.8 ns long, so a recovery time is good to about one window.
 
 EN low intervals
@@ -188,7 +226,7 @@ The 10 us interval uses the same pair of transients as the 1 ms interval. A dire
    signoff sim runs/recorded.toml wake_hold --corner tt --at hold_us=1000 --out /work/runs/recorded/hold_tt_1ms
    signoff sim runs/recorded.toml wake_hold --corner ss_cold --at hold_us=10,1000 -j 1 --out /work/runs/recorded/hold_ss_cold
 
-.. list-table:: Recovery after an EN low interval, extracted core of the present design
+.. list-table:: Recovery after an EN low interval, extracted core of the design with the R_F switch
    :header-rows: 1
 
    * - Corner
@@ -241,7 +279,7 @@ After every interval the bias lines had been clamped all the way (VBN and VB1 at
 
 The core's floating nodes keep sinking through the interval, and the recovery is the same to the window after 10 us and after 1 ms. Their levels at the end of the interval are:
 
-.. list-table:: Core nodes at the end of the EN low interval (V), extracted core of the present design
+.. list-table:: Core nodes at the end of the EN low interval (V), extracted core of the design with the R_F switch
    :header-rows: 1
 
    * - Corner

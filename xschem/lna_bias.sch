@@ -198,24 +198,24 @@ C {devices/lab_pin.sym} -40 1730 0 1 {name=l95 lab=ref}
 C {devices/lab_pin.sym} -80 1760 0 0 {name=l96 lab=PREB}
 C {devices/lab_pin.sym} -40 1790 0 1 {name=l97 lab=pregate}
 C {devices/lab_pin.sym} -40 1760 0 1 {name=l98 lab=VDD}
-T {holds the copies off} 310 1800 0 0 0.15 0.15 {}
+T {holds the R unit copy off} 310 1800 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 280 1760 0 0 {name=MGD W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 300 1730 0 1 {name=l99 lab=pregate}
 C {devices/lab_pin.sym} 260 1760 0 0 {name=l100 lab=PREB}
 C {devices/lab_pin.sym} 300 1790 0 1 {name=l101 lab=VSS}
 C {devices/lab_pin.sym} 300 1760 0 1 {name=l102 lab=VSS}
-T {10 copies at L 1, 7 um for the R unit's V_GS, light on pregate} 650 1800 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1760 0 0 {name=MNC[9:0] W=7 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {10 copies of the F unit reference, 0.1 mA} 650 1800 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1760 0 0 {name=MNC[9:0] W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 1730 0 1 {name=l103 lab=vbppre}
-C {devices/lab_pin.sym} 600 1760 0 0 {name=l104 lab=pregate}
+C {devices/lab_pin.sym} 600 1760 0 0 {name=l104 lab=vbfref}
 C {devices/lab_pin.sym} 640 1790 0 1 {name=l105 lab=VSSI}
 C {devices/lab_pin.sym} 640 1760 0 1 {name=l106 lab=VSS}
-T {10 P unit diodes} 990 1800 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 1760 0 0 {name=MPC[9:0] W=8 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 980 1730 0 1 {name=l107 lab=VDD}
-C {devices/lab_pin.sym} 940 1760 0 0 {name=l108 lab=vbppre}
-C {devices/lab_pin.sym} 980 1790 0 1 {name=l109 lab=vbppre}
-C {devices/lab_pin.sym} 980 1760 0 1 {name=l110 lab=VDD}
+T {upper half of five MPD copies, 20 over 20 P units} 990 1800 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 1760 0 0 {name=MCA[19:0] W=8 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 1730 0 1 {name=l301 lab=VDD}
+C {devices/lab_pin.sym} 940 1760 0 0 {name=l302 lab=vbppre}
+C {devices/lab_pin.sym} 980 1790 0 1 {name=l303 lab=vbppremid}
+C {devices/lab_pin.sym} 980 1760 0 1 {name=l304 lab=VDD}
 T {weak, turns the copies off after PRE} 1330 1800 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 1760 0 0 {name=MPU W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 1730 0 1 {name=l111 lab=VDD}
@@ -234,15 +234,21 @@ C {devices/lab_pin.sym} 2000 1730 0 1 {name=l119 lab=vbppre}
 C {devices/lab_pin.sym} 1960 1760 0 0 {name=l120 lab=PREB}
 C {devices/lab_pin.sym} 2000 1790 0 1 {name=l121 lab=VBP}
 C {devices/lab_pin.sym} 2000 1760 0 1 {name=l122 lab=VDD}
+T {lower half, so vbppre is the V_SG of MPD at 20 uA} 2350 1800 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2320 1760 0 0 {name=MCB[19:0] W=8 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2340 1730 0 1 {name=l305 lab=vbppremid}
+C {devices/lab_pin.sym} 2300 1760 0 0 {name=l306 lab=vbppre}
+C {devices/lab_pin.sym} 2340 1790 0 1 {name=l307 lab=vbppre}
+C {devices/lab_pin.sym} 2340 1760 0 1 {name=l308 lab=VDD}
 T {VBN precharge} -600 1910 0 0 0.3 0.3 {}
-T {20 P units, 0.2 mA} -370 2060 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} -400 2020 0 0 {name=MPN[19:0] W=8 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -380 1990 0 1 {name=l123 lab=VDD}
-C {devices/lab_pin.sym} -420 2020 0 0 {name=l124 lab=vbppre}
-C {devices/lab_pin.sym} -380 2050 0 1 {name=l125 lab=vbnpre}
-C {devices/lab_pin.sym} -380 2020 0 1 {name=l126 lab=VDD}
-T {20 N unit diodes} -30 2060 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} -60 2020 0 0 {name=MNN[19:0] W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {five MPBN copies, 10 over 10 P units on pgate} -370 2060 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -400 2020 0 0 {name=MQNA[9:0] W=8 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -380 1990 0 1 {name=l309 lab=VDD}
+C {devices/lab_pin.sym} -420 2020 0 0 {name=l310 lab=pgate}
+C {devices/lab_pin.sym} -380 2050 0 1 {name=l311 lab=vbnpremid}
+C {devices/lab_pin.sym} -380 2020 0 1 {name=l312 lab=VDD}
+T {5 N unit diodes at the MNB current} -30 2060 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -60 2020 0 0 {name=MNN[4:0] W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -40 1990 0 1 {name=l127 lab=vbnpre}
 C {devices/lab_pin.sym} -80 2020 0 0 {name=l128 lab=vbnpre}
 C {devices/lab_pin.sym} -40 2050 0 1 {name=l129 lab=VSSI}
@@ -259,21 +265,33 @@ C {devices/lab_pin.sym} 640 1990 0 1 {name=l135 lab=vbnpre}
 C {devices/lab_pin.sym} 600 2020 0 0 {name=l136 lab=PREB}
 C {devices/lab_pin.sym} 640 2050 0 1 {name=l137 lab=VBN}
 C {devices/lab_pin.sym} 640 2020 0 1 {name=l138 lab=VDD}
+T {lower half, 50 uA} 990 2060 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 2020 0 0 {name=MQNB[9:0] W=8 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 1990 0 1 {name=l313 lab=vbnpremid}
+C {devices/lab_pin.sym} 940 2020 0 0 {name=l314 lab=pgate}
+C {devices/lab_pin.sym} 980 2050 0 1 {name=l315 lab=vbnpresw}
+C {devices/lab_pin.sym} 980 2020 0 1 {name=l316 lab=VDD}
+T {stops the copies after PRE, wide so the stacks keep their V_SD} 1330 2060 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 2020 0 0 {name=MQNS W=20 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 1990 0 1 {name=l317 lab=vbnpresw}
+C {devices/lab_pin.sym} 1280 2020 0 0 {name=l318 lab=PREB}
+C {devices/lab_pin.sym} 1320 2050 0 1 {name=l319 lab=vbnpre}
+C {devices/lab_pin.sym} 1320 2020 0 1 {name=l320 lab=VDD}
 T {VB1 precharge} -600 2170 0 0 0.3 0.3 {}
-T {32 P units, 0.32 mA} -370 2320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} -400 2280 0 0 {name=MP1[31:0] W=8 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -380 2250 0 1 {name=l139 lab=VDD}
-C {devices/lab_pin.sym} -420 2280 0 0 {name=l140 lab=vbppre}
-C {devices/lab_pin.sym} -380 2310 0 1 {name=l141 lab=vb1pre}
-C {devices/lab_pin.sym} -380 2280 0 1 {name=l142 lab=VDD}
-T {32 replica units} -30 2320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} -60 2280 0 0 {name=MR1[31:0] W=4.8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {16 MPB1 copies, 32 over 32 P units on vbppre} -370 2320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -400 2280 0 0 {name=MQA[31:0] W=8 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -380 2250 0 1 {name=l321 lab=VDD}
+C {devices/lab_pin.sym} -420 2280 0 0 {name=l322 lab=vbppre}
+C {devices/lab_pin.sym} -380 2310 0 1 {name=l323 lab=vb1premid}
+C {devices/lab_pin.sym} -380 2280 0 1 {name=l324 lab=VDD}
+T {16 replica units} -30 2320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -60 2280 0 0 {name=MR1[15:0] W=4.8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -40 2250 0 1 {name=l143 lab=vb1pre}
 C {devices/lab_pin.sym} -80 2280 0 0 {name=l144 lab=vb1pre}
 C {devices/lab_pin.sym} -40 2310 0 1 {name=l145 lab=rsourcepre}
 C {devices/lab_pin.sym} -40 2280 0 1 {name=l146 lab=VSS}
-T {32 units, 4% under RR so VB1 lands after the VSSI step} 310 2320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 280 2280 0 0 {name=RR1[31:0] W=0.35 L=46 model=res_high_po spiceprefix=X mult=1}
+T {16 units, the same as RR} 310 2320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 280 2280 0 0 {name=RR1[15:0] W=0.35 L=48 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 280 2250 0 1 {name=l147 lab=rsourcepre}
 C {devices/lab_pin.sym} 280 2310 0 1 {name=l148 lab=VSSI}
 C {devices/lab_pin.sym} 260 2280 0 0 {name=l149 lab=VSS}
@@ -289,15 +307,21 @@ C {devices/lab_pin.sym} 980 2250 0 1 {name=l154 lab=vb1pre}
 C {devices/lab_pin.sym} 940 2280 0 0 {name=l155 lab=PREB}
 C {devices/lab_pin.sym} 980 2310 0 1 {name=l156 lab=VB1}
 C {devices/lab_pin.sym} 980 2280 0 1 {name=l157 lab=VDD}
+T {lower half, 0.16 mA} 1330 2320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 2280 0 0 {name=MQB[31:0] W=8 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 2250 0 1 {name=l325 lab=vb1premid}
+C {devices/lab_pin.sym} 1280 2280 0 0 {name=l326 lab=vbppre}
+C {devices/lab_pin.sym} 1320 2310 0 1 {name=l327 lab=vb1pre}
+C {devices/lab_pin.sym} 1320 2280 0 1 {name=l328 lab=VDD}
 T {VBF precharge} -600 2430 0 0 0.3 0.3 {}
-T {10 P units, 0.1 mA} -370 2580 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} -400 2540 0 0 {name=MPF[9:0] W=8 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -380 2510 0 1 {name=l158 lab=VDD}
-C {devices/lab_pin.sym} -420 2540 0 0 {name=l159 lab=vbppre}
-C {devices/lab_pin.sym} -380 2570 0 1 {name=l160 lab=vbfpre}
-C {devices/lab_pin.sym} -380 2540 0 1 {name=l161 lab=VDD}
-T {10 F unit diodes} -30 2580 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} -60 2540 0 0 {name=MFF[9:0] W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {three MPF copies, 6 over 6 P units on pgate} -370 2580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -400 2540 0 0 {name=MQFA[5:0] W=8 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -380 2510 0 1 {name=l329 lab=VDD}
+C {devices/lab_pin.sym} -420 2540 0 0 {name=l330 lab=pgate}
+C {devices/lab_pin.sym} -380 2570 0 1 {name=l331 lab=vbfpremid}
+C {devices/lab_pin.sym} -380 2540 0 1 {name=l332 lab=VDD}
+T {3 F unit diodes at the MFD current} -30 2580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -60 2540 0 0 {name=MFF[2:0] W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -40 2510 0 1 {name=l162 lab=vbfpre}
 C {devices/lab_pin.sym} -80 2540 0 0 {name=l163 lab=vbfpre}
 C {devices/lab_pin.sym} -40 2570 0 1 {name=l164 lab=VSSI}
@@ -314,3 +338,58 @@ C {devices/lab_pin.sym} 640 2510 0 1 {name=l170 lab=vbfpre}
 C {devices/lab_pin.sym} 600 2540 0 0 {name=l171 lab=PREB}
 C {devices/lab_pin.sym} 640 2570 0 1 {name=l172 lab=VBF}
 C {devices/lab_pin.sym} 640 2540 0 1 {name=l173 lab=VDD}
+T {lower half, 30 uA} 990 2580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 2540 0 0 {name=MQFB[5:0] W=8 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 2510 0 1 {name=l333 lab=vbfpremid}
+C {devices/lab_pin.sym} 940 2540 0 0 {name=l334 lab=pgate}
+C {devices/lab_pin.sym} 980 2570 0 1 {name=l335 lab=vbfpresw}
+C {devices/lab_pin.sym} 980 2540 0 1 {name=l336 lab=VDD}
+T {stops the copies after PRE, wide so the stacks keep their V_SD} 1330 2580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 2540 0 0 {name=MQFS W=12 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 2510 0 1 {name=l337 lab=vbfpresw}
+C {devices/lab_pin.sym} 1280 2540 0 0 {name=l338 lab=PREB}
+C {devices/lab_pin.sym} 1320 2570 0 1 {name=l339 lab=vbfpre}
+C {devices/lab_pin.sym} 1320 2540 0 1 {name=l340 lab=VDD}
+T {Precharge reference} -600 2690 0 0 0.3 0.3 {}
+T {R unit copy, 10 uA while PRE is high} -370 2840 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -400 2800 0 0 {name=MNRR W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -380 2770 0 1 {name=l341 lab=vbpref}
+C {devices/lab_pin.sym} -420 2800 0 0 {name=l342 lab=pregate}
+C {devices/lab_pin.sym} -380 2830 0 1 {name=l343 lab=VSSI}
+C {devices/lab_pin.sym} -380 2800 0 1 {name=l344 lab=VSS}
+T {P diode two over two, like MPBN} -30 2840 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -60 2800 0 0 {name=MPQA[1:0] W=8 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -40 2770 0 1 {name=l345 lab=VDD}
+C {devices/lab_pin.sym} -80 2800 0 0 {name=l346 lab=vbpref}
+C {devices/lab_pin.sym} -40 2830 0 1 {name=l347 lab=vbprefmid}
+C {devices/lab_pin.sym} -40 2800 0 1 {name=l348 lab=VDD}
+T {lower half of the diode} 310 2840 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 280 2800 0 0 {name=MPQB[1:0] W=8 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 300 2770 0 1 {name=l349 lab=vbprefmid}
+C {devices/lab_pin.sym} 260 2800 0 0 {name=l350 lab=vbpref}
+C {devices/lab_pin.sym} 300 2830 0 1 {name=l351 lab=vbpref}
+C {devices/lab_pin.sym} 300 2800 0 1 {name=l352 lab=VDD}
+T {two copies, 20 uA into the F diodes} 650 2840 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 2800 0 0 {name=MPRA[3:0] W=8 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 2770 0 1 {name=l353 lab=VDD}
+C {devices/lab_pin.sym} 600 2800 0 0 {name=l354 lab=vbpref}
+C {devices/lab_pin.sym} 640 2830 0 1 {name=l355 lab=vbfrefmid}
+C {devices/lab_pin.sym} 640 2800 0 1 {name=l356 lab=VDD}
+T {lower half of the copies} 990 2840 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 2800 0 0 {name=MPRB[3:0] W=8 L=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 2770 0 1 {name=l357 lab=vbfrefmid}
+C {devices/lab_pin.sym} 940 2800 0 0 {name=l358 lab=vbpref}
+C {devices/lab_pin.sym} 980 2830 0 1 {name=l359 lab=vbfref}
+C {devices/lab_pin.sym} 980 2800 0 1 {name=l360 lab=VDD}
+T {F unit diodes, the geometry of MNC} 1330 2840 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 2800 0 0 {name=MFR[1:0] W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 2770 0 1 {name=l361 lab=vbfref}
+C {devices/lab_pin.sym} 1280 2800 0 0 {name=l362 lab=vbfref}
+C {devices/lab_pin.sym} 1320 2830 0 1 {name=l363 lab=VSSI}
+C {devices/lab_pin.sym} 1320 2800 0 1 {name=l364 lab=VSS}
+T {holds MNC off after PRE} 1670 2840 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 2800 0 0 {name=MFRD W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1660 2770 0 1 {name=l365 lab=vbfref}
+C {devices/lab_pin.sym} 1620 2800 0 0 {name=l366 lab=PREB}
+C {devices/lab_pin.sym} 1660 2830 0 1 {name=l367 lab=VSS}
+C {devices/lab_pin.sym} 1660 2800 0 1 {name=l368 lab=VSS}

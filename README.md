@@ -21,7 +21,7 @@ The amplifier is an inductorless common-gate stage. The common-gate device M1 ma
 | Cell | Contents |
 |---|---|
 | `lna_core` | M1, R_L, the inverter M2/M3 with R_F, C_IN, R_OUT and C_OUT, M4 with C_TOP, C_C with R_G and its precharge switch, sink M5, follower M6 with sink M7, VDDI decoupling |
-| `lna_bias` | IREF switch, reference diode, mirror branches for VBN, VBF and VBP (eight M4 units as its diode, four over four, on VDD), VB1 replica of M1, RC filters, precharge copies, power-down clamps |
+| `lna_bias` | IREF switch, reference diode, mirror branches for VBN, VBF and VBP (eight M4 units as its diode, four over four, on VDD), VB1 replica of M1, RC filters, precharge copies that replicate each branch, power-down clamps |
 | `lna_ctrl` | EN buffer, ENI = EN or DEL, slow ENB for the header, PRE one-shot from an RC delay |
 | `lna_power` | header pfet (52 um) from VDD to VDDI, footer nfet (24 um) from VSSI to VSS |
 
@@ -31,7 +31,9 @@ The leaf cells are xschem schematics in `xschem/`. lna_core is also drawn, by `l
 
 Every row is simulated on the extraction of lna_core with the schematics of the other three cells. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and MIM high), ff_hot (ff, 1.98 V, 85 C, resistors and MIM low), ss_hot (ss, 1.62 V, 85 C, resistors and MIM high) and ff_hot_1v62 (ff, 1.62 V, 85 C, resistors and MIM low). The mismatch rows take 30 fixed-seed samples at tt.
 
-The table below is from the present design (84 units in M4, 34 in M7, a stacked VBP diode, the precharge switch across R_F) on the extracted core. Each row comes from one `signoff sim signoff/pumice_boost.toml BENCH` at the five corners, except IIP3 (the `twotone` runs of `make model-fit`) and the wake-up rows (the `wake` runs of `make datasheet`), on the same circuit. `doc/datasheet.rst` gives the same figures as a datasheet.
+The table below is from the present design (84 units in M4, 34 in M7, a stacked VBP diode, the precharge switch across R_F) on the extracted core. Each row comes from one `signoff sim signoff/pumice_boost.toml BENCH` at the five corners, except IIP3 (the `twotone` runs of `make model-fit`) and the wake-up rows, on the same circuit. `doc/datasheet.rst` gives the same figures as a datasheet.
+
+The precharge copies of lna_bias were then replaced by replicas of the branches they precharge, which removed a 0.67 dB gain step at ff_hot when PRE ends (`doc/failures.rst`, *Gain step when PRE ends*). The wake-up rows below are from `signoff sim signoff/pumice_boost.toml wake` on that design, with runs that end 4 us after EN. `ac`, `noise` and `supply` were run again on it at tt and ff_hot with their mismatch samples, and gave the figures of the table to its digits, except the power-down current (0.45 and 1.57 nA) and the highest S11 of the mismatch samples (-20.21 dB). The start-up row at ss_cold became 1.17 us (`signoff sim signoff/pumice_boost.toml startup`, 0.02 us at ss_hot and 0 at the other three corners), and the other rows were not run again.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot | ff_hot_1v62 |
 |---|---|---|---|---|---|---|
@@ -39,8 +41,8 @@ The table below is from the present design (84 units in M4, 34 in M7, a stacked 
 | S11 over 401 to 406 MHz (dB) | at most -8 | -21.20 | -20.81 | -23.85 | -27.48 | -19.20 |
 | Noise figure at 403 MHz (dB) | at most 5 | 3.72 | 4.22 | 4.67 | 4.63 | 4.82 |
 | IIP3 (dBm) | at least -20 | -18.02 | -17.67 | -16.63 | -18.64 | -16.59 |
-| Wake-up from EN (us) | at most 2 | 0.30 | 0.30 | 0.30 | 0.37 | 0.27 |
-| Gain after wake-up (dB) | at least 15 | 25.03 | 23.15 | 21.85 | 24.27 | 20.79 |
+| Wake-up from EN (us) | at most 2 | 0.30 | 0.25 | 0.32 | 0.37 | 0.27 |
+| Gain after wake-up (dB) | at least 15 | 25.03 | 23.14 | 21.85 | 24.27 | 20.79 |
 | Power-down current (nA) | at most 200 | 0.48 | 0.25 | 1.63 | 1.01 | 1.34 |
 | Active power (mW) | at most 3, at tt | 2.85 | 1.69 | 3.25 | 2.48 | 2.55 |
 | Loop gain margin (dB) | at least 10 | 55.2 | 56.6 | 31.8 | 31.3 | 32.1 |
