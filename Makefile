@@ -64,16 +64,12 @@ model-fit: netlists layout venv model
 	for bench in model_data model_supply; do \
 		echo "== $$bench on the grid, full and low-power"; \
 		signoff sim runs/model_fit.toml $$bench --corner $(MODEL_GRID) --samples 0 -j $(MODEL_FIT_JOBS) \
-			--out $(MODEL_FIT_DIR)/$$bench || status=1; \
-		signoff sim runs/model_fit.toml $$bench --corner $(MODEL_GRID) --samples 0 -j $(MODEL_FIT_JOBS) \
-			--at lp=1 --out $(MODEL_FIT_DIR)/$${bench}_lp || status=1; \
+			--at lp=0,1 --out $(MODEL_FIT_DIR)/$$bench || status=1; \
 	done; \
 	for bench in twotone wake; do \
 		echo "== $$bench at $(MODEL_LARGE_CORNERS), full and low-power"; \
 		signoff sim runs/model_fit.toml $$bench --corner $(MODEL_LARGE_CORNERS) --samples 0 -j $(MODEL_FIT_JOBS) \
-			--out $(MODEL_FIT_DIR)/$$bench || status=1; \
-		signoff sim runs/model_fit.toml $$bench --corner $(MODEL_LARGE_CORNERS) --samples 0 -j $(MODEL_FIT_JOBS) \
-			--at lp=1 --out $(MODEL_FIT_DIR)/$${bench}_lp || status=1; \
+			--at lp=0,1 --out $(MODEL_FIT_DIR)/$$bench || status=1; \
 	done; \
 	echo "== fit"; \
 	$(PYTHON) -m pumice.model_fit $(MODEL_FIT_DIR) || exit 1; \

@@ -236,3 +236,49 @@ The Verilog-A model with its committed cards, the model testbench, the Touchston
      - Nine project rows hold the three model figures at one point between the grid lines for each card: tt at 1.9 V and 60 C, ss_cold's process and passives at 1.7 V and 0 C, and ff_hot's at 1.7 V and 10 C. Each names one corner and moves its supply and temperature with ``at``.
      - ``model_gain_between_*``, ``model_s11_between_*`` and ``model_nf_between_*`` in ``signoff/pumice_boost.toml``
      - Gain errors of 0.060, 0.389 and 0.111 dB, reflection errors of 0.0010, 0.0185 and 0.0014 and noise-figure errors of 0.002, 0.194 and 0.010 dB for the tt, ss and ff cards, 9 to 12 s of CPU time a point (``signoff sim signoff/pumice_boost.toml model`` at tt, ss_cold and ff_hot)
+
+Review of the low-power plan
+----------------------------
+
+The low-power mode was planned as a seventh port LP that turns off part of the units of M4 and of the follower's sink at their gates. The plan was reviewed before design work by reading the schematics, the testbenches and how signoff places an ``at`` parameter, and by hand from a trial on a copy of the schematic. The findings DR30 to DR34 set the mode's limits and its traps, and no row of the specification was touched. Every figure below is from the extracted lna_core of the final design, with the LP pin driven high (``--at lp=1``), unless the column says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 14 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Figure
+   * - DR30
+     - M1, its sink and the bias cost 0.65 mW that no unit switch touches, and the extraction adds noise figure, so 5 dB at tt with M4 and M7 cut alone needs about 1.66 mW, over a 1.6 mW row.
+     - blocks the low-power rows
+     - The mode keeps the specification's 5 dB at tt, holds the power at 1.6 mW nominal and 1.7 mW in every mismatch sample, and trades IIP3 down to -22 dBm at tt. It turns off 44 of the 84 units of M4, 19 of the 34 units of M7 and 6 of the 31 units of M5, chosen from 26 sets tried on copies of the extraction. The extraction cost 0.33 to 0.45 dB in this mode, not 0.22 dB, so the noise figure row is out of reach with three records.
+     - ``gain_lp``, ``s11_lp``, ``nf_lp``, ``nf_lp_corners`` (printed), ``iip3_lp``, ``power_lp`` and ``power_lp_mismatch``
+     - FIGURE_DR30
+   * - DR31
+     - signoff puts an ``at`` value of a command testbench into ``$SIGNOFF_HEADER``, which comes before ``benches/environment.spice``, so a default ``lp`` in the environment would run every low-power row of a command testbench in the full mode. A model whose mode its card chose would pass with a dead pin.
+     - hides a fault
+     - The environment has no ``lp``. Each plain testbench sets ``.param lp=0`` and drives LP from ``vlp lp_source 0 {lp*vdd}`` through 500 ohm. Each command testbench sets ``lp`` from ``SIGNOFF_LP`` after the environment (``pumice.command_bench.low_power``). The wake-up testbench prints its settled supply current, and a row holds it under 1.0 mA. The model reads its LP pin, and one card per process carries both modes.
+     - ``tests/test_low_power_decks.py`` on the decks of every command testbench, ``wake_supply_lp`` and ``model_gain_lp``
+     - FIGURE_DR31
+   * - DR32
+     - An LP pin held high or floating while EN is low was not checked. A 1 Mohm pull-down on LP held high would draw 1.98 uA, and an ungated inverter on a mid-rail LP tens of uA, which cancel the mode's saving of about 170 nA.
+     - blocks power_down
+     - LP enters lna_ctrl through a NAND with EN whose nfet stack is open while EN is low (M30 to M33). The default pull-down, two nfets of 0.42/10 um gated by EN, draws 2 to 4 uA only while EN is high. Every device that is off in power-down with the supply across it is a pfet of L = 0.5 um or a stack of two (``doc/failures.rst``).
+     - ``power_down_lp`` at every corner, ``ctrl_mode``, and LP at VDD/2 in ``make recorded``
+     - FIGURE_DR32
+   * - DR33
+     - The switched gates of M4, held at VDD, rejoin VBP and kick it toward VDD by about 0.3 V, with no precharge, because PRE fires only on EN edges.
+     - degrades the mode switch
+     - lna_ctrl fires PRC on each LP edge while EN is high, from two re-armable RC one-shots, one for each edge, built like the EN one-shot. PRC drives the precharge of VBP, VBN, VBF and VB1 and shorts R_G. PRE alone still drives the R_F switch and the clamps. VBN is precharged too, because the mode also switches units of M5. The switched gate lines VBPS, VBNS and VBFS are joined to their lines or pulled to their rails by a pair of cross-coupled NOR gates, so that JOIN falls before PULL rises and the reverse.
+     - ``mode_switch`` at tt, ss_hot and ss_cold, and ``ctrl_mode``
+     - FIGURE_DR33
+   * - DR34
+     - The wake-up testbench took about 90 of 157 CPU-minutes, and the low-power rows and the mode switch would take CI to about 230 CPU-minutes, over the 2-core budget.
+     - degrades CI
+     - The wake-up runs end 4 us after EN, with the final window of 1 us and the guard of 2 us kept, and step at 80 ps, which still gives 31 points a period of the tone. The mode switch starts from the enabled operating point and takes both edges in one run of 8.2 us at 80 ps. The low-power wake-up rows run at tt and ss_hot only.
+     - CI's time, bench by bench, in the closing note of the change
+     - FIGURE_DR34

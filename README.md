@@ -22,7 +22,7 @@ The amplifier is an inductorless common-gate stage. The common-gate device M1 ma
 |---|---|
 | `lna_core` | M1, R_L, the inverter M2/M3 with R_F, C_IN, R_OUT and C_OUT, M4 with C_TOP, C_C with R_G and its precharge switch, sink M5, follower M6 with sink M7, VDDI decoupling |
 | `lna_bias` | IREF switch, reference diode, mirror branches for VBN, VBF and VBP (eight M4 units as its diode, four over four, on VDD), VB1 replica of M1, RC filters, precharge copies that replicate each branch, power-down clamps |
-| `lna_ctrl` | EN buffer, ENI = EN or DEL, slow ENB for the header, PRE one-shot from an RC delay |
+| `lna_ctrl` | EN buffer, ENI = EN or DEL, slow ENB for the header, PRE one-shot from an RC delay, LP input gated by EN, a one-shot on each LP edge for PRC, and the break-before-make drive of the switched gate lines |
 | `lna_power` | header pfet (52 um) from VDD to VDDI, footer nfet (24 um) from VSSI to VSS |
 
 The leaf cells are xschem schematics in `xschem/`. lna_core is also drawn, by `layout/lna_core.tcl` (see `doc/layout.rst`), and every row simulates its extraction. The level above is `spice/pumice_boost.spice`, which carries estimated wire loads between the cells.
@@ -93,6 +93,7 @@ The three follower currents tried against the noise figure and IIP3, and the fiv
 | RFOUT | output | follower output, AC-coupled inside the mixer |
 | EN | input | 1.8 V CMOS, high enables |
 | IREF | input | 10 uA pushed in from VDD by the chip's reference, which is off in power-down. The pin sits at 0.68 to 0.76 V over the five corners and the crossings, so the reference's output must hold 10 uA down to 0.86 V below a 1.62 V supply |
+| LP | input | 1.8 V CMOS, high selects the low-power mode. It acts only while EN is high, and while EN is high a weak pull-down of 2 to 4 uA holds a floating pin in the full mode. With EN low the pin draws no current at any level |
 
 The IREF range is from `iref_v` of the `ac` testbench on the schematic, fed by the pfet mirror of `benches/environment.spice`.
 
