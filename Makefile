@@ -164,6 +164,7 @@ datasheet: touchstone
 		> build/datasheet/wake.log 2>&1 & wake=$$!; \
 	status=0; \
 	$(DATASHEET) sweep --corner $(RECORDED_CORNERS) --samples 0 -j 2 --out build/datasheet/sweep || status=1; \
+	$(DATASHEET) sweep --corner $(RECORDED_CORNERS) --samples 0 --at lp=1 -j 2 --out build/datasheet/sweep_lp || status=1; \
 	$(DATASHEET) twotone --corner tt --samples 0 --out build/datasheet/twotone || status=1; \
 	$(DATASHEET) twotone_levels --corner tt --samples 0 --out build/datasheet/twotone_levels || status=1; \
 	$(DATASHEET) compression --corner tt --samples 0 --out build/datasheet/compression || status=1; \

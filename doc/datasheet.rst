@@ -1,7 +1,7 @@
 pumice-boost datasheet
 ======================
 
-pumice-boost is a low-noise amplifier for the 401 to 406 MHz MedRadio band on the 1.8 V devices of the sky130A PDK. It is an inductorless common-gate stage whose input transconductance is boosted by a current-reuse CMOS inverter, followed by a source follower that drives a passive mixer. It is the front end of the wake-up radio of an implant sensor chip. It switches off to about a nanoampere when EN is low, and it is back at full gain within a microsecond of EN rising.
+pumice-boost is a low-noise amplifier for the 401 to 406 MHz MedRadio band on the 1.8 V devices of the sky130A PDK. It is an inductorless common-gate stage whose input transconductance is boosted by a current-reuse CMOS inverter, followed by a source follower that drives a passive mixer. It is the front end of the wake-up radio of an implant sensor chip. It switches off to about a nanoampere when EN is low, and it is back at full gain within 0.4 us of EN rising. A low-power mode, selected by the LP pin, runs it on 1.58 mW at tt in place of 2.85 mW, at 5.2 dB of noise figure and 19.6 dB of gain.
 
 The figures on this page are simulations. Every one comes from the extracted lna_core (Magic's extraction of ``layout/lna_core.tcl`` with its capacitances) with the xschem netlists of lna_bias, lna_ctrl and lna_power, unless the source column names the model. The design review and the design failures behind the figures are in ``doc/design_review.rst`` and ``doc/failures.rst``.
 
@@ -39,6 +39,10 @@ Pins
      - input
      - 10 uA, pin at 0.68 to 0.76 V
      - bias current pushed in from VDD by the chip's reference, which may be off in power-down
+   * - LP
+     - input
+     - 0 V or VDD, CMOS
+     - high selects the low-power mode while EN is high; a pull-down of 2 to 4 uA, on only while EN is high, holds a floating pin in the full mode; no current at any level while EN is low
 
 Operating conditions
 --------------------
@@ -82,7 +86,12 @@ The process corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors 
 Parameters
 ----------
 
-The source column names the testbench and the run. *signoff sim* is one ``signoff sim signoff/pumice_boost.toml TESTBENCH`` at the five corners on the present design, with the mismatch samples where the row asks for them. *make datasheet* and *make model-fit* are the runs of those targets on the same design. Every figure is from the extraction, and the model rows compare the model with it.
+The source column names the testbench and the run. *signoff run* is one ``signoff run signoff/pumice_boost.toml`` on the final circuit, which runs each testbench at the five corners, with the mismatch samples where a row asks for them. *make datasheet*, *make touchstone* and *make model-fit* are the runs of those targets on the same circuit. Every figure is from the extraction, and the model rows compare the model with it.
+
+Full mode
+~~~~~~~~~
+
+LP low.
 
 .. list-table::
    :header-rows: 1
@@ -99,66 +108,66 @@ The source column names the testbench and the run. *signoff sim* is one ``signof
      - Status
    * - Voltage gain
      - lowest over 401 to 406 MHz, RFIN to the baseband load
-     - 20.77
-     - 25.01
-     - 25.01
+     - 20.69
+     - 24.95
+     - 24.95
      - at least 15
      - dB
-     - signoff sim, ac
+     - signoff run, ac
      - met
    * - S11
      - highest over 401 to 406 MHz
-     - -27.5
-     - -21.2
-     - -19.2
+     - -27.8
+     - -21.3
+     - -19.1
      - at most -8
      - dB
-     - signoff sim, ac
+     - signoff run, ac
      - met
    * - Noise figure
      - 403 MHz, .noise, source at 290 K
-     - 3.72
-     - 3.72
-     - 4.82
+     - 3.73
+     - 3.73
+     - 4.84
      - at most 5
      - dB
-     - signoff sim, noise
+     - signoff run, noise
      - met
    * - Noise figure, stretch
      - 403 MHz, tt
-     - 
-     - 3.72
-     - 
+     -
+     - 3.73
+     -
      - at most 4
      - dB
-     - signoff sim, noise
+     - signoff run, noise
      - stretch, met
    * - IIP3
      - tones at 402 and 404 MHz, -40 and -35 dBm
-     - -18.64
-     - -18.02
-     - -16.59
+     - -18.80
+     - -18.22
+     - -16.72
      - at least -20
      - dBm
-     - twotone, make model-fit
+     - signoff run, twotone
      - met
    * - Input 1 dB compression point
      - single tone at 403 MHz, tt, available power
-     - 
-     - -27.50
-     - 
-     - 
+     -
+     - -27.67
+     -
+     -
      - dBm
-     - compression, runs/datasheet.toml
+     - compression, make datasheet
      - information
    * - Input 1 dB compression point, model
      - the same sweep on the ``pumice_boost_tt`` card
-     - 
-     - -26.97
-     - 
-     - 
+     -
+     - -27.16
+     -
+     -
      - dBm
-     - compression_model, runs/datasheet.toml
+     - compression_model, make datasheet
      - information
    * - Wake-up time
      - EN rising until the gain stays within 1 dB, slower of two start states
@@ -167,88 +176,88 @@ The source column names the testbench and the run. *signoff sim* is one ``signof
      - 0.37
      - at most 2
      - us
-     - wake, signoff sim
+     - signoff run, wake
      - met
    * - Gain after wake-up
      - -50 dBm tone at 403 MHz, settled
-     - 20.79
-     - 25.03
-     - 25.03
+     - 20.69
+     - 24.96
+     - 24.96
      - at least 15
      - dB
-     - wake, make datasheet
+     - signoff run, wake
      - met
    * - Power-down current
      - EN low, reference off
-     - 0.25
-     - 0.48
-     - 1.63
+     - 0.27
+     - 0.51
+     - 2.05
      - at most 200
      - nA
-     - signoff sim, supply
+     - signoff run, supply
      - met
    * - Active power
      - tt, 1.8 V, reference on
-     - 
+     -
      - 2.847
-     - 
+     -
      - at most 3
      - mW
-     - signoff sim, supply
+     - signoff run, supply
      - met
    * - Active power, mismatch
      - tt, 30 samples
-     - 2.748
-     - 2.839
-     - 2.953
+     - 2.762
+     - 2.854
+     - 2.951
      - at most 3, every sample
      - mW
-     - supply, make datasheet
+     - signoff run, supply
      - met
    * - Active power, mean plus 3 sigma
      - tt, 30 samples
-     - 
-     - 2.968
-     - 
+     -
+     - 2.969
+     -
      - at most 3, design target
      - mW
      - supply, make datasheet
      - met
    * - Gain, mismatch
      - tt, 30 samples
-     - 24.61
-     - 
-     - 25.23
+     - 24.54
+     -
+     - 25.26
      - at least 15
      - dB
-     - signoff sim, ac
+     - signoff run, ac
      - met
    * - S11, mismatch
      - tt, 30 samples
-     - -23.4
-     - 
-     - -20.2
+     - -24.0
+     -
+     - -19.5
      - at most -8
      - dB
-     - signoff sim, ac
+     - signoff run, ac
      - met
    * - Noise figure, mismatch
      - tt, 30 samples
-     - 3.68
-     - 
-     - 3.79
+     - 3.67
+     -
+     - 3.80
      - at most 5
      - dB
-     - signoff sim, noise
+     - signoff run, noise
      - met
    * - Loop gain margin
      - gm-boost loop, injection at M1's gate
      - 31.3
-     - 55.2
-     - 56.6
+     - 55.1
+     - 56.5
      - at least 10
      - dB
-     - signoff sim, loop
+     - signoff run, loop
      - met
    * - Loop phase margin
      - gm-boost loop, injection at M1's gate
@@ -257,68 +266,68 @@ The source column names the testbench and the run. *signoff sim* is one ``signof
      - 69.0
      - at least 45
      - deg
-     - signoff sim, loop
+     - signoff run, loop
      - met
    * - Start-up time
      - 10 us supply ramp with EN, supply current within 2 %
      - 0.00
      - 0.00
-     - 1.11
+     - 1.19
      - at most 2
      - us
-     - signoff sim, startup
+     - signoff run, startup
      - met
    * - Inverter current
      - M2 and M3
      - 0.374
      - 0.880
-     - 0.918
+     - 0.914
      - 0.8 to 1.0, project row
      - mA
-     - signoff sim, ac
+     - signoff run, ac
      - out of reach at ss_cold
    * - Inverter current spread
      - sigma/mean, tt, 30 samples
-     - 
-     - 0.015
-     - 
+     -
+     - 0.013
+     -
      - at most 0.035
-     - 
-     - signoff sim, ac
+     -
+     - signoff run, ac
      - met
    * - Common-gate current spread
      - sigma/mean, tt, 30 samples
-     - 
-     - 0.018
-     - 
+     -
+     - 0.021
+     -
      - at most 0.05
-     - 
-     - signoff sim, ac
+     -
+     - signoff run, ac
      - met
    * - Follower current spread
      - sigma/mean, tt, 30 samples
-     - 
-     - 0.031
-     - 
+     -
+     - 0.023
+     -
      - at most 0.05
-     - 
-     - signoff sim, ac
+     -
+     - signoff run, ac
      - met
    * - Gain into 50 ohm (S21)
      - 403 MHz, ports referred to 50 ohm
-     - 11.26
-     - 14.67
-     - 14.67
-     - 
+     - 11.23
+     - 14.65
+     - 14.65
+     -
      - dB
      - sparameters, make touchstone
      - information
    * - Output match (S22)
      - 403 MHz
-     - -7.27
-     - -6.64
-     - -5.53
-     - 
+     - -7.32
+     - -6.67
+     - -5.57
+     -
      - dB
      - sparameters, make touchstone
      - information
@@ -326,8 +335,8 @@ The source column names the testbench and the run. *signoff sim* is one ``signof
      - 403 MHz, 50 ohm source at 290 K, 50 ohm at port 2
      - 3.53
      - 3.53
-     - 4.60
-     - 
+     - 4.62
+     -
      - dB
      - sparameters, make touchstone
      - information
@@ -336,18 +345,18 @@ The source column names the testbench and the run. *signoff sim* is one ``signof
      - 0.68
      - 0.71
      - 0.75
-     - 
+     -
      - V
-     - signoff sim, ac
+     - signoff run, ac
      - information
    * - Model gain error
      - 403 MHz, model against the extraction
-     - 0.031
-     - 0.063
-     - 0.081
+     - 0.036
+     - 0.070
+     - 0.088
      - at most 1
      - dB
-     - signoff sim, model
+     - signoff run, model
      - met
    * - Model reflection error
      - 403 MHz, distance of the reflection coefficients
@@ -355,8 +364,8 @@ The source column names the testbench and the run. *signoff sim* is one ``signof
      - 0.0004
      - 0.0016
      - at most 0.03
-     - 
-     - signoff sim, model
+     -
+     - signoff run, model
      - met
    * - Model noise-figure error
      - 403 MHz
@@ -365,14 +374,179 @@ The source column names the testbench and the run. *signoff sim* is one ``signof
      - 0.014
      - at most 0.3
      - dB
-     - signoff sim, model
+     - signoff run, model
      - met
 
-The same ``signoff sim`` of ``ac`` and ``noise`` also drew 30 mismatch samples at each of the other four corners. The worst noise figure of those 150 samples is 4.92 dB, at ff_hot_1v62, and the gain and S11 rows hold in every sample. The mismatch rows of the specification apply at tt.
+The mismatch rows of the specification apply at tt. The two compression rows are from the ``compression`` and ``compression_model`` testbenches that ``make datasheet`` runs at tt. The active power row applies at tt. At the other corners the same ``supply`` runs give 1.69 mW (ss_cold), 3.25 mW (ff_hot), 2.48 mW (ss_hot) and 2.54 mW (ff_hot_1v62).
 
-The two compression rows are from one ``signoff sim runs/datasheet.toml compression --corner tt`` on the extracted core and one of ``compression_model``, the testbenches that ``make datasheet`` runs at tt.
+Low-power mode
+~~~~~~~~~~~~~~
 
-The active power row applies at tt. At 1.98 V the active power is 3.25 mW at ff_hot and 3.21 mW at tt (``make model-fit``, supply testbench on its grid).
+LP high while EN is high. The mode turns off 44 of the 84 units of M4, 6 of the 31 units of M5 and 19 of the 34 units of M7 at their gates. Its limits are the project's: gain and S11 as in the specification at every corner, 5 dB of noise figure, -22 dBm of IIP3 and 1.6 mW at tt, 1.7 mW in every mismatch sample, and the power-down current, the wake-up and the mode switch as in the full mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 22 7 7 7 10 6 14 7
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Unit
+     - Source
+     - Status
+   * - Voltage gain
+     - lowest over 401 to 406 MHz
+     - 15.53
+     - 19.61
+     - 19.61
+     - at least 15
+     - dB
+     - signoff run, ac
+     - met
+   * - S11
+     - highest over 401 to 406 MHz
+     - -15.0
+     - -15.0
+     - -9.8
+     - at most -8
+     - dB
+     - signoff run, ac
+     - met
+   * - Noise figure
+     - 403 MHz, tt
+     -
+     - 5.18
+     -
+     - at most 5
+     - dB
+     - signoff run, noise
+     - unmet, out of reach
+   * - Noise figure, every corner
+     - 403 MHz, printed
+     - 5.05
+     - 5.18
+     - 6.82
+     -
+     - dB
+     - signoff run, noise
+     - information
+   * - IIP3
+     - tones at 402 and 404 MHz, tt
+     -
+     - -21.14
+     -
+     - at least -22
+     - dBm
+     - signoff run, twotone
+     - met
+   * - IIP3, every corner
+     - tones at 402 and 404 MHz
+     - -21.57
+     - -21.14
+     - -18.82
+     -
+     - dBm
+     - twotone, make model-fit
+     - information
+   * - Wake-up time
+     - EN rising, LP high, tt and ss_hot
+     -
+     - 0.30
+     - 0.40
+     - at most 2
+     - us
+     - signoff run, wake
+     - met
+   * - Wake-up time, every corner
+     - EN rising, LP high
+     - 0.27
+     - 0.30
+     - 0.40
+     -
+     - us
+     - wake, make model-fit
+     - information
+   * - Gain after wake-up
+     - -50 dBm tone at 403 MHz, settled, every corner
+     - 15.54
+     - 19.63
+     - 19.63
+     -
+     - dB
+     - wake, make model-fit
+     - information
+   * - Supply current after wake-up
+     - settled, tt and ss_hot
+     - 0.859
+     - 0.878
+     - 0.878
+     - at most 1
+     - mA
+     - signoff run, wake
+     - met
+   * - Power-down current
+     - EN low, LP high, reference off
+     - 0.27
+     - 0.51
+     - 2.09
+     - at most 200
+     - nA
+     - signoff run, supply
+     - met
+   * - Active power
+     - tt, 1.8 V
+     -
+     - 1.581
+     -
+     - at most 1.6
+     - mW
+     - signoff run, supply
+     - met
+   * - Active power, every corner
+     - reference on
+     - 1.151
+     - 1.581
+     - 1.787
+     -
+     - mW
+     - signoff run, supply
+     - information
+   * - Active power, mismatch
+     - tt, 30 samples
+     - 1.525
+     - 1.585
+     - 1.637
+     - at most 1.7, every sample
+     - mW
+     - signoff run, supply
+     - met
+   * - Mode switch
+     - LP edge while EN is high until the gain stays within 1 dB of the new mode's, slower edge, tt, ss_hot and ss_cold
+     - 0.30
+     - 0.30
+     - 0.45
+     - at most 2
+     - us
+     - signoff run, mode_switch
+     - met
+   * - Model gain error
+     - 403 MHz, the model's LP high
+     - 0.099
+     - 0.099
+     - 0.195
+     - at most 1
+     - dB
+     - signoff run, model
+     - met
+
+The noise figure at tt misses 5 dB by 0.18 dB. The 5 dB point lies about 0.04 mW above the 1.6 mW row on the extraction, and three recorded attempts in ``doc/attempts/`` (the share of the switched units, a trim of R_OUT, and half the reference) did not close it, so the row stays unmet in ``signoff/pending``. The mode is not meant for the hot corners, where its noise figure is 6.5 to 6.8 dB. The rows marked *information* are printed, and no row holds them. Where the source is *make model-fit*, the figure comes from the low-power runs of that target's ``twotone`` and ``wake`` testbenches at the five corners.
+
+In the mode switch, the gain is back within 1 dB of the low-power gain 0.099, 0.124 and 0.273 us after LP rises and of the full gain 0.298, 0.397 and 0.447 us after it falls, at tt, ss_hot and ss_cold. Each LP edge fires PRC, which precharges VBP, VBN, VBF and VB1 for 151 to 206 ns and shorts R_G, and the switched gate lines break before they make.
+
+With EN low, LP at any level draws no current: with LP at half the supply the power-down current is 0.27 to 2.07 nA over the five corners (``doc/recorded_runs.rst``). With EN high, a level between the rails is no valid input.
 
 Typical curves
 --------------
@@ -395,7 +569,11 @@ Typical curves
 
 .. figure:: datasheet_power.png
 
-   Active power at 1.8 V in 30 mismatch samples at tt (``make datasheet``, ``supply``).
+   Active power at 1.8 V in 30 mismatch samples at tt, in the full mode and in the low-power mode, with the limit of every sample (``make datasheet``, ``supply``).
+
+.. figure:: datasheet_low_power.png
+
+   Gain from RFIN to the baseband load and noise figure from ``.noise`` with the source at 290 K, 300 to 500 MHz, at the five corners in the low-power mode (``make datasheet``, ``sweep`` with ``--at lp=1``). The band is shaded.
 
 .. figure:: datasheet_smith.png
 
@@ -423,7 +601,7 @@ Model
    pre_osdi build/model/pumice_boost.osdi
    .endc
 
-The model contains an input admittance, a gain with one pole and a bounded third-order term (a tanh with the cubic's intercept) behind the follower's output impedance, white input noise, a wake-up from EN built on an internal node, which rises with its time constant and falls within nanoseconds, and the supply current on and off. It turns off below a supply of about 1.35 V, and its EN threshold is half of VDD. Its input 1 dB compression point at tt is 0.53 dB above the core's, and above that point it compresses less than the core (``doc/model.rst``). ``doc/model.rst`` gives its equations and parameters. The cards are generated by ``make model-fit`` from runs of the extracted core on a grid of 1.62, 1.8 and 1.98 V and -20, 27 and 85 C at each process corner, with IIP3 and wake-up at the five corners. The fit's residuals, model minus transistors, were at most 0.049 dB of gain, 0.0019 in the reflection coefficient and 0.021 dB of noise figure over the grid, and zero for IIP3 and wake-up at their five corners, through which the trends pass. Note that the model's input noise current is zero, so its noise figure holds for a 50 ohm source only.
+The model contains an input admittance, a gain with one pole and a bounded third-order term (a tanh with the cubic's intercept) behind the follower's output impedance, white input noise, a wake-up from EN built on an internal node, which rises with its time constant and falls within nanoseconds, and the supply current on and off. It turns off below a supply of about 1.35 V, and its EN threshold is half of VDD. Its input 1 dB compression point at tt is 0.51 dB above the core's, and above that point it compresses less than the core (``doc/model.rst``). ``doc/model.rst`` gives its equations and parameters. The cards are generated by ``make model-fit`` from runs of the extracted core on a grid of 1.62, 1.8 and 1.98 V and -20, 27 and 85 C at each process corner, with IIP3 and wake-up at the five corners. The fit's residuals, model minus transistors, were at most 0.046 dB of gain, 0.0019 in the reflection coefficient and 0.021 dB of noise figure over the grid in the full mode and 0.092 dB, 0.0014 and 0.041 dB in the low-power mode, and zero for IIP3 and wake-up at their five corners, through which the trends pass. Note that the model's input noise current is zero, so its noise figure holds for a 50 ohm source only.
 
 Out of reach
 ------------
@@ -431,3 +609,5 @@ Out of reach
 The inverter current misses the project's own row of 0.8 to 1.0 mA at ss_cold (0.374 mA), where M2 and M3 need about 1.57 V at their trip point at 1.62 V and -20 C, so the current source M4 leaves saturation. Five recorded attempts (wider devices, forward body bias, both, and low-threshold devices) either missed the row or broke the noise target at the hot end, the best being 0.88 mA with M2 and M3 as low-threshold devices at 4.66 dB of noise figure at ff_hot_1v62 on the schematic. The gain, match and noise rows hold at ss_cold. The row lists the five records in ``doc/attempts/`` as out of reach, is printed as unmet and stays in ``signoff/pending``.
 
 The schematic design targets of at most 4.5 dB of noise figure and at least -18.5 dBm of IIP3 are missed by 0.07 dB since M4 and M7 were cut for the active power under mismatch, and stay listed in ``signoff/pending``. The rows of the specification (5 dB and -20 dBm) hold at every corner and crossing.
+
+The noise figure of the low-power mode at tt misses 5 dB: 5.18 dB at 1.581 mW, against the mode's 1.6 mW row. Three recorded attempts in ``doc/attempts/`` (the share of the switched units, a longer R_OUT in the mode, and half the reference) either missed 5 dB or broke the power row. The row is printed as unmet and stays in ``signoff/pending``.

@@ -211,7 +211,7 @@ The Verilog-A model with its committed cards, the model testbench, the Touchston
      - degrades the model at large signal
      - The gain term is A_v (V_3/sqrt(3)) tanh(sqrt(3) v_in/V_3), with the same first- and third-order terms, so IIP3 is unchanged and the output saturates. A single-tone sweep (``benches/datasheet/compression.sp``, ``pumice.compression``) gives the input 1 dB compression point, and ``pumice.model_deck`` runs the plain testbenches on the model.
      - ``compression``, ``compression_model``, ``twotone_levels`` and ``twotone_levels_model`` in ``runs/datasheet.toml``, the datasheet's compression rows, and ``tests/test_model.py`` and ``tests/test_compression.py``
-     - Input 1 dB compression point -27.50 dBm on the core and -26.97 dBm on the model, against -27.67 dBm with the cubic, whose gain fell to -27.8 dB at -18 dBm. At -25 dBm per tone the weaker fundamental is -19.18 dBm on the core, -17.26 dBm on the model and -21.79 dBm with the cubic (``signoff sim runs/datasheet.toml`` of the four testbenches, ``doc/model.rst``)
+     - Input 1 dB compression point -27.50 dBm on the core and -26.97 dBm on the model, against -27.67 dBm with the cubic, whose gain fell to -27.8 dB at -18 dBm; on the final circuit -27.67 dBm on the core and -27.16 dBm on the model (``make datasheet``). At -25 dBm per tone the weaker fundamental is -19.18 dBm on the core, -17.26 dBm on the model and -21.79 dBm with the cubic (``signoff sim runs/datasheet.toml`` of the four testbenches, ``doc/model.rst``)
    * - DR26
      - The wake-up state fell as slowly as it rose (tau of 134 ns at tt), so a 5 ns EN low pulse moved the model's gain by 0.3 dB, while the core re-arms its precharge and takes 0.30 us to come back within 1 dB.
      - degrades the model at a mode change
@@ -257,28 +257,28 @@ The low-power mode was planned as a seventh port LP that turns off part of the u
      - blocks the low-power rows
      - The mode keeps the specification's 5 dB at tt, holds the power at 1.6 mW nominal and 1.7 mW in every mismatch sample, and trades IIP3 down to -22 dBm at tt. It turns off 44 of the 84 units of M4, 19 of the 34 units of M7 and 6 of the 31 units of M5, chosen from 26 sets tried on copies of the extraction. The extraction cost 0.33 to 0.45 dB in this mode, not 0.22 dB, so the noise figure row is out of reach with three records.
      - ``gain_lp``, ``s11_lp``, ``nf_lp``, ``nf_lp_corners`` (printed), ``iip3_lp``, ``power_lp`` and ``power_lp_mismatch``
-     - FIGURE_DR30
+     - At tt, 1.581 mW, 5.18 dB of noise figure (unmet, in ``signoff/pending`` with three records) and -21.14 dBm of IIP3. Mismatch: 1.525 to 1.637 mW, mean 1.585 mW, sigma 0.022 mW. Gain 15.53 to 19.61 dB and S11 -15.01 to -9.83 dB over the five corners, noise figure 5.05 (ss_cold) to 6.82 dB (ff_hot_1v62), all from ``signoff run signoff/pumice_boost.toml``.
    * - DR31
      - signoff puts an ``at`` value of a command testbench into ``$SIGNOFF_HEADER``, which comes before ``benches/environment.spice``, so a default ``lp`` in the environment would run every low-power row of a command testbench in the full mode. A model whose mode its card chose would pass with a dead pin.
      - hides a fault
      - The environment has no ``lp``. Each plain testbench sets ``.param lp=0`` and drives LP from ``vlp lp_source 0 {lp*vdd}`` through 500 ohm. Each command testbench sets ``lp`` from ``SIGNOFF_LP`` after the environment (``pumice.command_bench.low_power``). The wake-up testbench prints its settled supply current, and a row holds it under 1.0 mA. The model reads its LP pin, and one card per process carries both modes.
      - ``tests/test_low_power_decks.py`` on the decks of every command testbench, ``wake_supply_lp`` and ``model_gain_lp``
-     - FIGURE_DR31
+     - Settled supply current of the low-power wake-up run 0.878 mA at tt and 0.859 mA at ss_hot, against 1.0 mA and 1.580 mA in the full mode (``mode_switch`` at tt). Model gain error with LP high 0.099 to 0.195 dB. The planted fault ``tests/faults/lp_ignored.patch``, with the LP input of lna_ctrl tied to VSS, is caught. All from ``signoff run signoff/pumice_boost.toml``.
    * - DR32
      - An LP pin held high or floating while EN is low was not checked. A 1 Mohm pull-down on LP held high would draw 1.98 uA, and an ungated inverter on a mid-rail LP tens of uA, which cancel the mode's saving of about 170 nA.
      - blocks power_down
      - LP enters lna_ctrl through a NAND with EN whose nfet stack is open while EN is low (M30 to M33). The default pull-down, two nfets of 0.42/10 um gated by EN, draws 2 to 4 uA only while EN is high. Every device that is off in power-down with the supply across it is a pfet of L = 0.5 um or a stack of two (``doc/failures.rst``).
      - ``power_down_lp`` at every corner, ``ctrl_mode``, and LP at VDD/2 in ``make recorded``
-     - FIGURE_DR32
+     - Power-down with LP high 0.27 to 2.09 nA over the five corners (``signoff run signoff/pumice_boost.toml``), and with LP at half the supply 0.27 to 2.07 nA (``doc/recorded_runs.rst``), against 200 nA. lna_ctrl alone in sleep: 0.16 to 0.85 nA with LP high, 0.06 to 0.80 nA with LP at half the supply (``ctrl_mode`` at the five corners).
    * - DR33
      - The switched gates of M4, held at VDD, rejoin VBP and kick it toward VDD by about 0.3 V, with no precharge, because PRE fires only on EN edges.
      - degrades the mode switch
      - lna_ctrl fires PRC on each LP edge while EN is high, from two re-armable RC one-shots, one for each edge, built like the EN one-shot. PRC drives the precharge of VBP, VBN, VBF and VB1 and shorts R_G. PRE alone still drives the R_F switch and the clamps. VBN is precharged too, because the mode also switches units of M5. The switched gate lines VBPS, VBNS and VBFS are joined to their lines or pulled to their rails by a pair of cross-coupled NOR gates, so that JOIN falls before PULL rises and the reverse.
      - ``mode_switch`` at tt, ss_hot and ss_cold, and ``ctrl_mode``
-     - FIGURE_DR33
+     - Back within 1 dB of the new mode's gain after 0.099, 0.124 and 0.273 us when LP rises and 0.298, 0.397 and 0.447 us when it falls, at tt, ss_hot and ss_cold (``signoff run signoff/pumice_boost.toml``), against 2 us. PRC 151 to 206 ns and 0.7 to 1.8 ns between JOIN and PULL (``ctrl_mode`` at the five corners).
    * - DR34
      - The wake-up testbench took about 90 of 157 CPU-minutes, and the low-power rows and the mode switch would take CI to about 230 CPU-minutes, over the 2-core budget.
      - degrades CI
      - The wake-up runs end 4 us after EN, with the final window of 1 us and the guard of 2 us kept, and step at 80 ps, which still gives 31 points a period of the tone. The mode switch starts from the enabled operating point and takes both edges in one run of 8.2 us at 80 ps. The low-power wake-up rows run at tt and ss_hot only.
      - CI's time, bench by bench, in the closing note of the change
-     - FIGURE_DR34
+     - ``signoff run signoff/pumice_boost.toml`` took 31 min 13 s on 8 cores and 189 CPU-minutes. One wake-up corner at tt took 14.8 CPU-minutes against 21.0 with the runs to 6 us, and one mode-switch run about 10 CPU-minutes.

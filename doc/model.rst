@@ -162,7 +162,7 @@ In signoff, ``[spice] osdi = ["build/model/pumice_boost.osdi"]`` in the configur
 
 You select the mode with the LP pin, as on the IP: LP at VDD selects the low-power mode and LP at VSS the full mode. The model switches at half of V(VDD), over about 0.2 V, and a level in between blends the two parameter sets. The card is the same in both modes, so you never choose a card by mode. The testbenches drive LP from the parameter ``lp`` (0 or 1) through ``vlp lp_source 0 {lp*vdd}``, and ``signoff sim ... --at lp=1`` runs one in the low-power mode.
 
-The committed cards were fitted before the IP had its LP pin, so they hold no ``_lp_`` twins, and every twin takes its full-mode coefficient. Until the next ``make model-fit`` writes them, the committed cards give the full mode at either LP level, so a low-power run of the ``model`` testbench compares the full-mode model with the low-power transistors. The fixed parameters above stay as they are, and the next fit writes every ``_lp_`` twin of the fourteen fitted quantities.
+The committed cards carry both sets: every ``_lp_`` twin of the fourteen fitted quantities was written by ``make model-fit`` on the final circuit, so the LP pin moves the model as it moves the IP. The fixed parameters above are the same in both modes.
 
 Fit
 ---
@@ -181,7 +181,7 @@ It runs ``signoff sim runs/model_fit.toml`` for four testbenches, each once in t
 
 ``pumice.model_fit`` then reads every run, fits the trends of each mode apart and writes both sets into each card. It takes a run's mode from the name that signoff gives it (``fit_tt_1v8_27_lp_1.0`` for ``--at lp=1``). It prints the residuals, model minus transistors, at every point in both modes, and refuses a missing, garbled or incomplete run, a testbench with no runs in one of the modes, and a corner that was run in one mode only, so it never writes a card with one mode. Note that ``make model-fit`` doubles the testbench time of the fit, most of it in ``wake``. The small-signal residuals are computed from the fitted quantities in the measured environment, and the ``model`` testbench checks them in simulation. The IIP3 and wake-up residuals are zero by construction at these five corners, since each trend passes through its one or two points.
 
-The committed cards come from ``make model-fit MODEL_FIT_JOBS=3`` on the present design (84 units in M4, 34 in M7, the R_F precharge switch), run beside other work. The testbenches took 44 minutes. The fit step then stopped, because it looked for the wake-up figure in a deck's log while ``wake`` had become a command testbench, and after that was mended it was run again alone on the same runs (``python -m pumice.model_fit build/model_fit``). On an earlier design the testbenches took 1.5 minutes for ``model_data``, 6.6 minutes for the supply testbench and 11 minutes for ``twotone``, one simulation at a time, and 8 to 10 minutes a corner for ``wake``. The worst residuals over the grid are 0.049 dB of gain (ff, 1.62 V, -20 C), 0.0019 in the reflection coefficient (ff, 1.62 V, 27 C) and 0.021 dB of noise figure (ff, 1.98 V, -20 C).
+The committed cards come from one ``make model-fit`` on the final circuit, with the low-power mode. Its testbenches took 55 minutes and 274 CPU-minutes on 8 cores, with two simulations at a time, at a time when the Makefile ran the low-power ``twotone`` and ``wake`` twice, once by ``--at lp=0,1`` and once on their own. The fit step then refused the doubled runs, as it should, and after the second copy of each was removed it was run again alone on the same runs (``python -m pumice.model_fit build/model_fit``); the Makefile now runs each testbench once with ``--at lp=0,1``. On an earlier design the testbenches took 1.5 minutes for ``model_data``, 6.6 minutes for the supply testbench and 11 minutes for ``twotone``, one simulation at a time, and 8 to 10 minutes a corner for ``wake``. The worst residuals over the grid are, in the full mode, 0.046 dB of gain (ff, 1.62 V, -20 C), 0.0019 in the reflection coefficient (ff, 1.62 V, 27 C) and 0.021 dB of noise figure (ff, 1.98 V, -20 C), and in the low-power mode 0.092 dB of gain (tt, 1.62 V, -20 C), 0.0014 in the reflection coefficient (ff, 1.62 V, 27 C) and 0.041 dB of noise figure (tt, 1.8 V, -20 C).
 
 Comparison with the transistors
 -------------------------------
@@ -230,7 +230,7 @@ The fit passes each trend through its grid points, so a fit that swings between 
      - 1.7 V, 10 C
      - ``model_gain_between_ff``, ``model_s11_between_ff``, ``model_nf_between_ff``
 
-Each point costs one run of the ``model`` testbench, 9 to 12 s of CPU time, both sides together. The figures below are from ``signoff sim signoff/pumice_boost.toml model`` at tt, ss_cold, ff_hot, ss_hot and ff_hot_1v62 (``-j 1``, run folders ``build/h-model/between_tt``, ``between_ss_cold``, ``between_ff_hot`` and ``model_rest``) on the present design with the committed cards. Note that ``signoff sim`` runs every ``at`` of the testbench's rows at each corner it is given, so the point of each card is taken from the run at that card's corner. Each run's ``header.spice`` sets the point's ``.temp`` and ``vdd``.
+Each point costs one run of the ``model`` testbench, 9 to 12 s of CPU time, both sides together. The figures below are from one ``signoff run signoff/pumice_boost.toml`` on the final circuit with the committed cards, which runs the ``model`` testbench at the five corners in both modes and at the three points. The rows with LP high are those of ``model_gain_lp``, whose reflection and noise-figure errors are printed by the same runs and held by no row. Each point's ``header.spice`` sets its ``.temp`` and ``vdd``.
 
 .. list-table::
    :header-rows: 1
@@ -241,45 +241,70 @@ Each point costs one run of the ``model`` testbench, 9 to 12 s of CPU time, both
      - S11 error
      - NF error (dB)
    * - tt
-     - 25.04
-     - 0.063
+     - 24.98
+     - 0.070
      - 0.0004
      - 0.001
    * - ss_cold
-     - 23.16
-     - 0.052
+     - 23.09
+     - 0.056
      - 0.0004
      - 0.001
    * - ff_hot
-     - 21.86
-     - 0.063
+     - 21.79
+     - 0.078
      - 0.0016
-     - 0.013
+     - 0.014
    * - ss_hot
-     - 24.28
-     - 0.031
+     - 24.20
+     - 0.036
      - 0.0003
      - 0.001
    * - ff_hot_1v62
-     - 20.79
-     - 0.081
+     - 20.71
+     - 0.088
      - 0.0003
      - 0.014
+   * - tt, LP high
+     - 19.66
+     - 0.099
+     - 0.0004
+     - 0.014
+   * - ss_cold, LP high
+     - 19.55
+     - 0.108
+     - 0.0004
+     - 0.000
+   * - ff_hot, LP high
+     - 16.54
+     - 0.131
+     - 0.0011
+     - 0.026
+   * - ss_hot, LP high
+     - 18.08
+     - 0.178
+     - 0.0004
+     - 0.003
+   * - ff_hot_1v62, LP high
+     - 15.56
+     - 0.195
+     - 0.0002
+     - 0.016
    * - tt card, 1.9 V, 60 C
-     - 24.32
-     - 0.060
+     - 24.26
+     - 0.070
      - 0.0010
      - 0.002
    * - ss card, 1.7 V, 0 C
-     - 26.16
-     - 0.389
-     - 0.0185
+     - 26.09
+     - 0.396
+     - 0.0186
      - 0.194
    * - ff card, 1.7 V, 10 C
-     - 23.64
-     - 0.111
-     - 0.0014
-     - 0.010
+     - 23.58
+     - 0.116
+     - 0.0013
+     - 0.009
 
 The point of the ss card lies next to ss_cold, where the inverter current falls away (design review DR14), and the biquadratic between the grid lines follows that fall only roughly there. It is the closest of the nine rows to its limit, with 0.11 dB of noise figure to spare.
 
@@ -312,9 +337,9 @@ The model also runs in the project's plain transient testbenches, through the co
      - ``benches/startup.sp``
      - ``pumice.startup``
 
-The figures below compare the ``pumice_boost_tt`` card with the extracted core at tt, each from one ``signoff sim`` of the testbench named. The column "model before" is the model's deck of the same run with the module of commit a3bcc3a, before the tanh, the fast fall and the supply factor, compiled apart and run by hand.
+The figures below compare the ``pumice_boost_tt`` card with the extracted core of the final circuit at tt, each from the run of the testbench named in ``make datasheet`` (run folders ``build/datasheet/twotone_levels``, ``twotone_levels_model``, ``compression`` and ``compression_model``), with the committed cards. The column "model before" is from an earlier run, on the design before the low-power mode: the model's deck with the module of commit a3bcc3a, before the tanh, the fast fall and the supply factor, compiled apart and run by hand with that design's cards. It shows what the change mended, and its small-signal figures differ from the present ones by the refit.
 
-The two-tone levels are from ``twotone_levels`` and ``twotone_levels_model`` (run folders ``build/h-model/levels_core`` and ``levels_model``). The output powers are those of the weaker fundamental and the stronger IM3 tone into the 1 kohm load:
+The output powers of the two-tone levels are those of the weaker fundamental and the stronger IM3 tone into the 1 kohm load:
 
 .. list-table:: Two-tone output powers at tt (dBm)
    :header-rows: 1
@@ -327,28 +352,28 @@ The two-tone levels are from ``twotone_levels`` and ``twotone_levels_model`` (ru
      - IM3, model
      - IM3, model before
    * - -45 dBm
-     - -33.78
+     - -33.83
+     - -33.92
      - -33.85
-     - -33.85
-     - -88.07
-     - -87.81
+     - -87.76
+     - -87.49
      - -87.70
    * - -30 dBm
-     - -20.57
-     - -20.21
+     - -20.72
+     - -20.33
      - -20.63
-     - -41.77
-     - -45.84
+     - -41.46
+     - -45.64
      - -42.71
    * - -25 dBm
-     - -19.18
-     - -17.26
+     - -19.42
+     - -17.43
      - -21.79
-     - -32.11
-     - -35.70
+     - -32.13
+     - -35.64
      - -27.68
 
-The single-tone sweep ``benches/datasheet/compression.sp`` drives a 403 MHz tone at 13 levels from -40 to -10 dBm of available power, each in its own 0.6 us transient, and prints the gain from the source EMF to the baseband load over the last 100 periods. ``pumice.compression`` extrapolates the small-signal gain from the two lowest levels, whose drop it takes as proportional to the input power, and interpolates the level at which the gain has fallen 1 dB below it. The figures are from ``compression`` (15.7 minutes on the extracted core) and ``compression_model`` (run folders ``build/h-model/compression_core`` and ``compression_model``):
+The single-tone sweep ``benches/datasheet/compression.sp`` drives a 403 MHz tone at 13 levels from -40 to -10 dBm of available power, each in its own 0.6 us transient, and prints the gain from the source EMF to the baseband load over the last 100 periods. ``pumice.compression`` extrapolates the small-signal gain from the two lowest levels, whose drop it takes as proportional to the input power, and interpolates the level at which the gain has fallen 1 dB below it. On an earlier design ``compression`` took 15.7 minutes on the extracted core.
 
 .. list-table:: Single-tone gain at tt, source EMF to the baseband load (dB)
    :header-rows: 1
@@ -358,39 +383,39 @@ The single-tone sweep ``benches/datasheet/compression.sp`` drives a 403 MHz tone
      - Model
      - Model before
    * - small signal
-     - 18.28
-     - 18.21
+     - 18.22
+     - 18.15
      - 18.21
    * - -30 dBm
-     - 17.76
-     - 17.69
+     - 17.68
+     - 17.60
      - 17.64
    * - -26 dBm
-     - 16.78
-     - 16.98
+     - 16.65
+     - 16.87
      - 16.70
    * - -22 dBm
-     - 14.16
-     - 15.55
+     - 13.93
+     - 15.39
      - 13.79
    * - -18 dBm
-     - 10.16
-     - 13.13
+     - 9.88
+     - 12.93
      - -27.77
    * - -14 dBm
-     - 6.00
-     - 9.84
+     - 5.71
+     - 9.60
      - 16.74
    * - -10 dBm
-     - 1.96
-     - 6.09
+     - 1.67
+     - 5.84
      - 14.36
    * - input 1 dB compression point
-     - -27.50 dBm
-     - -26.97 dBm
+     - -27.67 dBm
+     - -27.16 dBm
      - -27.67 dBm
 
-The model's input 1 dB compression point lies 0.53 dB above the core's, 9.0 and 9.5 dB below the IIP3 of -18.0 dBm that both have at tt. Above the compression point the core compresses harder than the tanh, by 3 dB at -18 dBm and 4 dB at -10 dBm, and at the two-tone level of -25 dBm its IM3 tone is 3.6 dB above the model's. The model is therefore good for blocking and compression cases up to about the 1 dB point, and it is optimistic beyond it. Before the tanh, the gain fell to -27.8 dB at -18 dBm, where the cubic folds over, and rose again above it.
+The model's input 1 dB compression point lies 0.51 dB above the core's, 8.9 and 9.5 dB below the IIP3 of -18.22 dBm that both have at tt. Above the compression point the core compresses harder than the tanh, by 3.0 dB at -18 dBm and 4.2 dB at -10 dBm, and at the two-tone level of -25 dBm its IM3 tone is 3.5 dB above the model's. The model is therefore good for blocking and compression cases up to about the 1 dB point, and it is optimistic beyond it. Before the tanh, the gain fell to -27.8 dB at -18 dBm, where the cubic folds over, and rose again above it.
 
 The 5 ns EN pulse is from ``wake_pulse_model`` with ``--at pulse_ns=5`` (run folder ``build/h-model/pulse_model``). The model is back within 1 dB of its final gain 0.30 us after EN returns high, as is the extracted core of the present design at tt (0.30 us, ``doc/recorded_runs.rst``), which re-arms its precharge after the pulse. Before the fast fall, the model's gain never left the 1 dB band. The model's largest window lies 0.003 dB above its final gain, against 0.05 dB for the core.
 

@@ -313,3 +313,38 @@ The core's floating nodes keep sinking through the interval, and the recovery is
      - 0.312
 
 Note that ngspice's gmin takes part in setting these levels, as it did in the power-down state that the ``wake`` testbench now replaces with held states. In every run the recorded lines start the recovery run within 5 uV of their values at the end of the interval (``wrnodev`` writes six digits), and only XIN, which carries the tone, moves by more than 0.05 mV in its first 2 ns.
+
+LP at half the supply
+---------------------
+
+The ``power_down_lp`` row holds the power-down current with LP high, and the ``supply`` rows hold it with LP low. A pin left floating can sit anywhere in between, where a CMOS input conducts most. ``make recorded`` therefore also runs the ``supply`` testbench with LP at half the supply (``--at lp=0.5``, run folder ``build/recorded/supply_lp_half``). The figures are from ``signoff sim runs/recorded.toml supply --corner tt,ss_cold,ff_hot,ss_hot,ff_hot_1v62 --samples 0 --at lp=0.5 -j 1 --out build/recorded/supply_lp_half`` on the final circuit, the step of ``make recorded`` run alone:
+
+.. list-table:: LP at half the supply
+   :header-rows: 1
+
+   * - Corner
+     - Power-down current (nA)
+     - Same with LP low (nA)
+     - Active power (mW)
+   * - tt
+     - 0.51
+     - 0.51
+     - 1.61
+   * - ss_cold
+     - 0.27
+     - 0.27
+     - 1.15
+   * - ff_hot
+     - 2.07
+     - 2.05
+     - 1.89
+   * - ss_hot
+     - 1.06
+     - 1.06
+     - 1.42
+   * - ff_hot_1v62
+     - 1.66
+     - 1.65
+     - 2.60
+
+With EN low the current at half the supply is that of LP low within 0.02 nA, against 200 nA, because LP enters lna_ctrl only through the nfet stack of a NAND with EN, which is open while EN is low (design review DR32). With EN high a level at half the supply is no valid CMOS input, and the mode that it selects differs by corner: the low-power mode at four corners and the full mode at ff_hot_1v62, where half of 1.62 V lies below the NAND's threshold. The column "Same with LP low" is from ``signoff run signoff/pumice_boost.toml``.

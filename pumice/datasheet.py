@@ -23,9 +23,9 @@ SOURCE = "extracted lna_core, make datasheet"
 EXTRA_LEVELS = (-45.0, -30.0, -25.0)
 
 
-def corner_folder(runs, bench, corner):
-    """Folder of one bench at one corner in a signoff sim --out tree."""
-    folder = Path(runs) / bench / "spec" / bench / corner
+def corner_folder(runs, bench, corner, out=None):
+    """Folder of one bench at one corner in a signoff sim --out tree (out: the tree's name, if not the bench's)."""
+    folder = Path(runs) / (out or bench) / "spec" / bench / corner
     if not folder.is_dir():
         raise MeasurementError(f"{folder}: missing (run make datasheet)")
     return folder
@@ -172,17 +172,44 @@ def sample_values(runs, bench, figure_name):
     return values
 
 
-def plot_power(values, path):
-    """Spread of the active power over the mismatch samples."""
-    figure, axis = plt.subplots(figsize=SIZE)
-    axis.hist(values, bins=12, color="C0", edgecolor="white")
-    mean, sigma = values.mean(), values.std(ddof=1)
-    axis.axvline(3, color="k", linestyle="--", linewidth=0.8, label="3 mW")
-    axis.axvline(mean + 3 * sigma, color="C3", linewidth=0.8, label=f"mean + 3 sigma {mean + 3 * sigma:.3f} mW")
-    axis.set(xlabel="Active power at 1.8 V (mW)", ylabel="Samples")
-    axis.legend(fontsize=8)
-    finish(figure, axis, path, f"{SOURCE}: supply bench, {len(values)} mismatch samples at tt, "
-                               f"mean {mean:.3f} mW, sigma {sigma:.3f} mW")
+def plot_power(modes, path):
+    """Spread of the active power over the mismatch samples, one panel per mode.
+
+    modes: (title, samples, limit of every sample in mW) for each mode."""
+    figure, axes = plt.subplots(1, len(modes), figsize=(SIZE[0] * 1.5, SIZE[1]))
+    spreads = []
+    for axis, (title, values, limit) in zip(np.atleast_1d(axes), modes):
+        axis.hist(values, bins=12, color="C0", edgecolor="white")
+        mean, sigma = values.mean(), values.std(ddof=1)
+        axis.axvline(limit, color="k", linestyle="--", linewidth=0.8, label=f"{limit:g} mW")
+        axis.axvline(mean + 3 * sigma, color="C3", linewidth=0.8, label=f"mean + 3 sigma {mean + 3 * sigma:.3f} mW")
+        axis.set(title=title, xlabel="Active power at 1.8 V (mW)", ylabel="Samples")
+        axis.title.set_fontsize(9)
+        axis.legend(fontsize=7)
+        spreads.append(f"{title}: mean {mean:.3f} mW, sigma {sigma:.3f} mW")
+    finish(figure, axes, path, f"{SOURCE}: supply bench, {len(modes[0][1])} mismatch samples at tt; "
+                               + "; ".join(spreads))
+
+
+def plot_low_power(runs, path):
+    """Gain and noise figure from 300 to 500 MHz in the low-power mode at every corner."""
+    figure, (gain_axis, nf_axis) = plt.subplots(1, 2, figsize=(SIZE[0] * 1.5, SIZE[1]))
+    for corner in CORNERS:
+        folder = corner_folder(runs, "sweep", f"{corner}_lp_1.0", out="sweep_lp")
+        frequency, (gain, _) = columns(folder / "sweep_ac", 2)
+        gain_axis.plot(frequency / 1e6, gain, label=corner)
+        frequency, (nf,) = columns(folder / "sweep_noise", 1)
+        nf_axis.plot(frequency / 1e6, nf, label=corner)
+    gain_axis.axhline(15, color="k", linestyle="--", linewidth=0.8)
+    nf_axis.axhline(5, color="k", linestyle="--", linewidth=0.8)
+    gain_axis.set(xlabel="Frequency (MHz)", ylabel="Gain to the baseband load (dB)")
+    nf_axis.set(xlabel="Frequency (MHz)", ylabel="Noise figure (dB)")
+    for axis in (gain_axis, nf_axis):
+        shade_band(axis)
+    nf_axis.legend(fontsize=8)
+    finish(figure, (gain_axis, nf_axis), path,
+           f"{SOURCE}: sweep bench with LP high (ac, .noise with the source at 290 K); "
+           "the 5 dB line is held at tt only")
 
 
 def plot_smith(touchstones, path):
@@ -203,7 +230,6 @@ def main(argv=None):
     parser.add_argument("runs", nargs="?", help="folder of the datasheet runs (build/datasheet)")
     parser.add_argument("touchstones", nargs="?", help="folder of the Touchstone files (build/touchstone)")
     parser.add_argument("out", nargs="?", help="folder for the PNG files (doc)")
-    parser.add_argument("--power-row", default="power_mismatch", help="row of the power samples")
     arguments = parser.parse_args(argv)
     try:
         if arguments.levels:
@@ -217,7 +243,10 @@ def main(argv=None):
         plot_noise(arguments.runs, out / "datasheet_noise.png")
         plot_twotone(arguments.runs, out / "datasheet_twotone.png")
         plot_wake(arguments.runs, out / "datasheet_wake.png")
-        plot_power(sample_values(arguments.runs, "supply", arguments.power_row), out / "datasheet_power.png")
+        plot_power((("full mode", sample_values(arguments.runs, "supply", "power_mismatch"), 3.0),
+                    ("low-power mode", sample_values(arguments.runs, "supply", "power_lp_mismatch"), 1.7)),
+                   out / "datasheet_power.png")
+        plot_low_power(arguments.runs, out / "datasheet_low_power.png")
         plot_smith(found, out / "datasheet_smith.png")
     except MeasurementError as error:
         print(f"datasheet: error: {error}", file=sys.stderr)
