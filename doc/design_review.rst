@@ -279,6 +279,6 @@ The low-power mode was planned as a seventh port LP that turns off part of the u
    * - DR34
      - The wake-up testbench took about 90 of 157 CPU-minutes, and the low-power rows and the mode switch would take CI to about 230 CPU-minutes, over the 2-core budget.
      - degrades CI
-     - The wake-up runs end 4 us after EN, with the final window of 1 us and the guard of 2 us kept, and step at 80 ps, which still gives 31 points a period of the tone. The mode switch starts from the enabled operating point and takes both edges in one run of 8.2 us at 80 ps. The low-power wake-up rows run at tt and ss_hot only.
+     - The wake-up runs end 4 us after EN, with the final window of 1 us and the guard of 2 us kept, and step at 80 ps, which still gives 31 points a period of the tone. The mode switch starts from the enabled operating point and takes both edges in one run of 8.2 us at 80 ps. The low-power wake-up rows run at tt and ss_hot only. The supply testbench takes its currents from the operating point, since every source is DC, in place of two 2 us transients.
      - CI's time, bench by bench, in the closing note of the change
-     - ``signoff run signoff/pumice_boost.toml`` took 31 min 13 s on 8 cores and 189 CPU-minutes. One wake-up corner at tt took 14.8 CPU-minutes against 21.0 with the runs to 6 us, and one mode-switch run about 10 CPU-minutes.
+     - ``signoff run signoff/pumice_boost.toml`` took 31 min 13 s on 8 cores and 189 CPU-minutes. One wake-up corner at tt took 14.8 CPU-minutes against 21.0 with the runs to 6 us, and one mode-switch run about 10 CPU-minutes. The supply testbench's 62 runs at tt take 4.2 CPU-minutes from the operating point, against an estimated 25 to 30 with the transients (from the file times of the earlier run's folders), with the same figures within 0.03 % at tt and ff_hot (``signoff sim signoff/pumice_boost.toml supply --corner tt --samples 30`` and ``--corner ff_hot``).
