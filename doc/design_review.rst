@@ -223,7 +223,7 @@ The Verilog-A model with its committed cards, the model testbench, the Touchston
      - degrades the model at power-up
      - The wake-up target is the EN step at half of V(VDD) times a supply step at 1.35 V (50 mV wide), taken from the core's 10 us ramp, and the off current falls to zero with the supply. ``make test`` compiles the model first.
      - ``startup_model`` in ``runs/recorded.toml``, ``make recorded``, and ``tests/test_model.py``, which runs the compiled model with VDD at 0 V and 1 V
-     - Settling after a 1 us ramp 0.24 us on the model and 0.57 us on the core, half the final current at 1.53 and 1.47 V, against 0.02 us and 1.09 V before the change (``signoff sim runs/recorded.toml startup`` and ``startup_model --corner tt --at ramp_us=1,10``). No current from VDD or IREF at 0 V
+     - Settling after a 1 us ramp 0.24 us on the model and 0.57 us on the core, half the final current at 1.53 and 1.47 V, against 0.02 us and 1.09 V before the change (``signoff sim runs/recorded.toml startup`` and ``startup_model --corner tt --at ramp_us=1,10``). On the final circuit with the refitted cards: 0.24 and 0.56 us, 1.53 V for both. No current from VDD or IREF at 0 V
    * - DR28
      - ngspice's ``sp`` takes its source at the circuit's temperature, and NFmin and Rn went into the Touchstone files unchanged, so every noise figure read from a file was optimistic above 17 C and pessimistic below it. The attenuator test held NF = loss, which is true only with the source at the circuit's temperature.
      - degrades the Touchstone files

@@ -417,9 +417,9 @@ The single-tone sweep ``benches/datasheet/compression.sp`` drives a 403 MHz tone
 
 The model's input 1 dB compression point lies 0.51 dB above the core's, 8.9 and 9.5 dB below the IIP3 of -18.22 dBm that both have at tt. Above the compression point the core compresses harder than the tanh, by 3.0 dB at -18 dBm and 4.2 dB at -10 dBm, and at the two-tone level of -25 dBm its IM3 tone is 3.5 dB above the model's. The model is therefore good for blocking and compression cases up to about the 1 dB point, and it is optimistic beyond it. Before the tanh, the gain fell to -27.8 dB at -18 dBm, where the cubic folds over, and rose again above it.
 
-The 5 ns EN pulse is from ``wake_pulse_model`` with ``--at pulse_ns=5`` (run folder ``build/h-model/pulse_model``). The model is back within 1 dB of its final gain 0.30 us after EN returns high, as is the extracted core of the present design at tt (0.30 us, ``doc/recorded_runs.rst``), which re-arms its precharge after the pulse. Before the fast fall, the model's gain never left the 1 dB band. The model's largest window lies 0.003 dB above its final gain, against 0.05 dB for the core.
+The 5 ns EN pulse is from ``signoff sim runs/recorded.toml wake_pulse_model --corner tt --at pulse_ns=5`` with the committed cards. The model is back within 1 dB of its final gain 0.30 us after EN returns high, as is the extracted core of the final circuit at tt (0.30 us, ``doc/recorded_runs.rst``), which re-arms its precharge after the pulse. Before the fast fall, the model's gain never left the 1 dB band. The model's largest window lies 0.003 dB above its final gain, against 0.05 dB for the core.
 
-The supply ramps are from ``startup`` and ``startup_model`` with ``--at ramp_us=1,10`` (run folders ``build/h-model/startup_core`` and ``startup_model``), on the present design:
+The supply ramps are from ``signoff sim runs/recorded.toml startup`` and ``startup_model`` at tt with ``--at ramp_us=1,10``, on the final circuit with the committed cards. The supply at half the final current is read from each run's ``startup_ramp`` record, at the first point where the current reaches half its mean over the last 200 points. The column "model before" is from the earlier run on the design before the low-power mode:
 
 .. list-table:: Supply ramps at tt
    :header-rows: 1
@@ -429,11 +429,11 @@ The supply ramps are from ``startup`` and ``startup_model`` with ``--at ramp_us=
      - Model
      - Model before
    * - Settling after a 1 us ramp (us)
-     - 0.57
+     - 0.56
      - 0.24
      - 0.02
    * - Supply at half the final current, 1 us ramp (V)
-     - 1.47
+     - 1.53
      - 1.53
      - 1.09
    * - Supply at half the final current, 10 us ramp (V)
@@ -442,10 +442,10 @@ The supply ramps are from ``startup`` and ``startup_model`` with ``--at ramp_us=
      - 0.93
    * - Final current (mA)
      - 1.5818
-     - 1.5814
+     - 1.5813
      - 1.5814
 
-The model now turns on where the core does, within 0.06 V, but it settles sooner after a 1 us ramp. It rises with its one time constant once the supply passes 1.35 V, while the core's bias starts up in several steps. The settling after a 10 us ramp reads 0 for both.
+The model now turns on where the core does, within 0.03 V, but it settles sooner after a 1 us ramp. It rises with its one time constant once the supply passes 1.35 V, while the core's bias starts up in several steps. The settling after a 10 us ramp reads 0 for both.
 
 With VDD at 0 V and EN high, the model draws no current from VDD or IREF (``tests/test_model.py``, which runs the compiled model in ngspice at 0 V and 1 V).
 

@@ -63,7 +63,7 @@ The ``startup`` testbench ramps VDD and EN together from 0 V to the corner's sup
 
 In every run the final current equals the wake-up current to within 0.05 %. The 10 us ramp is the ``startup`` row itself, whose figures are in the README. The slowest case is the 1 us ramp at ss_cold, with 0.89 us of margin against 2 us. The schematic gave the same settling times within 0.03 us.
 
-On the present design, the 1 us and 10 us ramps were run again at tt alone (``signoff sim runs/recorded.toml startup --corner tt --at ramp_us=1,10 -j 1 --out build/h-model/startup_core``). The 1 us ramp settles in 0.57 us, against 0.33 us on the earlier design, the 10 us ramp reads 0, and the wake-up current is 1.5818 mA. On the 10 us ramp the supply current passes half its final value at 1.40 V. The other corners were not run again on the present design.
+On the design before the low-power mode, the 1 us and 10 us ramps were run again at tt alone (``signoff sim runs/recorded.toml startup --corner tt --at ramp_us=1,10 -j 1``). The 1 us ramp settled in 0.57 us, against 0.33 us on the earlier design, and the 10 us ramp read 0. On the final circuit the same command gives 0.56 us and 0, a wake-up current of 1.5818 mA, and half the final current at 1.53 V on the 1 us ramp and at 1.40 V on the 10 us ramp. The other corners were not run again on either design.
 
 EN low pulses
 -------------
