@@ -42,6 +42,30 @@ def columns(path, count):
     return data[:, 0], [data[:, 2 * index + 1] for index in range(count)]
 
 
+def sweep_folder(runs, corner, low_power=False):
+    """Folder of the sweep bench at one corner, in the full mode or, run with --at lp=1, the low-power mode."""
+    if low_power:
+        return corner_folder(runs, "sweep", f"{corner}_lp_1.0", out="sweep_lp")
+    return corner_folder(runs, "sweep", corner)
+
+
+def sweep_gain(folder):
+    """Frequency and gain to the baseband load from a sweep run."""
+    frequency, (gain, _) = columns(Path(folder) / "sweep_ac", 2)
+    return frequency, gain
+
+
+def sweep_noise_figure(folder):
+    """Frequency and noise figure from a sweep run."""
+    frequency, (nf,) = columns(Path(folder) / "sweep_noise", 1)
+    return frequency, nf
+
+
+def limit_line(axis, value):
+    """A row's limit as a dashed line."""
+    axis.axhline(value, color="k", linestyle="--", linewidth=0.8)
+
+
 def finish(figure, axes, path, note):
     """Shade the band, label the run and save."""
     for axis in np.atleast_1d(axes):
@@ -72,11 +96,11 @@ def plot_gain_s11(runs, touchstones, path):
     """Gain to the baseband load and S11 from 300 to 500 MHz at every corner."""
     figure, (gain_axis, s11_axis) = plt.subplots(1, 2, figsize=(SIZE[0] * 1.5, SIZE[1]))
     for corner, network in touchstones.items():
-        frequency, (gain, _) = columns(corner_folder(runs, "sweep", corner) / "sweep_ac", 2)
+        frequency, gain = sweep_gain(sweep_folder(runs, corner))
         gain_axis.plot(frequency / 1e6, gain, label=corner)
         s11_axis.plot(network.f / 1e6, 20 * np.log10(np.abs(network.s[:, 0, 0])), label=corner)
-    gain_axis.axhline(15, color="k", linestyle="--", linewidth=0.8)
-    s11_axis.axhline(-8, color="k", linestyle="--", linewidth=0.8)
+    limit_line(gain_axis, 15)
+    limit_line(s11_axis, -8)
     gain_axis.set(xlabel="Frequency (MHz)", ylabel="Gain to the baseband load (dB)")
     s11_axis.set(xlabel="Frequency (MHz)", ylabel="S11 (dB)")
     for axis in (gain_axis, s11_axis):
@@ -90,9 +114,9 @@ def plot_noise(runs, path):
     """Noise figure from .noise over 300 to 500 MHz at every corner."""
     figure, axis = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        frequency, (nf,) = columns(corner_folder(runs, "sweep", corner) / "sweep_noise", 1)
+        frequency, nf = sweep_noise_figure(sweep_folder(runs, corner))
         axis.plot(frequency / 1e6, nf, label=corner)
-    axis.axhline(5, color="k", linestyle="--", linewidth=0.8)
+    limit_line(axis, 5)
     shade_band(axis)
     axis.set(xlabel="Frequency (MHz)", ylabel="Noise figure (dB)")
     axis.legend(fontsize=8)
@@ -195,13 +219,13 @@ def plot_low_power(runs, path):
     """Gain and noise figure from 300 to 500 MHz in the low-power mode at every corner."""
     figure, (gain_axis, nf_axis) = plt.subplots(1, 2, figsize=(SIZE[0] * 1.5, SIZE[1]))
     for corner in CORNERS:
-        folder = corner_folder(runs, "sweep", f"{corner}_lp_1.0", out="sweep_lp")
-        frequency, (gain, _) = columns(folder / "sweep_ac", 2)
+        folder = sweep_folder(runs, corner, low_power=True)
+        frequency, gain = sweep_gain(folder)
         gain_axis.plot(frequency / 1e6, gain, label=corner)
-        frequency, (nf,) = columns(folder / "sweep_noise", 1)
+        frequency, nf = sweep_noise_figure(folder)
         nf_axis.plot(frequency / 1e6, nf, label=corner)
-    gain_axis.axhline(15, color="k", linestyle="--", linewidth=0.8)
-    nf_axis.axhline(5, color="k", linestyle="--", linewidth=0.8)
+    limit_line(gain_axis, 15)
+    limit_line(nf_axis, 5)
     gain_axis.set(xlabel="Frequency (MHz)", ylabel="Gain to the baseband load (dB)")
     nf_axis.set(xlabel="Frequency (MHz)", ylabel="Noise figure (dB)")
     for axis in (gain_axis, nf_axis):
