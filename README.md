@@ -111,7 +111,7 @@ The tests build everything, run the Python tests, print the noise budget at tt a
 make check
 ```
 
-`make check` is what CI runs, through `.ci/run`. The layout is drawn first by `make layout`, and the model is compiled by `make model`. The extracted core has one transistor per finger, so the `wake` testbench is the longest. It runs to 4 us after EN, and its two start states run as two ngspice processes at once. At tt one corner took 7 min 44 s on two cores and 14.8 CPU-minutes, against 10 min 35 s and 21.0 CPU-minutes when the run went on to 6 us after EN, with the same wake-up time and a settled gain 0.001 dB lower (`/usr/bin/time signoff sim signoff/pumice_boost.toml wake --corner tt`). On the final circuit, on 8 cores, `signoff run signoff/pumice_boost.toml` took 31 min 13 s and 189 CPU-minutes, `make test` 70 s and 2.2 CPU-minutes, `make budget` 32 s and 0.8 CPU-minutes and `signoff run signoff/lna_core.toml` 19 s, so `make check` needed about 195 CPU-minutes. The supply testbench then took its currents from the operating point in place of two 2 us transients, with the same figures within 0.03 %, and its 62 runs at tt, the 60 mismatch samples included, now take 4.2 CPU-minutes (`signoff sim signoff/pumice_boost.toml supply --corner tt --samples 30 -j 4`), against an estimated 25 to 30 before (from the file times of the earlier run's folders), so `make check` should need about 170 CPU-minutes on a machine of the same speed; the full CI was not run again to measure it. The wake-up rows (five corners in the full mode, two in the low-power mode), the two-tone runs and the three mode-switch runs take most of it. The CPU time of the same work varies with the machine's load: a `.ci/run` on a clean clone of the commit before that change took 47 min 29 s and 298 CPU-minutes, against the 189 CPU-minutes of the same `signoff run` two hours earlier, and every testbench ran about 1.5 times slower.
+`make check` is what CI runs, through `.ci/run`. The layout is drawn first by `make layout`, and the model is compiled by `make model`. The extracted core has one transistor per finger, so the `wake` testbench is the longest. It runs to 4 us after EN, and its two start states run as two ngspice processes at once. At tt one corner took 7 min 44 s on two cores and 14.8 CPU-minutes, against 10 min 35 s and 21.0 CPU-minutes when the run went on to 6 us after EN, with the same wake-up time and a settled gain 0.001 dB lower (`/usr/bin/time signoff sim signoff/pumice_boost.toml wake --corner tt`). On the final circuit, on 8 cores, `signoff run signoff/pumice_boost.toml` took 31 min 13 s and 189 CPU-minutes, `make test` 70 s and 2.2 CPU-minutes, `make budget` 32 s and 0.8 CPU-minutes and `signoff run signoff/lna_core.toml` 19 s, so `make check` needed about 195 CPU-minutes. The supply testbench then took its currents from the operating point in place of two 2 us transients, with the same figures within 0.03 %, and its 62 runs at tt, the 60 mismatch samples included, now take 4.2 CPU-minutes (`signoff sim signoff/pumice_boost.toml supply --corner tt --samples 30 -j 4`), against an estimated 25 to 30 before (from the file times of the earlier run's folders), so `make check` should need about 170 CPU-minutes on a machine of the same speed. A `.ci/run` on a clean clone after that change took 46 min 46 s and 292 CPU-minutes on the same machine, which was loaded then: one mode-switch run took 18 CPU-minutes against about 10 earlier, and the supply testbench took about 7 process-minutes against 57 in the run before the change. The wake-up rows (five corners in the full mode, two in the low-power mode), the two-tone runs and the three mode-switch runs take most of it. The CPU time of the same work varies with the machine's load: a `.ci/run` on a clean clone of the commit before that change took 47 min 29 s and 298 CPU-minutes, against the 189 CPU-minutes of the same `signoff run` two hours earlier, and every testbench ran about 1.5 times slower.
 
 The recorded runs (supply ramps of 1 us and 100 us, EN low pulses of 5, 20 and 100 ns after a wake-up, and EN low intervals of 10 us and 1 ms), the crossings of the corners, the model's fit and the datasheet's runs are not part of CI. You make them with the commands below. Their figures are kept in `doc/recorded_runs.rst`, `doc/crossings.rst`, `doc/model.rst` and `doc/datasheet.rst`:
 
