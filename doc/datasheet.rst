@@ -38,11 +38,11 @@ Pins
    * - IREF
      - input
      - 10 uA, pin at 0.68 to 0.76 V
-     - bias current pushed in from VDD by the chip's reference, which may be off in power-down
+     - bias current pushed in from VDD by the chip's reference, which may be off in power-down. The reference must deliver its 10 uA by the time EN rises. The wake-up figures are for a reference switched on with EN, and one that comes up 600 ns after EN fails the 2 us wake-up at ss_cold.
    * - LP
      - input
      - 0 V or VDD, CMOS
-     - high selects the low-power mode while EN is high; a pull-down of 2 to 4 uA, on only while EN is high, holds a floating pin in the full mode; no current at any level while EN is low
+     - high selects the low-power mode while EN is high. While EN is high, a weak pull-down of a few microamperes holds a floating pin in the full mode. With EN low the pin draws no current at any level.
 
 Operating conditions
 --------------------
@@ -77,7 +77,7 @@ Operating conditions
      - ohm
    * - Load
      - 
-     - 2 pF into two nfet_01v8 switches (10/0.15 um) and 1 kohm
+     - 2 pF, then two nfet_01v8 switches (10/0.15 um, gates at VDD) in parallel into 1 kohm to ground
      -
      -
 
@@ -170,7 +170,7 @@ LP low.
      - compression_model, make datasheet
      - information
    * - Wake-up time
-     - EN rising until the gain stays within 1 dB, slower of two start states
+     - EN rising until the gain stays within 1 dB, slower of two start states, reference switched on with EN
      - 0.25
      - 0.30
      - 0.37
@@ -452,7 +452,7 @@ LP high while EN is high. The mode turns off 44 of the 84 units of M4, 6 of the 
      - twotone, make model-fit
      - information
    * - Wake-up time
-     - EN rising, LP high, tt and ss_hot
+     - EN rising, LP high, tt and ss_hot, reference switched on with EN
      -
      - 0.30
      - 0.40
@@ -542,7 +542,7 @@ LP high while EN is high. The mode turns off 44 of the 84 units of M4, 6 of the 
      - signoff run, model
      - met
 
-The noise figure at tt misses 5 dB by 0.18 dB. The 5 dB point lies about 0.04 mW above the 1.6 mW row on the extraction, and three recorded attempts in ``doc/attempts/`` (the share of the switched units, a trim of R_OUT, and half the reference) did not close it, so the row stays unmet in ``signoff/pending``. The mode is not meant for the hot corners, where its noise figure is 6.5 to 6.8 dB. The rows marked *information* are printed, and no row holds them. Where the source is *make model-fit*, the figure comes from the low-power runs of that target's ``twotone`` and ``wake`` testbenches at the five corners.
+With the load's two switches in series with the 1 kohm, one on each side of it, the low-power gain at ff_hot_1v62 fails 15 dB. The noise figure at tt misses 5 dB by 0.18 dB. The 5 dB point lies about 0.04 mW above the 1.6 mW row on the extraction, and three recorded attempts in ``doc/attempts/`` (the share of the switched units, a trim of R_OUT, and half the reference) did not close it, so the row stays unmet in ``signoff/pending``. The mode is not meant for the hot corners, where its noise figure is 6.5 to 6.8 dB. The rows marked *information* are printed, and no row holds them. Where the source is *make model-fit*, the figure comes from the low-power runs of that target's ``twotone`` and ``wake`` testbenches at the five corners.
 
 In the mode switch, the gain is back within 1 dB of the low-power gain 0.099, 0.124 and 0.273 us after LP rises and of the full gain 0.298, 0.397 and 0.447 us after it falls, at tt, ss_hot and ss_cold. Each LP edge fires PRC, which precharges VBP, VBN, VBF and VB1 for 151 to 206 ns and shorts R_G, and the switched gate lines break before they make.
 

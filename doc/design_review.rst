@@ -267,7 +267,7 @@ The low-power mode was planned as a seventh port LP that turns off part of the u
    * - DR32
      - An LP pin held high or floating while EN is low was not checked. A 1 Mohm pull-down on LP held high would draw 1.98 uA, and an ungated inverter on a mid-rail LP tens of uA, which cancel the mode's saving of about 170 nA.
      - blocks power_down
-     - LP enters lna_ctrl through a NAND with EN whose nfet stack is open while EN is low (M30 to M33). The default pull-down, two nfets of 0.42/10 um gated by EN, draws 2 to 4 uA only while EN is high. Every device that is off in power-down with the supply across it is a pfet of L = 0.5 um or a stack of two (``doc/failures.rst``).
+     - LP enters lna_ctrl through a NAND with EN whose nfet stack is open while EN is low (M30 to M33). The default pull-down, two nfets of 0.42/10 um gated by EN, draws a few microamperes only while EN is high. Every device that is off in power-down with the supply across it is a pfet of L = 0.5 um or a stack of two (``doc/failures.rst``).
      - ``power_down_lp`` at every corner, ``ctrl_mode``, and LP at VDD/2 in ``make recorded``
      - Power-down with LP high 0.27 to 2.09 nA over the five corners (``signoff run signoff/pumice_boost.toml``), and with LP at half the supply 0.27 to 2.07 nA (``doc/recorded_runs.rst``), against 200 nA. lna_ctrl alone in sleep: 0.16 to 0.85 nA with LP high, 0.06 to 0.80 nA with LP at half the supply (``ctrl_mode`` at the five corners).
    * - DR33
@@ -282,3 +282,9 @@ The low-power mode was planned as a seventh port LP that turns off part of the u
      - The wake-up runs end 4 us after EN, with the final window of 1 us and the guard of 2 us kept, and step at 80 ps, which still gives 31 points a period of the tone. The mode switch starts from the enabled operating point and takes both edges in one run of 8.2 us at 80 ps. The low-power wake-up rows run at tt and ss_hot only. The supply testbench takes its currents from the operating point, since every source is DC, in place of two 2 us transients.
      - CI's time, bench by bench, in the closing note of the change
      - ``signoff run signoff/pumice_boost.toml`` took 31 min 13 s on 8 cores and 189 CPU-minutes. One wake-up corner at tt took 14.8 CPU-minutes against 21.0 with the runs to 6 us, and one mode-switch run about 10 CPU-minutes. The supply testbench's 62 runs at tt take 4.2 CPU-minutes from the operating point, against an estimated 25 to 30 with the transients (from the file times of the earlier run's folders), with the same figures within 0.03 % at tt and ff_hot (``signoff sim signoff/pumice_boost.toml supply --corner tt --samples 30`` and ``--corner ff_hot``).
+   * - R3
+     - Switch wiring and reference timing were unstated, and the LP pull-down's range was wrong.
+     - degrades the datasheet
+     - The README and datasheet name the parallel switches, require the reference by EN's rise and withdraw the range.
+     - the documents
+     - no run

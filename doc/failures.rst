@@ -343,7 +343,7 @@ The first cut of the LP input, its one-shots and the break-before-make gates in 
 LP pull-down outside its model bin
 ----------------------------------
 
-The weak pull-down on LP was first one nfet of 0.42/20 um. At the ss corners ngspice stopped on a BSIM4 parameter check of that bin (Pclm negative), so every testbench failed its operating point at ss_cold and ss_hot while tt and ff ran. It is now two nfets of 0.42/10 um in series, which draw 2.0 to 4.0 uA with LP held high over the process and temperature corners.
+The weak pull-down on LP was first one nfet of 0.42/20 um. At the ss corners ngspice stopped on a BSIM4 parameter check of that bin (Pclm negative), so every testbench failed its operating point at ss_cold and ss_hot while tt and ff ran. It is now two nfets of 0.42/10 um in series, which draw a few microamperes with LP held high.
 
 Pulse width of the LP one-shots
 -------------------------------

@@ -90,8 +90,8 @@ The three follower currents tried against the noise figure and IIP3, and the fiv
 | RFIN | input | source of M1, from the 50 ohm port through an off-chip 100 pF DC block |
 | RFOUT | output | follower output, AC-coupled inside the mixer |
 | EN | input | 1.8 V CMOS, high enables |
-| IREF | input | 10 uA pushed in from VDD by the chip's reference, which is off in power-down. The pin sits at 0.68 to 0.76 V over the five corners and the crossings, so the reference's output must hold 10 uA down to 0.86 V below a 1.62 V supply |
-| LP | input | 1.8 V CMOS, high selects the low-power mode. It acts only while EN is high, and while EN is high a weak pull-down of 2 to 4 uA holds a floating pin in the full mode. With EN low the pin draws no current at any level |
+| IREF | input | 10 uA pushed in from VDD by the chip's reference, which is off in power-down. The reference must deliver its 10 uA by the time EN rises. The wake-up figures are for a reference switched on with EN, and one that comes up 600 ns after EN fails the 2 us wake-up at ss_cold. The pin sits at 0.68 to 0.76 V over the five corners and the crossings, so the reference's output must hold 10 uA down to 0.86 V below a 1.62 V supply |
+| LP | input | 1.8 V CMOS, high selects the low-power mode. It acts only while EN is high, and while EN is high a weak pull-down of a few microamperes holds a floating pin in the full mode. With EN low the pin draws no current at any level |
 
 The IREF range is from `iref_v` of the `ac` testbench on the schematic, fed by the pfet mirror of `benches/environment.spice`.
 
@@ -143,7 +143,7 @@ make datasheet
 | `pumice/model_deck.py` | a plain testbench with the model in place of the IP, for the model's two-tone, compression, EN pulse and supply ramp comparisons (`make datasheet` and `make recorded` only) |
 | `benches/cells/` | block testbenches of lna_bias, lna_ctrl and lna_power, run by `make cells` |
 
-Every testbench drives RFIN from a 50 ohm port through a 100 pF DC block with 0.2 pF of pad, feeds VDD through 1 ohm and EN through 500 ohm with 1 ns edges, and pushes the 10 uA reference from VDD with 10 Mohm and 1 pF across it. RFOUT drives a 2 pF cap_mim_m3_1 into two nfet_01v8 switches (10/0.15 um, gates at VDD) and a 1 kohm baseband load. Gain is taken from RFIN to that load. These are in `benches/environment.spice`.
+Every testbench drives RFIN from a 50 ohm port through a 100 pF DC block with 0.2 pF of pad, feeds VDD through 1 ohm and EN through 500 ohm with 1 ns edges, and pushes the 10 uA reference from VDD with 10 Mohm and 1 pF across it. RFOUT drives a 2 pF cap_mim_m3_1, then two nfet_01v8 switches (10/0.15 um, gates at VDD) in parallel into a 1 kohm baseband load to ground. Gain is taken from RFIN to that load. These are in `benches/environment.spice`.
 
 ## Power
 
@@ -181,7 +181,7 @@ The figures of the mode, from the same `signoff run` as the results above, on th
 | Mode switch, LP rising / falling (us) | at most 2, at tt, ss_hot and ss_cold | 0.10 / 0.30 | 0.27 / 0.45 | | 0.12 / 0.40 | |
 | Model gain error (dB) | at most 1 | 0.099 | 0.108 | 0.131 | 0.178 | 0.195 |
 
-The figures of the corners where no row holds them are printed by the same run, except IIP3, the wake-up and its supply current at those corners, which are from the low-power runs of `make model-fit` on the same circuit. In 30 mismatch samples at tt the active power lies between 1.525 and 1.637 mW, with a mean of 1.585 mW and a sigma of 0.022 mW, against 1.7 mW for every sample. With EN low and LP at half the supply the power-down current is 0.27 to 2.07 nA (`doc/recorded_runs.rst`). The mode is made for the typical corner: at the hot corners its noise figure is 6.5 to 6.8 dB, which the printed stretch row `nf_lp_corners` shows and `signoff/pending` lists.
+With the mixer's two switches in series with the 1 kohm load, one on each side of it, the low-power gain at ff_hot_1v62 fails 15 dB. The figures of the corners where no row holds them are printed by the same run, except IIP3, the wake-up and its supply current at those corners, which are from the low-power runs of `make model-fit` on the same circuit. In 30 mismatch samples at tt the active power lies between 1.525 and 1.637 mW, with a mean of 1.585 mW and a sigma of 0.022 mW, against 1.7 mW for every sample. With EN low and LP at half the supply the power-down current is 0.27 to 2.07 nA (`doc/recorded_runs.rst`). The mode is made for the typical corner: at the hot corners its noise figure is 6.5 to 6.8 dB, which the printed stretch row `nf_lp_corners` shows and `signoff/pending` lists.
 
 ### Average current in the wake-up radio
 
